@@ -1,0 +1,26 @@
+* Ocadet testbench fixtures
+
+* reference current: 1.2 V over a kit rppd of 120 kohm, copied out by a bench PMOS pair
+.subckt iref_source out vsup
+XRref r 0 0 rppd w=1u l=470u b=0
+XMref dr g vsup vsup sg13_hv_pmos w=20u l=4u ng=4 as=0 ad=0 ps=0 pd=0
+XMrc r gc dr vsup sg13_hv_pmos w=20u l=1u ng=4 as=0 ad=0 ps=0 pd=0
+XMout do g vsup vsup sg13_hv_pmos w=20u l=4u ng=4 as=0 ad=0 ps=0 pd=0
+XMoc out gc do vsup sg13_hv_pmos w=20u l=1u ng=4 as=0 ad=0 ps=0 pd=0
+Vgc vsup gc 1.5
+Bop g 0 V = max(0.2, min(v(vsup), 1.9 + 50*(v(r) - 1.2)))
+.ends iref_source
+
+* differential sine at 1.65 V common mode, 50 ohm a side; amp is the peak differential amplitude
+.subckt input_drive amp inp inn fin=50e6
+Bp sp 0 V = 1.65 + 0.5*v(amp)*sin(2*pi*fin*time)
+Bn sn 0 V = 1.65 - 0.5*v(amp)*sin(2*pi*fin*time)
+Rp sp inp 50
+Rn sn inn 50
+.ends input_drive
+
+* 1.2 V logic level behind 1 kohm
+.subckt logic_drive level out vddl
+Bl s 0 V = v(level) * v(vddl)
+Rl s out 1k
+.ends logic_drive

@@ -1,0 +1,308 @@
+"""Figures that ngspice's meas cannot make, read from the testbenches' wrdata files."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    data = np.array(rows)
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name} (has {' '.join(header)})")
+        columns[name] = data[:, header.index(name)]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return columns
+
+
+def constant(column, name):
+    """A parameter carried as a constant column."""
+    if np.ptp(column) > 1e-9 * max(1.0, abs(column[0])):
+        raise MeasureError(f"{name} is not constant")
+    return float(column[0])
+
+
+# crossings
+
+def crossing_time(t, y, level, edge, after=-math.inf):
+    """First time after `after` at which y crosses level upwards (edge=+1) or downwards (-1)."""
+    if edge not in (1, -1):
+        raise ValueError("edge must be +1 or -1")
+    above = (y - level) * edge > 0
+    for index in range(1, len(t)):
+        if t[index] <= after:
+            continue
+        if above[index] and not above[index - 1]:
+            y0, y1 = y[index - 1], y[index]
+            fraction = (level - y0) / (y1 - y0)
+            return t[index - 1] + fraction * (t[index] - t[index - 1])
+    return None
+
+
+def count_rises(t, y, level, start, stop):
+    above = y > level
+    rises = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+    return int(np.sum((t[rises] >= start) & (t[rises] <= stop)))
+
+
+def amplitude_at(t, amplitude, when, lag):
+    """Input amplitude `lag` seconds before `when`; the averager lags a ramp by its time constant."""
+    return float(np.interp(when - lag, t, amplitude))
+
+
+def ramp_crossings(t, amplitude, flag, level, lag):
+    """Amplitudes at the first assert and at the first deassert after it; None where missing."""
+    rise = crossing_time(t, flag, level, +1)
+    if rise is None:
+        return None, None
+    fall = crossing_time(t, flag, level, -1, after=rise)
+    assert_amplitude = amplitude_at(t, amplitude, rise, lag)
+    if fall is None:
+        return assert_amplitude, None
+    return assert_amplitude, amplitude_at(t, amplitude, fall, lag)
+
+
+def hysteresis_db(assert_amplitude, deassert_amplitude):
+    if assert_amplitude is None or deassert_amplitude is None:
+        return None
+    if assert_amplitude <= 0 or deassert_amplitude <= 0:
+        raise MeasureError("amplitudes must be positive")
+    return 20 * math.log10(assert_amplitude / deassert_amplitude)
+
+
+# rectifier
+
+def dc_max_error(vd, x, vref):
+    """Largest |x - vref - |vd|| over the sweep."""
+    return float(np.max(np.abs(x - vref - np.abs(vd))))
+
+
+def mean_ratio(t, x, vref, amplitude, start, stop):
+    """Time average of x - vref over [start, stop], as a share of the ideal 2A/pi."""
+    if amplitude <= 0:
+        raise MeasureError("amplitude must be positive")
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("too few points in the averaging window")
+    tw = t[window]
+    mean = np.trapezoid(x[window] - vref[window], tw) / (tw[-1] - tw[0])
+    return float(mean / (2 * amplitude / math.pi))
+
+
+def handover_time(t, vd, x, vref, start, stop, tolerance=2e-3, max_delay=2e-9):
+    """Mean time, after each zero crossing of vd, before x again follows |vd| within tolerance.
+
+    The follower's own delay is taken out first: x is compared with |vd| delayed by the lag
+    that fits best over the window, so only the notch at the crossover counts.
+    """
+    window = (t >= start) & (t <= stop)
+    tw = t[window]
+    if len(tw) < 10:
+        raise MeasureError("too few points in the window")
+    step = 10e-12
+    grid = np.arange(tw[0], tw[-1], step)
+    vd_grid = np.interp(grid, t, vd)
+    out_grid = np.interp(grid, t, x - vref)
+
+    best_lag, best_error = 0, math.inf
+    for lag in range(int(max_delay / step) + 1):
+        error = np.mean((out_grid[lag:] - np.abs(vd_grid[: len(grid) - lag])) ** 2)
+        if error < best_error:
+            best_lag, best_error = lag, error
+    ideal = np.abs(vd_grid[: len(grid) - best_lag])
+    actual = out_grid[best_lag:]
+    bad = np.abs(actual - ideal) > tolerance
+
+    sign = np.sign(vd_grid[: len(grid) - best_lag])
+    zeros = np.flatnonzero(sign[1:] * sign[:-1] < 0) + 1
+    if len(zeros) < 2:
+        raise MeasureError("fewer than two zero crossings in the window")
+    durations = []
+    for first, following in zip(zeros[:-1], zeros[1:]):
+        # only the first half of each half period, away from the peaks
+        segment = bad[first : first + (following - first) // 2]
+        late = np.flatnonzero(segment)
+        durations.append(0.0 if len(late) == 0 else (late[-1] + 1) * step)
+    return float(np.mean(durations)), best_lag * step
+
+
+# loop gain
+
+def phase_margin(frequency, gain_real, gain_imag):
+    """180 degrees plus the loop gain's phase where its magnitude first falls through one."""
+    gain = gain_real + 1j * gain_imag
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * round(phase[0] / 360)
+    below = np.flatnonzero(magnitude <= 1)
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to one")
+    index = below[0]
+    low, high = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    fraction = low / (low - high)
+    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    log_f = np.log(frequency[index - 1]) + fraction * (np.log(frequency[index]) - np.log(frequency[index - 1]))
+    return 180 + crossing_phase, float(np.exp(log_f))
+
+
+# per-testbench figures
+
+AVERAGER_TAU = 70e-9
+FLAG_LEVEL = 0.5
+
+
+def bench_dc(folder):
+    data = read_table(os.path.join(folder, "dc.dat"), ["v(vd)", "v(x)", "v(vref)"])
+    error = dc_max_error(data["v(vd)"], data["v(x)"], data["v(vref)"])
+    zero = np.argmin(np.abs(data["v(vd)"]))
+    offset = data["v(x)"][zero] - data["v(vref)"][zero] - abs(data["v(vd)"][zero])
+    return {"max_err_mv": error * 1e3, "offset_mv": offset * 1e3}
+
+
+def bench_rect(folder):
+    data = read_table(os.path.join(folder, "rect.dat"), ["time", "v(vd)", "v(x)", "v(vref)", "v(pfin)", "v(pamp)"])
+    t = data["time"]
+    fin = constant(data["v(pfin)"], "fin")
+    amplitude = constant(data["v(pamp)"], "amplitude")
+    periods = math.floor(200e-9 * fin)
+    stop = t[-1]
+    start = stop - periods / fin
+    ratio = mean_ratio(t, data["v(x)"], data["v(vref)"], amplitude, start, stop)
+    handover, delay = handover_time(t, data["v(vd)"], data["v(x)"], data["v(vref)"], start, stop)
+    return {"mean_ratio": ratio, "handover_ns": handover * 1e9, "delay_ns": delay * 1e9}
+
+
+def ramp_figures(folder, name):
+    data = read_table(os.path.join(folder, f"{name}.dat"), ["time", "v(amp)", "v(flag)", "v(vddl)"])
+    level = FLAG_LEVEL * constant(data["v(vddl)"], "vddl")
+    return ramp_crossings(data["time"], data["v(amp)"], data["v(flag)"], level, AVERAGER_TAU)
+
+
+def bench_thresh(folder):
+    rise, _ = ramp_figures(folder, "thresh")
+    return {} if rise is None else {"assert_mv": rise * 1e3}
+
+
+def bench_hyst(folder):
+    rise, fall = ramp_figures(folder, "hyst")
+    figures = {}
+    if rise is not None:
+        figures["assert_mv"] = rise * 1e3
+    if fall is not None:
+        figures["deassert_mv"] = fall * 1e3
+        figures["hyst_db"] = hysteresis_db(rise, fall)
+    return figures
+
+
+def bench_burst(folder):
+    data = read_table(os.path.join(folder, "burst.dat"), ["time", "v(amp)", "v(flag)", "v(vddl)"])
+    t, flag = data["time"], data["v(flag)"]
+    level = FLAG_LEVEL * constant(data["v(vddl)"], "vddl")
+    peak = np.max(data["v(amp)"])
+    start = crossing_time(t, data["v(amp)"], peak / 2, +1)
+    stop = crossing_time(t, data["v(amp)"], peak / 2, -1, after=start)
+    if start is None or stop is None:
+        raise MeasureError("no burst in the stimulus")
+    figures = {}
+    rise = crossing_time(t, flag, level, +1, after=start)
+    if rise is not None and rise < stop:
+        figures["t_assert_ns"] = (rise - start) * 1e9
+        fall = crossing_time(t, flag, level, -1, after=stop)
+        if fall is not None:
+            figures["t_deassert_ns"] = (fall - stop) * 1e9
+    return figures
+
+
+def bench_wake(folder):
+    data = read_table(os.path.join(folder, "wake.dat"), ["time", "v(en)", "v(flag)", "v(vddl)"])
+    t, enable, flag = data["time"], data["v(en)"], data["v(flag)"]
+    level = FLAG_LEVEL * constant(data["v(vddl)"], "vddl")
+    first = crossing_time(t, enable, level, +1)
+    if first is None:
+        raise MeasureError("enable never rises")
+    off = crossing_time(t, enable, level, -1, after=first)
+    second = crossing_time(t, enable, level, +1, after=off) if off is not None else None
+    if second is None:
+        raise MeasureError("enable does not rise a second time")
+    figures = {}
+    valid = crossing_time(t, flag, level, +1, after=first)
+    if valid is not None and valid < off:
+        figures["t_valid_ns"] = (valid - first) * 1e9
+    if t[-1] < second + 3e-6:
+        raise MeasureError("the no-input phase is shorter than 3 us")
+    figures["false_asserts"] = count_rises(t, flag, level, second, second + 3e-6)
+    return figures
+
+
+def bench_pm(folder):
+    figures = {}
+    margins = []
+    for side in ("pos", "neg"):
+        data = read_table(os.path.join(folder, f"pm_{side}.dat"), ["frequency", "re", "im"])
+        margin, unity = phase_margin(data["frequency"], data["re"], data["im"])
+        figures[f"pm_{side}_deg"] = margin
+        figures[f"ugf_{side}_mhz"] = unity / 1e6
+        margins.append(margin)
+    figures["pm_deg"] = min(margins)
+    return figures
+
+
+BENCHES = {
+    "dc": bench_dc,
+    "rect": bench_rect,
+    "thresh": bench_thresh,
+    "hyst": bench_hyst,
+    "burst": bench_burst,
+    "wake": bench_wake,
+    "pm": bench_pm,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m ocadet.measure {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

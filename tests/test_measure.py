@@ -1,0 +1,200 @@
+import math
+
+import numpy as np
+import pytest
+
+from ocadet import measure
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# crossings
+
+def test_crossing_time_interpolates_and_tells_edges_apart():
+    t = np.linspace(0, 10, 11)
+    y = np.array([0, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0], dtype=float)
+    assert measure.crossing_time(t, y, 2.5, +1) == pytest.approx(2.5)
+    assert measure.crossing_time(t, y, 2.5, -1) == pytest.approx(7.5)
+    assert measure.crossing_time(t, y, 6.0, +1) is None
+
+
+def test_count_rises_counts_only_inside_the_window():
+    t = np.arange(0, 10, 0.5)
+    y = (np.floor(t) % 2).astype(float)
+    assert measure.count_rises(t, y, 0.5, 0, 10) == 5
+    assert measure.count_rises(t, y, 0.5, 4.2, 10) == 3
+
+
+def ramp_case(fall_at):
+    t = np.linspace(0, 12e-6, 12001)
+    amplitude = np.where(t < 6e-6, 20e-3 + 10e-3 * t / 1e-6, 80e-3 - 10e-3 * (t - 6e-6) / 1e-6)
+    flag = np.where((t > 3e-6) & (t < fall_at), 1.2, 0.0)
+    return t, amplitude, flag
+
+
+def test_ramp_crossings_take_the_amplitude_one_lag_earlier():
+    t, amplitude, flag = ramp_case(fall_at=9e-6)
+    rise, fall = measure.ramp_crossings(t, amplitude, flag, 0.6, lag=100e-9)
+    assert rise == pytest.approx(49e-3, abs=0.05e-3)
+    assert fall == pytest.approx(51e-3, abs=0.05e-3)
+    assert measure.hysteresis_db(rise, fall) == pytest.approx(20 * math.log10(49 / 51), abs=0.01)
+
+
+def test_ramp_without_deassert_gives_only_the_assert():
+    t, amplitude, flag = ramp_case(fall_at=1.0)
+    rise, fall = measure.ramp_crossings(t, amplitude, flag, 0.6, lag=0)
+    assert rise == pytest.approx(50e-3, abs=0.05e-3)
+    assert fall is None
+    assert measure.hysteresis_db(rise, fall) is None
+
+
+def test_hysteresis_sign_follows_the_order():
+    assert measure.hysteresis_db(50e-3, 36.5e-3) == pytest.approx(2.734, abs=0.001)
+    assert measure.hysteresis_db(36.5e-3, 50e-3) == pytest.approx(-2.734, abs=0.001)
+
+
+def test_hyst_bench_missing_deassert_fails_only_its_own_figures(tmp_path):
+    t, amplitude, flag = ramp_case(fall_at=1.0)
+    write_table(tmp_path / "hyst.dat", {"time": t, "v(amp)": amplitude, "v(flag)": flag, "v(vddl)": np.full_like(t, 1.2)})
+    figures = measure.bench_hyst(str(tmp_path))
+    assert set(figures) == {"assert_mv"}
+    assert figures["assert_mv"] == pytest.approx(49.3, abs=0.05)
+
+
+def test_thresh_bench_without_assert_prints_nothing(tmp_path):
+    t, amplitude, _ = ramp_case(fall_at=1.0)
+    write_table(tmp_path / "thresh.dat", {"time": t, "v(amp)": amplitude, "v(flag)": np.zeros_like(t), "v(vddl)": np.full_like(t, 1.2)})
+    assert measure.bench_thresh(str(tmp_path)) == {}
+
+
+# rectifier
+
+def test_dc_max_error_finds_the_worst_point():
+    vd = np.linspace(-0.2, 0.2, 401)
+    vref = np.full_like(vd, 1.65)
+    x = vref + np.abs(vd) + 1e-3
+    x[50] += 2e-3
+    assert measure.dc_max_error(vd, x, vref) == pytest.approx(3e-3)
+    x_wrong_sign = vref + vd
+    assert measure.dc_max_error(vd, x_wrong_sign, vref) == pytest.approx(0.4)
+
+
+def sine_case(fin=50e6, amplitude=0.1, points=40001, stop=400e-9):
+    t = np.linspace(0, stop, points)
+    vd = amplitude * np.sin(2 * np.pi * fin * t)
+    return t, vd, np.full_like(t, 1.65)
+
+
+def test_mean_ratio_of_full_and_half_wave():
+    t, vd, vref = sine_case()
+    full = measure.mean_ratio(t, vref + np.abs(vd), vref, 0.1, 200e-9, 400e-9)
+    half = measure.mean_ratio(t, vref + np.maximum(vd, 0), vref, 0.1, 200e-9, 400e-9)
+    assert full == pytest.approx(1.0, abs=1e-3)
+    assert half == pytest.approx(0.5, abs=1e-3)
+
+
+def test_handover_time_measures_the_notch_not_the_delay():
+    fin = 50e6
+    t, vd, vref = sine_case(fin=fin)
+    delay = 0.2e-9
+    delayed = np.abs(np.interp(t - delay, t, vd))
+    phase = ((t - delay) * 2 * fin) % 1.0
+    notch = phase * 0.5 / fin < 0.4e-9
+    x = vref + np.where(notch, 0.0, delayed)
+    handover, fitted = measure.handover_time(t, vd, x, vref, 200e-9, 400e-9)
+    assert handover == pytest.approx(0.4e-9, abs=0.06e-9)
+    assert fitted == pytest.approx(delay, abs=0.05e-9)
+    clean, _ = measure.handover_time(t, vd, vref + delayed, vref, 200e-9, 400e-9)
+    assert clean < 0.02e-9
+
+
+# loop gain
+
+def two_pole(frequency, gain=1000, first=1e5, second=1e8):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(3, 10, 701)
+    loop = two_pole(frequency)
+    margin, unity = measure.phase_margin(frequency, loop.real, loop.imag)
+    exact_unity = frequency[np.argmin(np.abs(np.abs(loop) - 1))]
+    exact = 180 + np.degrees(np.angle(two_pole(unity)))
+    assert unity == pytest.approx(exact_unity, rel=0.02)
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert 45 < margin < 60
+
+
+def test_pm_bench_takes_the_worse_side_in_either_order(tmp_path):
+    frequency = np.logspace(3, 10, 701)
+    wide = two_pole(frequency, second=3e8)
+    narrow = two_pole(frequency, second=0.5e8)
+    for pos, neg in ((wide, narrow), (narrow, wide)):
+        write_table(tmp_path / "pm_pos.dat", {"frequency": frequency, "re": pos.real, "im": pos.imag})
+        write_table(tmp_path / "pm_neg.dat", {"frequency": frequency, "re": neg.real, "im": neg.imag})
+        figures = measure.bench_pm(str(tmp_path))
+        assert figures["pm_deg"] == pytest.approx(min(figures["pm_pos_deg"], figures["pm_neg_deg"]))
+        assert figures["pm_deg"] < 40
+
+
+def test_phase_margin_refuses_a_loop_below_one():
+    frequency = np.logspace(3, 10, 71)
+    loop = two_pole(frequency, gain=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop.real, loop.imag)
+
+
+# wake and burst
+
+def test_wake_bench_times_the_flag_and_counts_false_asserts(tmp_path):
+    t = np.linspace(0, 6e-6, 6001)
+    enable = np.where((t > 0.2e-6) & (t < 1.5e-6) | (t > 2e-6), 1.2, 0.0)
+    flag = np.where((t > 0.65e-6) & (t < 1.5e-6), 1.2, 0.0)
+    flag = np.where((t > 3.0e-6) & (t < 3.1e-6), 1.2, flag)
+    write_table(tmp_path / "wake.dat", {"time": t, "v(en)": enable, "v(flag)": flag, "v(vddl)": np.full_like(t, 1.2)})
+    figures = measure.bench_wake(str(tmp_path))
+    assert figures["t_valid_ns"] == pytest.approx(450, abs=2)
+    assert figures["false_asserts"] == 1
+
+
+def test_burst_bench_times_both_edges(tmp_path):
+    t = np.linspace(0, 5e-6, 5001)
+    amplitude = np.where((t > 1e-6) & (t < 3e-6), 0.1, 0.0)
+    flag = np.where((t > 1.06e-6) & (t < 3.2e-6), 1.2, 0.0)
+    write_table(tmp_path / "burst.dat", {"time": t, "v(amp)": amplitude, "v(flag)": flag, "v(vddl)": np.full_like(t, 1.2)})
+    figures = measure.bench_burst(str(tmp_path))
+    assert figures["t_assert_ns"] == pytest.approx(60, abs=2)
+    assert figures["t_deassert_ns"] == pytest.approx(200, abs=2)
+
+
+# bad input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_burst(str(tmp_path))
+    assert measure.main(["measure", "burst", str(tmp_path)]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    (tmp_path / "dc.dat").write_text("v(vd) v(x) v(vref)\n0 1.65 1.65\n0.1 1.75 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(str(tmp_path))
+    assert measure.main(["measure", "dc", str(tmp_path)]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    (tmp_path / "dc.dat").write_text("v(vd) v(x)\n0 1.65\n0.1 1.75\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(str(tmp_path))
+
+
+def test_unknown_bench_is_a_usage_error(tmp_path):
+    assert measure.main(["measure", "nosuch", str(tmp_path)]) == 2
