@@ -180,30 +180,30 @@ FLAG_LEVEL = 0.5
 
 
 def bench_dc(folder):
-    data = read_table(os.path.join(folder, "dc.dat"), ["v(vd)", "v(x)", "v(vref)"])
-    error = dc_max_error(data["v(vd)"], data["v(x)"], data["v(vref)"])
-    zero = np.argmin(np.abs(data["v(vd)"]))
-    offset = data["v(x)"][zero] - data["v(vref)"][zero] - abs(data["v(vd)"][zero])
+    data = read_table(os.path.join(folder, "dc.dat"), ["vd", "x", "vref"])
+    error = dc_max_error(data["vd"], data["x"], data["vref"])
+    zero = np.argmin(np.abs(data["vd"]))
+    offset = data["x"][zero] - data["vref"][zero] - abs(data["vd"][zero])
     return {"max_err_mv": error * 1e3, "offset_mv": offset * 1e3}
 
 
 def bench_rect(folder):
-    data = read_table(os.path.join(folder, "rect.dat"), ["time", "v(vd)", "v(x)", "v(vref)", "v(pfin)", "v(pamp)"])
+    data = read_table(os.path.join(folder, "rect.dat"), ["time", "vd", "x", "vref", "fin", "amplitude"])
     t = data["time"]
-    fin = constant(data["v(pfin)"], "fin")
-    amplitude = constant(data["v(pamp)"], "amplitude")
+    fin = constant(data["fin"], "fin")
+    amplitude = constant(data["amplitude"], "amplitude")
     periods = math.floor(200e-9 * fin)
     stop = t[-1]
     start = stop - periods / fin
-    ratio = mean_ratio(t, data["v(x)"], data["v(vref)"], amplitude, start, stop)
-    handover, delay = handover_time(t, data["v(vd)"], data["v(x)"], data["v(vref)"], start, stop)
+    ratio = mean_ratio(t, data["x"], data["vref"], amplitude, start, stop)
+    handover, delay = handover_time(t, data["vd"], data["x"], data["vref"], start, stop)
     return {"mean_ratio": ratio, "handover_ns": handover * 1e9, "delay_ns": delay * 1e9}
 
 
 def ramp_figures(folder, name):
-    data = read_table(os.path.join(folder, f"{name}.dat"), ["time", "v(amp)", "v(flag)", "v(vddl)"])
-    level = FLAG_LEVEL * constant(data["v(vddl)"], "vddl")
-    return ramp_crossings(data["time"], data["v(amp)"], data["v(flag)"], level, AVERAGER_TAU)
+    data = read_table(os.path.join(folder, f"{name}.dat"), ["time", "amp", "flag", "vddl"])
+    level = FLAG_LEVEL * constant(data["vddl"], "vddl")
+    return ramp_crossings(data["time"], data["amp"], data["flag"], level, AVERAGER_TAU)
 
 
 def bench_thresh(folder):
@@ -223,12 +223,12 @@ def bench_hyst(folder):
 
 
 def bench_burst(folder):
-    data = read_table(os.path.join(folder, "burst.dat"), ["time", "v(amp)", "v(flag)", "v(vddl)"])
-    t, flag = data["time"], data["v(flag)"]
-    level = FLAG_LEVEL * constant(data["v(vddl)"], "vddl")
-    peak = np.max(data["v(amp)"])
-    start = crossing_time(t, data["v(amp)"], peak / 2, +1)
-    stop = crossing_time(t, data["v(amp)"], peak / 2, -1, after=start)
+    data = read_table(os.path.join(folder, "burst.dat"), ["time", "amp", "flag", "vddl"])
+    t, flag = data["time"], data["flag"]
+    level = FLAG_LEVEL * constant(data["vddl"], "vddl")
+    peak = np.max(data["amp"])
+    start = crossing_time(t, data["amp"], peak / 2, +1)
+    stop = crossing_time(t, data["amp"], peak / 2, -1, after=start)
     if start is None or stop is None:
         raise MeasureError("no burst in the stimulus")
     figures = {}
@@ -242,9 +242,9 @@ def bench_burst(folder):
 
 
 def bench_wake(folder):
-    data = read_table(os.path.join(folder, "wake.dat"), ["time", "v(en)", "v(flag)", "v(vddl)"])
-    t, enable, flag = data["time"], data["v(en)"], data["v(flag)"]
-    level = FLAG_LEVEL * constant(data["v(vddl)"], "vddl")
+    data = read_table(os.path.join(folder, "wake.dat"), ["time", "en", "flag", "vddl"])
+    t, enable, flag = data["time"], data["en"], data["flag"]
+    level = FLAG_LEVEL * constant(data["vddl"], "vddl")
     first = crossing_time(t, enable, level, +1)
     if first is None:
         raise MeasureError("enable never rises")

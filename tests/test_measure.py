@@ -62,7 +62,7 @@ def test_hysteresis_sign_follows_the_order():
 
 def test_hyst_bench_missing_deassert_fails_only_its_own_figures(tmp_path):
     t, amplitude, flag = ramp_case(fall_at=1.0)
-    write_table(tmp_path / "hyst.dat", {"time": t, "v(amp)": amplitude, "v(flag)": flag, "v(vddl)": np.full_like(t, 1.2)})
+    write_table(tmp_path / "hyst.dat", {"time": t, "amp": amplitude, "flag": flag, "vddl": np.full_like(t, 1.2)})
     figures = measure.bench_hyst(str(tmp_path))
     assert set(figures) == {"assert_mv"}
     assert figures["assert_mv"] == pytest.approx(49.3, abs=0.05)
@@ -70,7 +70,7 @@ def test_hyst_bench_missing_deassert_fails_only_its_own_figures(tmp_path):
 
 def test_thresh_bench_without_assert_prints_nothing(tmp_path):
     t, amplitude, _ = ramp_case(fall_at=1.0)
-    write_table(tmp_path / "thresh.dat", {"time": t, "v(amp)": amplitude, "v(flag)": np.zeros_like(t), "v(vddl)": np.full_like(t, 1.2)})
+    write_table(tmp_path / "thresh.dat", {"time": t, "amp": amplitude, "flag": np.zeros_like(t), "vddl": np.full_like(t, 1.2)})
     assert measure.bench_thresh(str(tmp_path)) == {}
 
 
@@ -159,7 +159,7 @@ def test_wake_bench_times_the_flag_and_counts_false_asserts(tmp_path):
     enable = np.where((t > 0.2e-6) & (t < 1.5e-6) | (t > 2e-6), 1.2, 0.0)
     flag = np.where((t > 0.65e-6) & (t < 1.5e-6), 1.2, 0.0)
     flag = np.where((t > 3.0e-6) & (t < 3.1e-6), 1.2, flag)
-    write_table(tmp_path / "wake.dat", {"time": t, "v(en)": enable, "v(flag)": flag, "v(vddl)": np.full_like(t, 1.2)})
+    write_table(tmp_path / "wake.dat", {"time": t, "en": enable, "flag": flag, "vddl": np.full_like(t, 1.2)})
     figures = measure.bench_wake(str(tmp_path))
     assert figures["t_valid_ns"] == pytest.approx(450, abs=2)
     assert figures["false_asserts"] == 1
@@ -169,7 +169,7 @@ def test_burst_bench_times_both_edges(tmp_path):
     t = np.linspace(0, 5e-6, 5001)
     amplitude = np.where((t > 1e-6) & (t < 3e-6), 0.1, 0.0)
     flag = np.where((t > 1.06e-6) & (t < 3.2e-6), 1.2, 0.0)
-    write_table(tmp_path / "burst.dat", {"time": t, "v(amp)": amplitude, "v(flag)": flag, "v(vddl)": np.full_like(t, 1.2)})
+    write_table(tmp_path / "burst.dat", {"time": t, "amp": amplitude, "flag": flag, "vddl": np.full_like(t, 1.2)})
     figures = measure.bench_burst(str(tmp_path))
     assert figures["t_assert_ns"] == pytest.approx(60, abs=2)
     assert figures["t_deassert_ns"] == pytest.approx(200, abs=2)
@@ -184,14 +184,14 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_line_fails(tmp_path):
-    (tmp_path / "dc.dat").write_text("v(vd) v(x) v(vref)\n0 1.65 1.65\n0.1 1.75 nonsense\n")
+    (tmp_path / "dc.dat").write_text("vd x vref\n0 1.65 1.65\n0.1 1.75 nonsense\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(str(tmp_path))
     assert measure.main(["measure", "dc", str(tmp_path)]) == 1
 
 
 def test_missing_column_fails(tmp_path):
-    (tmp_path / "dc.dat").write_text("v(vd) v(x)\n0 1.65\n0.1 1.75\n")
+    (tmp_path / "dc.dat").write_text("vd x\n0 1.65\n0.1 1.75\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(str(tmp_path))
 

@@ -1,0 +1,42 @@
+# Ocadet: testbenches, sign-off and the recorded sweeps
+
+PYTHON ?= python3
+LOCK ?= ../shared/lock
+CONFIGS := $(wildcard signoff/*.toml)
+SIM := signoff sim signoff/ocadet.toml
+
+.PHONY: setup burst test signoff lock sigma crossings
+
+# Python packages that the measurements, tests and plots import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# main job: the 50 MHz burst at typical, with its plot
+burst: setup
+	$(SIM) burst --corner tt
+	$(PYTHON) -m ocadet.plot burst build/signoff/ocadet.sim.burst/spec/burst/tt/burst.dat doc/burst.png
+
+# the test command: measurement tests, then every configuration whole
+test: setup
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	exit $$status
+
+# copy the locked limits unchanged
+lock:
+	rsync -rl --exclude pending $(LOCK)/ .
+	signoff lock
+
+# random offsets at typical, 20 fixed-seed samples each (recorded in the error budget)
+sigma:
+	$(SIM) offset_rect --corner tt --samples 20
+	$(SIM) offset_cmp --corner tt --samples 20

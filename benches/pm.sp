@@ -1,0 +1,54 @@
+* pm: loop gain of the conveyor holding x, broken at its sense gate, vd = +100 mV and -100 mV
+.include cells/ddcc.spice
+.include cells/rectifier.spice
+.include cells/bias.spice
+.include cells/averager.spice
+.include benches/fixture.inc
+
+* rectifier with its bias and averager load; sense pins brought out
+.subckt loaded_core vd xsa xsb x vdd vsup
+Xiref iref vsup iref_source
+Xbias iref vdd 0 ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb vclamp gsink vdd 0 bias
+Xrect inp inn vref x xsa xsb gxa gxb vclamp gsink ib_a ib_b ib_sink vdd 0 rectifier
+Xavg x avg vref vdd 0 vdd 0 averager
+Vref vref 0 1.65
+Bp sp 0 V = 1.65 + v(vd)/2
+Bn sn 0 V = 1.65 - v(vd)/2
+Rp sp inp 50
+Rn sn inn 50
+Cw_x x 0 60f
+* loads the bias would otherwise see
+Rcmp ib_cmp 0 100k
+Rstr ib_str vref 20k
+Cwake ib_wake 0 1p
+Rwake ib_wake 0 100k
+.ends loaded_core
+
+Vdd vdd 0 {vdd}
+Vsup vsup 0 {vdd}
+
+* conveyor A holds x at +100 mV, B at -100 mV; a 0 V source breaks each loop at the gate
+Vdpos vdpos 0 0.1
+Xpos vdpos xsa_pos xpos xpos vdd vsup loaded_core
+Vinjpos xsa_pos xpos dc 0 ac 1
+
+Vdneg vdneg 0 -0.1
+Xneg vdneg xneg xsb_neg xneg vdd vsup loaded_core
+Vinjneg xsb_neg xneg dc 0 ac 1
+
+.option num_threads=1 method=gear reltol=1e-4
+.control
+save v(xpos) v(xsa_pos) v(xneg) v(xsb_neg)
+ac dec 40 1k 20g
+set wr_singlescale
+set wr_vecnames
+let loop_pos = -v(xpos)/v(xsa_pos)
+let re = real(loop_pos)
+let im = imag(loop_pos)
+wrdata pm_pos.dat re im
+let loop_neg = -v(xneg)/v(xsb_neg)
+let re = real(loop_neg)
+let im = imag(loop_neg)
+wrdata pm_neg.dat re im
+.endc
+.end

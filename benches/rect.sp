@@ -1,0 +1,25 @@
+* rect: mean rectified output for a 100 mV peak sine at fin
+.param code=4 fin=50e6
+.include benches/macro.inc
+.include benches/code.inc
+Ven enlevel 0 1
+Vamp amp 0 0.1
+Xin amp inp inn input_drive fin={fin}
+
+* parameters as constant columns for the measurement
+Vpf pfin 0 {fin}
+
+.option num_threads=1 method=gear reltol=1e-4
+.control
+save v(inp) v(inn) v(xdut.x) v(vref) v(pfin) v(amp)
+tran 20p 400n 0 20p
+set wr_singlescale
+set wr_vecnames
+let vd = v(inp) - v(inn)
+let x = v(xdut.x)
+let vref = v(vref)
+let fin = v(pfin)
+let amplitude = v(amp)
+wrdata rect.dat vd x vref fin amplitude
+.endc
+.end
