@@ -14,20 +14,20 @@ XNI3 ngate ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror
 XNI4 ngate ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit, 1% match against a small gate load
 
 * ib_a sink, 10 uA
-XNA1 na ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit
-XNA2 na ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit
-XNA3 na ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit
-XNA4 na ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit
+XNA1 na ngate vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ short unit, same W/L, light gate load
+XNA2 na ngate vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ short unit, same W/L, light gate load
+XNA3 na ngate vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ short unit, same W/L, light gate load
+XNA4 na ngate vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ short unit, same W/L, light gate load
 XNCA1 ib_a ncas na vss sg13_hv_nmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ cascode unit
 XNCA2 ib_a ncas na vss sg13_hv_nmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ cascode unit
 XNCA3 ib_a ncas na vss sg13_hv_nmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ cascode unit
 XNCA4 ib_a ncas na vss sg13_hv_nmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ cascode unit
 
 * ib_b sink, 10 uA
-XNB1 nb ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit
-XNB2 nb ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit
-XNB3 nb ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit
-XNB4 nb ngate vss vss sg13_hv_nmos w=2u l=8u as=1p ad=1p ps=5u pd=5u $ mirror unit
+XNB1 nb ngate vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ short unit, same W/L, light gate load
+XNB2 nb ngate vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ short unit, same W/L, light gate load
+XNB3 nb ngate vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ short unit, same W/L, light gate load
+XNB4 nb ngate vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ short unit, same W/L, light gate load
 XNCB1 ib_b ncas nb vss sg13_hv_nmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ cascode unit
 XNCB2 ib_b ncas nb vss sg13_hv_nmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ cascode unit
 XNCB3 ib_b ncas nb vss sg13_hv_nmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ cascode unit
@@ -104,14 +104,14 @@ XPB7 pcas pcas vdd vdd sg13_hv_pmos w=1u l=14u as=0.5p ad=0.5p ps=3u pd=3u $ nar
 XPB8 pcas pcas vdd vdd sg13_hv_pmos w=1u l=14u as=0.5p ad=0.5p ps=3u pd=3u $ narrow long diode, leaves 0.4 to 0.6 V across the mirror units
 
 * ib_sink source, 10 uA
-XPS1 psk pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPS2 psk pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPS3 psk pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPS4 psk pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPS5 psk pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPS6 psk pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPS7 psk pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPS8 psk pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
+XPS1 psk pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPS2 psk pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPS3 psk pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPS4 psk pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPS5 psk pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPS6 psk pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPS7 psk pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPS8 psk pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
 XPCS1 ib_sink pcas psk vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
 XPCS2 ib_sink pcas psk vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
 XPCS3 ib_sink pcas psk vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
@@ -122,14 +122,14 @@ XPCS7 ib_sink pcas psk vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ casc
 XPCS8 ib_sink pcas psk vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
 
 * ib_cmp source, 10 uA
-XPC1 pc pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPC2 pc pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPC3 pc pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPC4 pc pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPC5 pc pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPC6 pc pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPC7 pc pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPC8 pc pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
+XPC1 pc pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPC2 pc pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPC3 pc pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPC4 pc pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPC5 pc pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPC6 pc pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPC7 pc pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPC8 pc pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
 XPCC1 ib_cmp pcas pc vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
 XPCC2 ib_cmp pcas pc vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
 XPCC3 ib_cmp pcas pc vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
@@ -150,8 +150,8 @@ XPCT3 ib_str pcas pt vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascod
 XPCT4 ib_str pcas pt vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
 
 * ib_wake source, 2.5 uA
-XPW1 pw pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
-XPW2 pw pgate vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u $ mirror unit
+XPW1 pw pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
+XPW2 pw pgate vdd vdd sg13_hv_pmos w=1.9u l=4u as=0.95p ad=0.95p ps=4.8u pd=4.8u $ short unit for a light gate load, trimmed for its lower threshold
 XPCW1 ib_wake pcas pw vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
 XPCW2 ib_wake pcas pw vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ cascode unit
 

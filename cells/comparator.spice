@@ -44,30 +44,30 @@ XPB3 nb nb vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u  ; sam
 XPB4 nb nb vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u  ; same unit
 
 * cross-coupled base, sets the code 0 hysteresis
-XXA1 na nb vdd vdd sg13_hv_pmos w=3.6u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; 1.027 of the diode
-XXA2 na nb vdd vdd sg13_hv_pmos w=3.6u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
-XXA3 na nb vdd vdd sg13_hv_pmos w=3.6u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
-XXA4 na nb vdd vdd sg13_hv_pmos w=3.6u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
-XXB1 nb na vdd vdd sg13_hv_pmos w=3.6u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
-XXB2 nb na vdd vdd sg13_hv_pmos w=3.6u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
-XXB3 nb na vdd vdd sg13_hv_pmos w=3.6u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
-XXB4 nb na vdd vdd sg13_hv_pmos w=3.6u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
+XXA1 na nb vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; 1.014 of the diode, about 3.4 mV
+XXA2 na nb vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
+XXA3 na nb vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
+XXA4 na nb vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
+XXB1 nb na vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
+XXB2 nb na vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
+XXB3 nb na vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
+XXB4 nb na vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u  ; same unit
 
 * cross-coupled legs, leg k joins while code >= k
-XLA1 na ga1 vdd vdd sg13_hv_pmos w=0.5u l=17.9u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; step from code 0 to 1
-XLB1 nb gb1 vdd vdd sg13_hv_pmos w=0.5u l=17.9u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; same leg, side b
-XLA2 na ga2 vdd vdd sg13_hv_pmos w=0.5u l=13u as=0.3p ad=0.3p ps=2.2u pd=2.2u    ; step from code 1 to 2
-XLB2 nb gb2 vdd vdd sg13_hv_pmos w=0.5u l=13u as=0.3p ad=0.3p ps=2.2u pd=2.2u    ; same leg, side b
-XLA3 na ga3 vdd vdd sg13_hv_pmos w=0.5u l=11.1u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; step from code 2 to 3
-XLB3 nb gb3 vdd vdd sg13_hv_pmos w=0.5u l=11.1u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; same leg, side b
-XLA4 na ga4 vdd vdd sg13_hv_pmos w=0.5u l=8.9u as=0.3p ad=0.3p ps=2.2u pd=2.2u    ; step from code 3 to 4
-XLB4 nb gb4 vdd vdd sg13_hv_pmos w=0.5u l=8.9u as=0.3p ad=0.3p ps=2.2u pd=2.2u    ; same leg, side b
-XLA5 na ga5 vdd vdd sg13_hv_pmos w=0.5u l=3.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; step from code 4 to 5
-XLB5 nb gb5 vdd vdd sg13_hv_pmos w=0.5u l=3.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; same leg, side b
-XLA6 na ga6 vdd vdd sg13_hv_pmos w=0.74u l=3.5u as=0.3p ad=0.3p ps=2.3u pd=2.3u  ; step from code 5 to 6
-XLB6 nb gb6 vdd vdd sg13_hv_pmos w=0.74u l=3.5u as=0.3p ad=0.3p ps=2.3u pd=2.3u  ; same leg, side b
-XLA7 na ga7 vdd vdd sg13_hv_pmos w=1.11u l=3.5u as=0.4p ad=0.4p ps=2.6u pd=2.6u  ; step from code 6 to 7
-XLB7 nb gb7 vdd vdd sg13_hv_pmos w=1.11u l=3.5u as=0.4p ad=0.4p ps=2.6u pd=2.6u  ; same leg, side b
+XLA1 na ga1 vdd vdd sg13_hv_pmos w=0.5u l=22.8u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; step from code 0 to 1
+XLB1 nb gb1 vdd vdd sg13_hv_pmos w=0.5u l=22.8u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; same leg, side b
+XLA2 na ga2 vdd vdd sg13_hv_pmos w=0.5u l=15.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u    ; step from code 1 to 2
+XLB2 nb gb2 vdd vdd sg13_hv_pmos w=0.5u l=15.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u    ; same leg, side b
+XLA3 na ga3 vdd vdd sg13_hv_pmos w=0.5u l=13.3u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; step from code 2 to 3
+XLB3 nb gb3 vdd vdd sg13_hv_pmos w=0.5u l=13.3u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; same leg, side b
+XLA4 na ga4 vdd vdd sg13_hv_pmos w=0.5u l=10.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u    ; step from code 3 to 4
+XLB4 nb gb4 vdd vdd sg13_hv_pmos w=0.5u l=10.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u    ; same leg, side b
+XLA5 na ga5 vdd vdd sg13_hv_pmos w=0.5u l=4.09u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; step from code 4 to 5
+XLB5 nb gb5 vdd vdd sg13_hv_pmos w=0.5u l=4.09u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; same leg, side b
+XLA6 na ga6 vdd vdd sg13_hv_pmos w=0.645u l=3.5u as=0.3p ad=0.3p ps=2.3u pd=2.3u  ; step from code 5 to 6
+XLB6 nb gb6 vdd vdd sg13_hv_pmos w=0.645u l=3.5u as=0.3p ad=0.3p ps=2.3u pd=2.3u  ; same leg, side b
+XLA7 na ga7 vdd vdd sg13_hv_pmos w=1u l=3.5u as=0.4p ad=0.4p ps=2.6u pd=2.6u  ; step from code 6 to 7
+XLB7 nb gb7 vdd vdd sg13_hv_pmos w=1u l=3.5u as=0.4p ad=0.4p ps=2.6u pd=2.6u  ; same leg, side b
 
 * leg gate switches, to the far node when enabled and to vdd otherwise
 XSNA1 nb e1 ga1 vss sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u  ; gate path only, no DC current

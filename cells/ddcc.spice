@@ -2,7 +2,7 @@
 
 .subckt ddcc y1 y2 y3 x xs gx vclamp ib vdd vss
 
-* tail bias diode, 10 uA drawn out of ib
+* bias diode, 10 uA drawn out of ib
 XMB ib ib vdd vdd sg13_hv_pmos w=7.5u l=1u as=3p ad=3p ps=16u pd=16u $ one unit, low overdrive for tail headroom
 
 * pair 1 tail, 200 uA
@@ -20,61 +20,74 @@ XMT2D cs2 ib vdd vdd sg13_hv_pmos w=37.5u l=1u as=15p ad=15p ps=76u pd=76u $ sam
 * pair 1, y1 against y2
 * Each pair sits in its own well tied to its common source, because with the well at vdd the
 * source would rise above 2.9 V at ss_cold and starve the tail.
-XM1A gx y1 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ 100 um2 a device for offset
-XM1B gx y1 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM1C gx y1 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM1D gx y1 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM2A diode y2 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ matches y1 device
-XM2B diode y2 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM2C diode y2 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM2D diode y2 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM1A foldb y1 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ 100 um2 a device for offset
+XM1B foldb y1 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM1C foldb y1 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM1D foldb y1 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM2A folda y2 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ matches y1 device
+XM2B folda y2 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM2C folda y2 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM2D folda y2 cs1 cs1 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
 
 * pair 2, y3 against xs
-XM3A gx y3 cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ matches pair 1
-XM3B gx y3 cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM3C gx y3 cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM3D gx y3 cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM4A diode xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM4B diode xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM4C diode xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
-XM4D diode xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM3A foldb y3 cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ matches pair 1
+XM3B foldb y3 cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM3C foldb y3 cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM3D foldb y3 cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM4A folda xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM4B folda xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM4C folda xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
+XM4D folda xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
 
-* cascoded mirror load, diode side
-* The stacked diodes put the diode side near 2 V, close to gx, so the y2 and xs devices see
-* about the same drain voltage as the y1 and y3 devices.
-XMCAA diode diode mida vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ wide cascode keeps the diode side low
-XMCAB diode diode mida vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
-XMCAC diode diode mida vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
-XMCAD diode diode mida vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
-XMNAA mida mida vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u $ long, moderate overdrive, keeps load mismatch small
-XMNAB mida mida vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u $ same
-XMNAC mida mida vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u $ same
-XMNAD mida mida vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u $ same
+* mirror top currents, 60 uA a side
+XMPAA diode ib vdd vdd sg13_hv_pmos w=11.25u l=1u as=4.5p ad=4.5p ps=24u pd=24u $ 1.5 units each, 1:6 from the diode
+XMPAB diode ib vdd vdd sg13_hv_pmos w=11.25u l=1u as=4.5p ad=4.5p ps=24u pd=24u $ same
+XMPAC diode ib vdd vdd sg13_hv_pmos w=11.25u l=1u as=4.5p ad=4.5p ps=24u pd=24u $ same
+XMPAD diode ib vdd vdd sg13_hv_pmos w=11.25u l=1u as=4.5p ad=4.5p ps=24u pd=24u $ same
+XMPBA gx ib vdd vdd sg13_hv_pmos w=11.25u l=1u as=4.5p ad=4.5p ps=24u pd=24u $ matches diode side
+XMPBB gx ib vdd vdd sg13_hv_pmos w=11.25u l=1u as=4.5p ad=4.5p ps=24u pd=24u $ same
+XMPBC gx ib vdd vdd sg13_hv_pmos w=11.25u l=1u as=4.5p ad=4.5p ps=24u pd=24u $ same
+XMPBD gx ib vdd vdd sg13_hv_pmos w=11.25u l=1u as=4.5p ad=4.5p ps=24u pd=24u $ same
 
-* cascoded mirror load, output side
-XMCBA gx diode midb vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ matches diode side cascode
-XMCBB gx diode midb vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
-XMCBC gx diode midb vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
-XMCBD gx diode midb vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
-XMNBA midb mida vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u $ matches diode side
-XMNBB midb mida vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u $ same
-XMNBC midb mida vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u $ same
-XMNBD midb mida vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u $ same
+* cascoded mirror load
+* The pair drains fold into the cascode sources, so they sit below 1 V at every corner, and gx
+* is free to sit one X-stage Vsg below vdd.
+XMCAA diode vcn folda vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ wide, low Vgs at 60 uA
+XMCAB diode vcn folda vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
+XMCAC diode vcn folda vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
+XMCAD diode vcn folda vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
+XMCBA gx vcn foldb vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ matches diode side
+XMCBB gx vcn foldb vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
+XMCBC gx vcn foldb vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
+XMCBD gx vcn foldb vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
+XMNAA folda diode vss vss sg13_hv_nmos w=5u l=4u as=2p ad=2p ps=11u pd=11u $ high overdrive, low gm against the pair
+XMNAB folda diode vss vss sg13_hv_nmos w=5u l=4u as=2p ad=2p ps=11u pd=11u $ same
+XMNAC folda diode vss vss sg13_hv_nmos w=5u l=4u as=2p ad=2p ps=11u pd=11u $ same
+XMNAD folda diode vss vss sg13_hv_nmos w=5u l=4u as=2p ad=2p ps=11u pd=11u $ same
+XMNBA foldb diode vss vss sg13_hv_nmos w=5u l=4u as=2p ad=2p ps=11u pd=11u $ matches diode side
+XMNBB foldb diode vss vss sg13_hv_nmos w=5u l=4u as=2p ad=2p ps=11u pd=11u $ same
+XMNBC foldb diode vss vss sg13_hv_nmos w=5u l=4u as=2p ad=2p ps=11u pd=11u $ same
+XMNBD foldb diode vss vss sg13_hv_nmos w=5u l=4u as=2p ad=2p ps=11u pd=11u $ same
+
+* cascode bias
+XMPV vcn ib vdd vdd sg13_hv_pmos w=7.5u l=1u as=3p ad=3p ps=16u pd=16u $ one unit, 10 uA
+XMV1 vcn vcn vstack vss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=9u pd=9u $ two stacked diodes put vcn near 1.9 V
+XMV2 vstack vstack vss vss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=9u pd=9u $ same
 
 * X stage, sources only
-XMXA x gx vdd vdd sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ Vsg near 1.2 V keeps gx low enough for the y1 and y3 devices
-XMXB x gx vdd vdd sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
-XMXC x gx vdd vdd sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
-XMXD x gx vdd vdd sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=41u pd=41u $ same
+XMXA x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ wide and short for gm at x
+XMXB x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
+XMXC x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
+XMXD x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
 
 * keep-alive clamp
-XMKA vss vclamp gx vdd sg13_hv_pmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ wide so gx moves little with clamp current
-XMKB vss vclamp gx vdd sg13_hv_pmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
-XMKC vss vclamp gx vdd sg13_hv_pmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
-XMKD vss vclamp gx vdd sg13_hv_pmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ same
+XMKA vss vclamp gx vdd sg13_hv_pmos w=25u l=0.5u as=10p ad=10p ps=51u pd=51u $ sinks at most the 60 uA top current
+XMKB vss vclamp gx vdd sg13_hv_pmos w=25u l=0.5u as=10p ad=10p ps=51u pd=51u $ same
+XMKC vss vclamp gx vdd sg13_hv_pmos w=25u l=0.5u as=10p ad=10p ps=51u pd=51u $ same
+XMKD vss vclamp gx vdd sg13_hv_pmos w=25u l=0.5u as=10p ad=10p ps=51u pd=51u $ same
 
 * Miller compensation
-XRZ gx comp vss rppd w=2u l=4u b=0 $ about 600 ohm, zero pushed past the x pole
-XCC comp x cap_cmim w=20u l=20u $ about 0.6 pF
+XRZ gx comp vss rppd w=1u l=4u b=0 $ about 1.1 kohm, zero near the x pole
+XCC comp x cap_cmim w=15u l=15u $ about 0.34 pF
 
 .ends ddcc

@@ -3,7 +3,7 @@
 .subckt wake en enb ib ready readyb vdd vss
 
 * timing capacitor and its reset
-XCT ib vss cap_cmim w=18u l=18u $ 0.49 pF, 2.5 uA to vdd/2 in about 340 ns
+XCT ib vss cap_cmim w=12u l=12u $ 0.22 pF, 2.5 uA to vdd/2 in about 150 ns after the tree is up
 XRST ib enb vss vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u $ empties the cap within a few ns of en falling
 
 * threshold near vdd/2
