@@ -8,9 +8,11 @@ XMrc r gc dr vsup sg13_hv_pmos w=20u l=1u ng=4 as=0 ad=0 ps=0 pd=0
 XMout do g vsup vsup sg13_hv_pmos w=20u l=4u ng=4 as=0 ad=0 ps=0 pd=0
 XMoc out gc do vsup sg13_hv_pmos w=20u l=1u ng=4 as=0 ad=0 ps=0 pd=0
 Vgc vsup gc 1.5
-* integrating bench amplifier, unity loop gain near 200 kHz, so the rppd's own pole is far above it
+* bench amplifier, unity loop gain near 200 kHz, so the rppd's own pole is far above it;
+* the 1 Gohm gives it a finite DC gain of 1000 so that the operating point is not singular
 Bop 0 g I = 1u*(v(r) - 1.2)
 Cop g vsup 10p
+Rop g vsup 1g
 .ends iref_source
 
 * differential sine at 1.65 V common mode, 50 ohm a side; amp is the peak differential amplitude

@@ -180,10 +180,15 @@ FLAG_LEVEL = 0.5
 
 
 def bench_dc(folder):
-    data = read_table(os.path.join(folder, "dc.dat"), ["vd", "x", "vref"])
-    error = dc_max_error(data["vd"], data["x"], data["vref"])
-    zero = np.argmin(np.abs(data["vd"]))
-    offset = data["x"][zero] - data["vref"][zero] - abs(data["vd"][zero])
+    """The slow ramp after its settling time, which the deck carries as column tstart."""
+    data = read_table(os.path.join(folder, "dc.dat"), ["time", "vd", "x", "vref", "tstart"])
+    keep = data["time"] >= constant(data["tstart"], "tstart")
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("too few points after the settling time")
+    vd, x, vref = data["vd"][keep], data["x"][keep], data["vref"][keep]
+    error = dc_max_error(vd, x, vref)
+    zero = np.argmin(np.abs(vd))
+    offset = x[zero] - vref[zero] - abs(vd[zero])
     return {"max_err_mv": error * 1e3, "offset_mv": offset * 1e3}
 
 

@@ -177,6 +177,30 @@ def test_burst_bench_times_both_edges(tmp_path):
 
 # bad input
 
+def write_dc_ramp(path, offset_after, offset_before=0.0):
+    """A ramp that settles at 1 us: x = vref + |vd| + offset, with its own offset before."""
+    time = np.linspace(0, 9e-6, 901)
+    vd = np.interp(time, [0, 1e-6, 9e-6], [-0.2, -0.2, 0.2])
+    x = 1.65 + np.abs(vd) + np.where(time >= 1e-6, offset_after, offset_before)
+    rows = ["time vd x vref tstart"]
+    rows += [f"{t:.9e} {v:.6e} {y:.9e} 1.65 1e-6" for t, v, y in zip(time, vd, x)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_dc_bench_reads_the_ramp_after_settling(tmp_path):
+    write_dc_ramp(tmp_path / "dc.dat", offset_after=2e-3, offset_before=50e-3)
+    figures = measure.bench_dc(str(tmp_path))
+    assert figures["max_err_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_dc_bench_keeps_the_sign_of_the_offset(tmp_path):
+    write_dc_ramp(tmp_path / "dc.dat", offset_after=-3e-3)
+    figures = measure.bench_dc(str(tmp_path))
+    assert figures["max_err_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(-3.0, abs=1e-3)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_burst(str(tmp_path))
@@ -184,14 +208,14 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_line_fails(tmp_path):
-    (tmp_path / "dc.dat").write_text("vd x vref\n0 1.65 1.65\n0.1 1.75 nonsense\n")
+    (tmp_path / "dc.dat").write_text("time vd x vref tstart\n0 0 1.65 1.65 0\n1 0.1 1.75 nonsense 0\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(str(tmp_path))
     assert measure.main(["measure", "dc", str(tmp_path)]) == 1
 
 
 def test_missing_column_fails(tmp_path):
-    (tmp_path / "dc.dat").write_text("vd x\n0 1.65\n0.1 1.75\n")
+    (tmp_path / "dc.dat").write_text("time vd x\n0 0 1.65\n1 0.1 1.75\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(str(tmp_path))
 
