@@ -2,19 +2,19 @@
 .subckt averager x avg vref ready readyb vdd vss
 
 * series resistor, 7 pieces of about 10 kohm
-XR1 x   r1  vss rppd w=1u l=38.2u b=0    ; 70 kohm with C1 gives tau near 70 ns
-XR2 r1  r2  vss rppd w=1u l=38.2u b=0    ; same piece
-XR3 r2  r3  vss rppd w=1u l=38.2u b=0    ; same piece
-XR4 r3  r4  vss rppd w=1u l=38.2u b=0    ; same piece
-XR5 r4  r5  vss rppd w=1u l=38.2u b=0    ; same piece
-XR6 r5  r6  vss rppd w=1u l=38.2u b=0    ; same piece
-XR7 r6  avg vss rppd w=1u l=38.2u b=0    ; same piece
+XR1 x   r1  vss rppd w=1u l=38.2u b=0 $ 70 kohm with C1 gives tau near 70 ns
+XR2 r1  r2  vss rppd w=1u l=38.2u b=0 $ same piece
+XR3 r2  r3  vss rppd w=1u l=38.2u b=0 $ same piece
+XR4 r3  r4  vss rppd w=1u l=38.2u b=0 $ same piece
+XR5 r4  r5  vss rppd w=1u l=38.2u b=0 $ same piece
+XR6 r5  r6  vss rppd w=1u l=38.2u b=0 $ same piece
+XR7 r6  avg vss rppd w=1u l=38.2u b=0 $ same piece
 
 * filter capacitor
-XC1 avg vss cap_cmim w=25.8u l=25.8u     ; 1.0 pF, ripple 0.5 mV at 100 MHz
+XC1 avg vss cap_cmim w=25.8u l=25.8u $ 1.0 pF, ripple 0.5 mV at 100 MHz
 
 * clamp to vref while ready is low
-XN1 avg readyb vref vss sg13_hv_nmos w=1u l=0.5u as=0.5u ad=0.5u ps=3u pd=3u         ; few kohm is plenty against 70 kohm
-XP1 avg ready  vref vdd sg13_hv_pmos w=1.3u l=0.5u as=0.65u ad=0.65u ps=3.6u pd=3.6u ; wider to cancel the NMOS charge on release
+XN1 avg readyb vref vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ few kohm is plenty against 70 kohm
+XP1 avg ready  vref vdd sg13_hv_pmos w=1.3u l=0.5u as=0.65p ad=0.65p ps=3.6u pd=3.6u $ wider to cancel the NMOS charge on release
 
 .ends averager

@@ -43,10 +43,10 @@ def segments():
 
 def transmission_gate(name, a, b, on, off):
     return [
-        f"XN{name} {a} {on} {b} vss sg13_hv_nmos w=1u l=0.5u as=0.5u ad=0.5u ps=3u pd=3u"
-        "    ; the tap drives only a gate",
-        f"XP{name} {a} {off} {b} vdd sg13_hv_pmos w=2u l=0.5u as=1u ad=1u ps=5u pd=5u"
-        "    ; passes the tap near 1.7 V at 3.0 V",
+        f"XN{name} {a} {on} {b} vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u"
+        " $ the tap drives only a gate",
+        f"XP{name} {a} {off} {b} vdd sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u"
+        " $ passes the tap near 1.7 V at 3.0 V",
     ]
 
 
@@ -74,7 +74,7 @@ def netlist():
             b = node_top if piece == pieces - 1 else f"s{code}_{piece + 1}"
             lines.append(
                 f"XR{code}_{piece} {b} {a} vss rppd w={WIDTH_UM:g}u l={length}u b=0"
-                f"    ; segment {code}, {resistance / pieces:.0f} ohm"
+                f" $ segment {code}, {resistance / pieces:.0f} ohm"
             )
         node_below = node_top
 
