@@ -90,7 +90,16 @@ def netlist():
     lines += ["", "* third level, c2"]
     lines += transmission_gate("c0", "n0", "tap", "c2b", "c2")
     lines += transmission_gate("c1", "n1", "tap", "c2", "c2b")
-    lines += ["", ".ends ladder", ""]
+    lines += [
+        "",
+        "* tap hold",
+        "* The comparator's large input pair couples avg's steps into the tap through its tail,",
+        "* and the tree leaves the tap at tens of kohm, so a capacitor holds it.",
+        "XCtap tap vss cap_cmim w=36.5u l=36.5u $ 2 pF, ten times the gate coupling",
+        "",
+        ".ends ladder",
+        "",
+    ]
     return "\n".join(lines)
 
 
