@@ -1,28 +1,5 @@
 * pm: loop gain of the conveyor holding x, broken at its sense gate, vd = +100 mV and -100 mV
-.include cells/ddcc.spice
-.include cells/rectifier.spice
-.include cells/bias.spice
-.include cells/averager.spice
-.include benches/fixture.inc
-
-* rectifier with its bias and averager load; sense pins brought out
-.subckt loaded_core vd xsa xsb x vdd vsup
-Xiref iref vsup iref_source
-Xbias iref vdd 0 ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb vclamp gsink vdd 0 bias
-Xrect inp inn vref x xsa xsb gxa gxb vclamp gsink ib_a ib_b ib_sink vdd 0 rectifier
-Xavg x avg vref vdd 0 vdd 0 averager
-Vref vref 0 1.65
-Bp sp 0 V = 1.65 + v(vd)/2
-Bn sn 0 V = 1.65 - v(vd)/2
-Rp sp inp 50
-Rn sn inn 50
-Cw_x x 0 60f
-* loads the bias would otherwise see
-Rcmp ib_cmp 0 100k
-Rstr ib_str vref 20k
-Cwake ib_wake 0 1p
-Rwake ib_wake 0 100k
-.ends loaded_core
+.include benches/core.inc
 
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
