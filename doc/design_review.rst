@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it by hand and from the kit's model files. No simulation was run for
+the review itself. Each finding below was then fixed in the plan, and the
+table gives the failing case, its severity, the fix, and the bench or row that
+now covers it. A second reading of the plan and the specification added the
+two code cases at the end. Every figure in the status column names the run
+that made it; all of them come from the schematic at the typical corner unless
+the column says otherwise.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - A fixed comparator hysteresis of 8.6 mV gives 9.8 dB at code 0 and
+       0.8 dB at code 7, so the hysteresis row fails at five codes. At code 0
+       the deassert level falls to about 4 mV at avg, close to the no-input
+       level set by the larger conveyor offset, so some parts never deassert
+       after the signal is lost.
+     - serious
+     - The cross-coupled load is split into legs that the code selects, so
+       the hysteresis scales with the threshold (Vh_n = 0.27 (2/pi) A_n). The
+       taps sit at G_n (2/pi) A_n - Vh_n/2.
+     - The hysteresis row (hyst bench at codes 0, 4 and 7, every corner), the
+       project rows for the other codes, and burst_deassert_code0 (a burst at
+       code 0, then no input). STATUS_1
+   * - 2
+     - The losing conveyor must integrate its error up to the full sink
+       current before x turns. With a clamp just past turn-off the handover
+       takes 1.35 ns at 100 mV, which costs 9% of the mean at 50 MHz.
+     - serious
+     - A keep-alive clamp from a replica of the sink bias holds the loser at a
+       set fraction of the sink current, and the X stage works near moderate
+       inversion.
+     - rectifier_50m and rectifier_100m rows, and the handover_time row, which
+       prints the handover from the rect bench at every corner including
+       ss_cold. STATUS_2
+   * - 3
+     - In power-down the X-stage gates keep their running charge, so at
+       ff_hot the holding X stage drives tens of uA from x through the
+       averager into the vref clamp.
+     - serious
+     - Each X-stage gate and the keep-alive clamp get a switch to vdd, and the
+       sink gates go to vss.
+     - idd_powerdown row, with the ipd bench entering power-down from a
+       running state with the input present. STATUS_3
+   * - 4
+     - A threshold ramp that returns only to 35 mV never deasserts at the fast
+       corner or in a quarter of the mismatch samples, so both detection rows
+       fail as checks that cannot run.
+     - serious
+     - The sampled thresh bench ramps up only and stops after the assert. A
+       separate hyst bench ramps 0.4 to 1.3 of nominal and back and stops
+       after the deassert. A missing crossing fails only its own figure.
+     - threshold_code4 and hysteresis rows, and the measurement tests with a
+       missing crossing (tests/test_measure.py). STATUS_4
+   * - 5
+     - losctl raised valid 160 cycles after en, which is 1.029 us, after the
+       1 us limit.
+     - serious
+     - valid rises 128 cycles (823 ns) after en.
+     - The losctl description gives 128 cycles. The logic and its bench are
+       not built yet and stand in the pending list.
+   * - 6
+     - The threshold budget did not add up, the ripple line was missing, and
+       the per-instance length mismatch raises the conveyor sigma.
+     - serious
+     - Random terms add as a root sum of squares at 3 sigma, systematic terms
+       linearly, with a ripple line. Devices are split into four or more
+       instances, and both sigmas are measured early.
+     - threshold_code4 row (20 samples, every corner) and the error budget
+       with the sigmas of ``make sigma``. STATUS_6
+   * - 7
+     - Changing code 3 to 4 while running can pass the tree through code 0
+       during the level shifters' skew and leave the comparator latched.
+     - minor
+     - The code changes only in power-down, or through losctl, which holds en
+       low for at least 200 ns.
+     - The rule is in the losctl description. The bench case of a code change
+       through losctl is not built yet and stands in the pending list.
+   * - 8
+     - The CI estimate counted only the sampled threshold runs and came to
+       about 40 minutes with everything else.
+     - minor
+     - Short split ramps stopped after their crossing, faults aimed at the
+       short dc bench, and one ss_cold threshold run timed.
+     - The timing in the verification notes. STATUS_8
+
+Cases on the code pins
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - 9
+     - Only codes 0, 4 and 7 were ever run, and those three do not change when
+       code[0] and code[1] are swapped. A swapped bit, or a wrong tap or
+       hysteresis leg at codes 1, 2, 3, 5 or 6, would pass every row.
+     - The hyst bench runs at all eight codes at typical. Project rows hold
+       each code's assert amplitude within 25% of its nominal and its
+       hysteresis within 1.5 to 4 dB.
+     - Rows assert_code0 to assert_code7 and hysteresis_other_codes.
+       STATUS_9
+   * - 10
+     - A code change through losctl drops en for 200 ns. If valid follows the
+       user's enable, sd falls meanwhile and reports a loss of signal that
+       never happened. If sd is frozen instead, it can be stale when valid
+       returns.
+     - valid falls in the cycle in which losctl lowers en, for any reason.
+       sd holds while valid is low and is loaded from the synchronised flag
+       in the cycle in which valid rises.
+     - The rule is in the losctl description. The logic and its bench are not
+       built yet, so the case stands in the pending list.
