@@ -10,4 +10,4 @@ The junction areas were written as `as=10u`, which ngspice reads as 10e-6 m2 (10
 
 ## Fix
 
-Areas are given in square metres with the `p` suffix (`as=10p` is 10 um2), perimeters stay in `u`. Note that averager.spice still writes `as=0.5u`, which has the same fault.
+Areas are given in square metres with the `p` suffix (`as=10p` is 10 um2), perimeters stay in `u`. The averager, comparator and string switches had the same fault and were given `p` areas as well.

@@ -23,6 +23,8 @@ At ff_hot (3.6 V) the same stage has a smaller Vsg, gx rises above 2.6 V and the
 
 With a PMOS input at 1.65 V common mode and the X-stage gate driven straight from the mirror output, the X stage must drop at least vdd minus about 2.35 V across its gate. That is 1.25 V at 3.6 V, which forces strong inversion, a low gm at x and a large gate swing at handover. The handover swing (about 0.3 V from keep-alive to full current) is far from the 40 mV that the crossover budget assumed.
 
-## Fix (not done yet)
+## Fix
 
 The first stage needs an output level that follows the X-stage Vsg instead of the input common mode. Two candidates are a folded cascode (pair drains into NMOS cascode sources, PMOS mirror on top, so gx sits one PMOS Vsg below vdd) or a PMOS level shift between the mirror output and gx. Either one lets the X stage run near moderate inversion, which raises the x pole and shrinks the handover swing. The pin list of ddcc does not need to change.
+
+The folded cascode was taken. The pair drains now fold into NMOS cascode sources below 1 V, and gx hangs from a PMOS mirror one X-stage Vsg below vdd, so the X stage runs at 4 x 50u/0.5u.
