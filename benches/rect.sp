@@ -1,9 +1,9 @@
-* rect: mean rectified output for a 100 mV peak sine at fin
-.param code=4 fin=50e6
+* rect: mean rectified output for a sine of peak apk at fin
+.param code=4 fin=50e6 apk=0.1
 .include benches/macro.inc
 .include benches/code.inc
 Ven enlevel 0 1
-Vamp amp 0 0.1
+Vamp amp 0 {apk}
 Xin amp inp inn input_drive fin={fin}
 
 * parameters as constant columns for the measurement

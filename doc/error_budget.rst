@@ -1,0 +1,69 @@
+Threshold error budget
+======================
+
+The flag must trip within 25% of the programmed amplitude, with no trim,
+in the worst of 20 mismatch samples at every corner. This page splits that
+25% at code 4 (50 mV peak, so 1% is 0.32 mV at avg) among the sources that
+move the trip point, and keeps the figures that have been measured since.
+
+The random terms are independent, so they add as a root sum of squares. We
+take them at 3 sigma, which lets all 20 samples of a corner pass with about
+95% confidence. The systematic terms add linearly on top.
+
+Budget
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 52 10
+
+   * - Source
+     - Basis
+     - Budget
+   * - Conveyor and comparator offset (random)
+     - sigma of the mean of the two conveyors 1.0 mV, comparator 0.7 mV,
+       root sum of squares 1.22 mV, taken at 3 sigma
+     - 11.5%
+   * - Conveyor systematic offset
+     - drift over corners and supply after the typical tap setting, 0.5 mV
+     - 1.6%
+   * - Rectifier gain loss
+     - bandwidth and crossover loss at 50 MHz, spread over corners after the
+       typical tap setting
+     - 4%
+   * - String mismatch
+     - tap ratio 0.5%, string current mirror 1%, reference tracking 0.5%
+     - 2%
+   * - Hysteresis spread
+     - half of Vh at plus and minus 25%
+     - 3.4%
+   * - Averager ripple
+     - 0.5 mV crest at 50 mV, up to 0.6 mV at the fast corner
+     - 1.9%
+   * - Total (limit 25%)
+     -
+     - 24.4%
+
+Why the conveyor term is a mean
+-------------------------------
+
+With no input, x sits at vref plus the larger of the two conveyors'
+offsets, and with a signal the two conveyors take turns. The averaged level
+therefore moves with the mean of the two offsets, whose sigma is the single
+conveyor's divided by the square root of two. Each conveyor's pairs are
+100 um2 a device, split into four instances so that the kit's per-instance
+length term averages out, and the mirror loads run at high overdrive so that
+they add little.
+
+Measured figures
+----------------
+
+MEASURED
+
+Where a line misses
+-------------------
+
+The budget has almost no reserve. A random sigma above its line is met by
+larger input devices. A gain loss above its line is met by the conveyor's
+speed, because a handover time t_d costs about 2 pi^2 f^2 t_d^2 of the mean
+at frequency f, so t_d must stay under 0.6 ns at 50 MHz.

@@ -1,0 +1,78 @@
+Verification
+============
+
+Every figure of the specification is made by a plain ngspice testbench under
+benches/ and judged by ``signoff``, which runs the benches at the corners of
+signoff/ocadet.limits.toml and compares each printed figure with its limit.
+What ngspice's ``meas`` cannot make (mean rectified level, handover time,
+ramp crossings, burst timing, phase margin) is computed by ocadet/measure.py
+as the bench's post script. Its tests are in tests/test_measure.py.
+
+Every bench drives the whole macro, or the part named below, through the
+same fixtures (benches/fixture.inc): the input through 50 ohm a side at
+1.65 V common mode, iref as 1.2 V over a kit rppd of 120 kohm copied out by a
+bench PMOS mirror at the same corner, and the 1.2 V logic pins behind
+1 kohm.
+
+Testbenches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - dc
+     - vd held at -200 mV for 1 us, then a ramp to +200 mV over 8 us
+     - max_err_mv, offset_mv
+   * - rect
+     - a sine of peak ``apk`` (100 mV unless set) at ``fin``, 400 ns
+     - mean_ratio, handover_ns, delay_ns
+   * - thresh
+     - 50 MHz at the code's amplitude, ramped from 0.7 to 1.3 of nominal
+       over 4 us, stopped after the assert
+     - assert_mv
+   * - hyst
+     - 50 MHz, 0.4 to 1.3 of nominal and back at the same slope, stopped
+       after the deassert
+     - assert_mv, deassert_mv, hyst_db
+   * - burst
+     - 1 us quiet, 2 us of 100 mV peak at 50 MHz, 2 us quiet
+     - t_assert_ns, t_deassert_ns
+   * - wake
+     - en rises with 100 mV at code 4, falls, and rises again with no input
+       at code 0
+     - t_valid_ns, false_asserts
+   * - idd, ipd
+     - running with 100 mV at the input; power-down entered from the
+       running state
+     - active_ma, pd_na
+   * - pm
+     - loop broken at the sense gate of the conveyor holding x, vd of plus
+       and minus 100 mV
+     - pm_deg
+   * - offset_rect
+     - the loaded rectifier core at vd of plus and minus 50 mV (DC)
+     - offset_a_mv, offset_b_mv, offset_mean_mv
+   * - offset_cmp
+     - the comparator alone, avg ramped 20 mV past a fixed tap and back
+     - offset_mv, hysteresis_mv
+
+The two offset benches carry no rows. ``make sigma`` runs each of them over
+20 fixed-seed mismatch samples at typical, and the error budget records the
+result.
+
+Planted faults
+--------------
+
+tests/faults/swap_y1_y2.patch crosses Y1 and Y2 of conveyor A, a wiring slip
+that leaves both conveyors computing vref - vd. It is aimed at dc_transfer.
+
+FAULTS
+
+Run time
+--------
+
+TIMING
