@@ -17,6 +17,8 @@ Bn sn 0 V = 1.65 - v(vd)/2
 Rp sp inp 50
 Rn sn inn 50
 Cw_x x 0 60f
+Cw_gxa gxa 0 8f
+Cw_gxb gxb 0 8f
 * loads the bias would otherwise see
 Rcmp ib_cmp 0 100k
 Rstr ib_str vref 20k
