@@ -18,6 +18,8 @@ Once the cascodes stay on, the limit is the gate of the new winner's X stage. It
 | 2 | tops 200 uA a side, 2 um mirror lengths, bottom mirror 4 x 24u/4u | 0.557 | dc error 2.82 mV, phase margin 32.0 deg, 2.35 mA, offset sigma of the mean 1.03 mV |
 | 3 | attempt 2 with a stronger keep-alive replica (20u/9.1u) | 0.94 to 1.03 | dc error 14.9 mV at vd = 0, so rejected |
 
+All figures are from the schematic at tt. Attempts 1 and 2 come from `signoff sim signoff/ocadet.toml` with the rect, dc, pm and idd benches and offset_rect over 20 samples. Attempt 3 and the other variants below come from hand-run decks of the loaded core (benches/core.inc) with a 50 MHz sine, which gave 0.4006 for attempt 1 against the bench's 0.400.
+
 Attempt 2 is in the design. Attempt 3 shows that a loser held near a quarter of the sink would meet the mean, but a replica that sets the loser's gate cannot do it without making both conveyors conduct near zero input, which rounds the DC transfer. Tails of 100 uA reached 55 deg of phase margin but only 0.47 to 0.50 of the mean. A smaller Miller capacitor or a moved zero cost phase margin (17 to 38 deg).
 
 ## Next step
