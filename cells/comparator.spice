@@ -1,12 +1,12 @@
 * Ocadet comparator: NMOS pair, cross-coupled PMOS load with code-selected legs, gated output
 .subckt comparator inp inm out c0 c0b c1 c1b c2 c2b ready readyb ib vdd vss
 
-* tail mirror, 10 uA in, 40 uA tail
+* tail mirror
 XD1 ib ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ long L for mirror accuracy
 XD2 ib ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
 XD3 ib ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
 XD4 ib ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
-XT1 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ 16 units give 4x
+XT1 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ 28 units give 70 uA
 XT2 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
 XT3 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
 XT4 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
@@ -22,52 +22,80 @@ XT13 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
 XT14 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
 XT15 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
 XT16 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT17 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT18 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT19 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT20 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT21 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT22 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT23 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT24 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT25 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT26 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT27 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+XT28 tail ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same unit
+
+* cascode bias
+XCN vbp ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ one tail unit, 2.5 uA
+XCP1 vbp vbp vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ plain mirror, no matching needed
+XCP2 vcas vbp vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ same
+XCK vcas vcas tail vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ weak and long, so the pair keeps about 0.3 V of drain headroom
+* A flip couples into vcas through the cascodes and on through the pair into both inputs,
+* so a capacitor holds vcas.
+XCV vcas vss cap_cmim w=16.3u l=16.3u $ 0.4 pF, twenty times the cascode gates
 
 * input pair
-XM1a na inp tail vss sg13_hv_nmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62u pd=41.5u $ 480 um2 a side for 0.45 mV sigma
-XM1b na inp tail vss sg13_hv_nmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62u pd=41.5u $ same unit
-XM1c na inp tail vss sg13_hv_nmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62u pd=41.5u $ same unit
-XM1d na inp tail vss sg13_hv_nmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62u pd=41.5u $ same unit
-XM2a nb inm tail vss sg13_hv_nmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62u pd=41.5u $ same unit
-XM2b nb inm tail vss sg13_hv_nmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62u pd=41.5u $ same unit
-XM2c nb inm tail vss sg13_hv_nmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62u pd=41.5u $ same unit
-XM2d nb inm tail vss sg13_hv_nmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62u pd=41.5u $ same unit
+XM1a da inp tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ 480 um2 a side for 0.45 mV sigma
+XM1b da inp tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ same unit
+XM1c da inp tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ same unit
+XM1d da inp tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ same unit
+XM2a db inm tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ same unit
+XM2b db inm tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ same unit
+XM2c db inm tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ same unit
+XM2d db inm tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ same unit
+
+* cascodes
+XCA1 na vcas da vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ narrow, adds little to na and nb
+XCA2 na vcas da vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ same
+XCB1 nb vcas db vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ same
+XCB2 nb vcas db vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ same
 
 * diode loads
-XPA1 na na vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ strong inversion keeps load mismatch low
-XPA2 na na vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ same unit
-XPA3 na na vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ same unit
-XPA4 na na vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ same unit
-XPB1 nb nb vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ same unit
-XPB2 nb nb vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ same unit
-XPB3 nb nb vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ same unit
-XPB4 nb nb vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ same unit
+XPA1 na na vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ small unit for speed, 5.8 um2 a side for load mismatch
+XPA2 na na vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
+XPA3 na na vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
+XPA4 na na vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
+XPB1 nb nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
+XPB2 nb nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
+XPB3 nb nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
+XPB4 nb nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
 
-* cross-coupled base, sets the code 0 hysteresis
-XXA1 na nb vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u $ 1.014 of the diode, about 3.4 mV
-XXA2 na nb vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u $ same unit
-XXA3 na nb vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u $ same unit
-XXA4 na nb vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u $ same unit
-XXB1 nb na vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u $ same unit
-XXB2 nb na vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u $ same unit
-XXB3 nb na vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u $ same unit
-XXB4 nb na vdd vdd sg13_hv_pmos w=3.55u l=3.5u as=1.8p ad=1.8p ps=8.2u pd=8.2u $ same unit
+* cross-coupled base
+XXA1 na nb vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ 1.025 of the diode, sets code 0
+XXA2 na nb vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
+XXA3 na nb vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
+XXA4 na nb vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
+XXB1 nb na vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
+XXB2 nb na vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
+XXB3 nb na vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
+XXB4 nb na vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
 
 * cross-coupled legs, leg k joins while code >= k
-XLA1 na ga1 vdd vdd sg13_hv_pmos w=0.5u l=22.8u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ step from code 0 to 1
-XLB1 nb gb1 vdd vdd sg13_hv_pmos w=0.5u l=22.8u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ same leg, side b
-XLA2 na ga2 vdd vdd sg13_hv_pmos w=0.5u l=15.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ step from code 1 to 2
-XLB2 nb gb2 vdd vdd sg13_hv_pmos w=0.5u l=15.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ same leg, side b
-XLA3 na ga3 vdd vdd sg13_hv_pmos w=0.5u l=13.3u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ step from code 2 to 3
-XLB3 nb gb3 vdd vdd sg13_hv_pmos w=0.5u l=13.3u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ same leg, side b
-XLA4 na ga4 vdd vdd sg13_hv_pmos w=0.5u l=10.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ step from code 3 to 4
-XLB4 nb gb4 vdd vdd sg13_hv_pmos w=0.5u l=10.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ same leg, side b
-XLA5 na ga5 vdd vdd sg13_hv_pmos w=0.5u l=4.09u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ step from code 4 to 5
-XLB5 nb gb5 vdd vdd sg13_hv_pmos w=0.5u l=4.09u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ same leg, side b
-XLA6 na ga6 vdd vdd sg13_hv_pmos w=0.645u l=3.5u as=0.3p ad=0.3p ps=2.3u pd=2.3u $ step from code 5 to 6
-XLB6 nb gb6 vdd vdd sg13_hv_pmos w=0.645u l=3.5u as=0.3p ad=0.3p ps=2.3u pd=2.3u $ same leg, side b
-XLA7 na ga7 vdd vdd sg13_hv_pmos w=1u l=3.5u as=0.4p ad=0.4p ps=2.6u pd=2.6u $ step from code 6 to 7
-XLB7 nb gb7 vdd vdd sg13_hv_pmos w=1u l=3.5u as=0.4p ad=0.4p ps=2.6u pd=2.6u $ same leg, side b
+* Legs are minimum width so that each one adds little gate load to na and nb.
+XLA1 na ga1 vdd vdd sg13_hv_pmos w=0.3u l=7.66u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 0 to 1
+XLB1 nb gb1 vdd vdd sg13_hv_pmos w=0.3u l=7.66u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA2 na ga2 vdd vdd sg13_hv_pmos w=0.3u l=5.36u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 1 to 2
+XLB2 nb gb2 vdd vdd sg13_hv_pmos w=0.3u l=5.36u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA3 na ga3 vdd vdd sg13_hv_pmos w=0.3u l=4.72u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 2 to 3
+XLB3 nb gb3 vdd vdd sg13_hv_pmos w=0.3u l=4.72u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA4 na ga4 vdd vdd sg13_hv_pmos w=0.3u l=3.89u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 3 to 4
+XLB4 nb gb4 vdd vdd sg13_hv_pmos w=0.3u l=3.89u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA5 na ga5 vdd vdd sg13_hv_pmos w=0.3u l=1.58u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 4 to 5
+XLB5 nb gb5 vdd vdd sg13_hv_pmos w=0.3u l=1.58u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA6 na ga6 vdd vdd sg13_hv_pmos w=0.32u l=1.2u as=0.16p ad=0.16p ps=1.64u pd=1.64u $ step from code 5 to 6
+XLB6 nb gb6 vdd vdd sg13_hv_pmos w=0.32u l=1.2u as=0.16p ad=0.16p ps=1.64u pd=1.64u $ same leg, side b
+XLA7 na ga7 vdd vdd sg13_hv_pmos w=0.525u l=1.2u as=0.263p ad=0.263p ps=2.05u pd=2.05u $ step from code 6 to 7
+XLB7 nb gb7 vdd vdd sg13_hv_pmos w=0.525u l=1.2u as=0.263p ad=0.263p ps=2.05u pd=2.05u $ same leg, side b
 
 * leg gate switches, to the far node when enabled and to vdd otherwise
 XSNA1 nb e1 ga1 vss sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ gate path only, no DC current
@@ -171,10 +199,10 @@ XI7P e7 e7b vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ same
 XI7N e7 e7b vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ same
 
 * second stage, differential to single-ended
-XO1 o1 na vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ one diode unit, 5 uA
-XO2 o1 na vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ second unit, 10 uA
-XO3 o2 nb vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ mirror of XO1
-XO4 o2 nb vdd vdd sg13_hv_pmos w=3.5u l=3.5u as=1.8p ad=1.8p ps=8u pd=8u $ mirror of XO2
+XO1 o1 na vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ load unit, mirrors a share of side a
+XO2 o1 na vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ second unit
+XO3 o2 nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ mirror of XO1
+XO4 o2 nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ mirror of XO2
 XO5 o1 o1 vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ NMOS mirror, short L for speed
 XO6 o2 o1 vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ same
 XO7 o2 ready vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ holds o2 high, so out low, while not ready
