@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases
-through it by hand and from the kit's model files. No simulation was run for
-the review itself. Each finding below was then fixed in the plan, and the
-table gives the failing case, its severity, the fix, and the bench or row that
-now covers it. A second reading of the plan and the specification added the
-two code cases at the end. Every figure in the status column names the run
-that made it; all of them come from the schematic at the typical corner unless
-the column says otherwise.
+The review of the plan found the faults below before any circuit was drawn,
+by working concrete cases through the plan, the specification and the kit's
+model files; no simulation was run for it. Each finding was then fixed in the
+plan. The table gives the failing case, its severity, the fix, and the bench
+or row that now covers it. A second reading of the plan and the specification
+added the two code cases at the end. Every figure in the status column names
+the run that made it; all of them come from the schematic at the typical
+corner unless the column says otherwise.
 
 Findings on the plan
 --------------------
