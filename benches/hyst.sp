@@ -1,9 +1,12 @@
-* hyst: ramp 0.4 to 1.3 of nominal and back at the same slope, stopped after the deassert
+* hyst: ramp 0.4 to top (1.3) of nominal and back at 0.3 of nominal a microsecond, stopped after the deassert
 .param code=4
+.param top=1.3
+.param tramp={3u*(top - 0.4)/0.9}
+.csparam tstop={2*tramp}
 .include benches/macro.inc
 .include benches/code.inc
 Ven enlevel 0 1
-Vamp amp 0 PWL(0 {0.4*anom} 3u {1.3*anom} 6u {0.4*anom})
+Vamp amp 0 PWL(0 {0.4*anom} {tramp} {top*anom} {2*tramp} {0.4*anom})
 Xin amp inp inn input_drive fin=50e6
 
 * stop marker: high once the flag has asserted and fallen again
@@ -16,7 +19,7 @@ Bdone done 0 V = v(seen) > 0.5 && v(flag) < 0.3 ? 1 : 0
 .control
 save v(amp) v(flag) v(vddl) v(done)
 stop when v(done) > 0.5
-tran 0.2n 6u 0 0.2n
+tran 0.2n $&tstop 0 0.2n
 set wr_singlescale
 set wr_vecnames
 let amp = v(amp)

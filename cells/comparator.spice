@@ -88,12 +88,12 @@ XLA2 na ga2 vdd vdd sg13_hv_pmos w=0.3u l=5.36u as=0.15p ad=0.15p ps=1.6u pd=1.6
 XLB2 nb gb2 vdd vdd sg13_hv_pmos w=0.3u l=5.36u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
 XLA3 na ga3 vdd vdd sg13_hv_pmos w=0.3u l=4.72u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 2 to 3
 XLB3 nb gb3 vdd vdd sg13_hv_pmos w=0.3u l=4.72u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
-XLA4 na ga4 vdd vdd sg13_hv_pmos w=0.3u l=3.89u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 3 to 4
-XLB4 nb gb4 vdd vdd sg13_hv_pmos w=0.3u l=3.89u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
-XLA5 na ga5 vdd vdd sg13_hv_pmos w=0.3u l=1.58u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 4 to 5
-XLB5 nb gb5 vdd vdd sg13_hv_pmos w=0.3u l=1.58u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
-XLA6 na ga6 vdd vdd sg13_hv_pmos w=0.32u l=1.2u as=0.16p ad=0.16p ps=1.64u pd=1.64u $ step from code 5 to 6
-XLB6 nb gb6 vdd vdd sg13_hv_pmos w=0.32u l=1.2u as=0.16p ad=0.16p ps=1.64u pd=1.64u $ same leg, side b
+XLA4 na ga4 vdd vdd sg13_hv_pmos w=0.3u l=12u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 3 to 4
+XLB4 nb gb4 vdd vdd sg13_hv_pmos w=0.3u l=12u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA5 na ga5 vdd vdd sg13_hv_pmos w=0.3u l=2.33u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 4 to 5
+XLB5 nb gb5 vdd vdd sg13_hv_pmos w=0.3u l=2.33u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA6 na ga6 vdd vdd sg13_hv_pmos w=0.45u l=1.2u as=0.225p ad=0.225p ps=1.9u pd=1.9u $ step from code 5 to 6
+XLB6 nb gb6 vdd vdd sg13_hv_pmos w=0.45u l=1.2u as=0.225p ad=0.225p ps=1.9u pd=1.9u $ same leg, side b
 XLA7 na ga7 vdd vdd sg13_hv_pmos w=0.525u l=1.2u as=0.263p ad=0.263p ps=2.05u pd=2.05u $ step from code 6 to 7
 XLB7 nb gb7 vdd vdd sg13_hv_pmos w=0.525u l=1.2u as=0.263p ad=0.263p ps=2.05u pd=2.05u $ same leg, side b
 

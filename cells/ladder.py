@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Write cells/ladder.spice, the threshold string and its tap tree.
 
-Each tap sits at G_n (2/pi) A_n - Vh_n / 2 above vref, with Vh_n = 0.27 (2/pi) A_n,
-so that the flag rises when the averaged output reaches the code's own amplitude.
+Each tap sits at G_n (2/pi) A_n - Vh_n / 2 above vref, where Vh_n is the comparator's
+hysteresis at that code, so that the flag rises when the averaged output reaches the
+code's own amplitude.
 No tap goes below FLOOR + Vh_n / 2: the flag must fall with no input at all, so
 the deassert level stays above the no-input output plus three sigma of the random
 offsets. To retune, enter the measured typical rectifier gain of each code in GAIN
@@ -16,7 +17,8 @@ from pathlib import Path
 AMPLITUDE_MV = [20, 25, 32, 40, 50, 75, 110, 160]
 # mean of the rectified output over (2/pi) A_n, 50 MHz, schematic at tt (run build/gain)
 GAIN = [0.24023, 0.21892, 0.21692, 0.2404, 0.29339, 0.44612, 0.59124, 0.71431]
-HYSTERESIS_RATIO = 0.27
+# comparator hysteresis by code, offset_cmp bench, schematic at tt (run build/legs2)
+HYSTERESIS_MV = [3.43, 4.337, 5.543, 6.938, 7.725, 10.542, 18.5, 27.142]
 
 # no-input floor, schematic at tt:
 NO_INPUT_MV = 2.64  # output at zero input (dc bench offset_mv, run build/dc)
@@ -35,9 +37,9 @@ MIN_LENGTH_UM = 1.0  # well above the 0.5 um salicide-block minimum, for matchin
 
 def tap_heights_mv():
     heights = []
-    for amplitude, gain in zip(AMPLITUDE_MV, GAIN):
+    for amplitude, gain, hysteresis in zip(AMPLITUDE_MV, GAIN, HYSTERESIS_MV):
         mean = 2 / math.pi * amplitude
-        half = HYSTERESIS_RATIO * mean / 2
+        half = hysteresis / 2
         heights.append(max(gain * mean - half, FLOOR_MV + half))
     return heights
 
@@ -45,7 +47,7 @@ def tap_heights_mv():
 def floored(code):
     amplitude, gain = AMPLITUDE_MV[code], GAIN[code]
     mean = 2 / math.pi * amplitude
-    half = HYSTERESIS_RATIO * mean / 2
+    half = HYSTERESIS_MV[code] / 2
     return gain * mean - half < FLOOR_MV + half
 
 

@@ -58,7 +58,54 @@ they add little.
 Measured figures
 ----------------
 
-MEASURED
+All figures below come from the schematic at tt. The offset runs are
+``make sigma`` (20 fixed-seed mismatch samples each); the gain figures come
+from the rect bench swept in amplitude at 50 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Figure
+     - Budget
+     - Measured
+     - Run
+   * - Conveyor pair, sigma of the mean offset
+     - 1.0 mV
+     - 1.03 mV
+     - offset_rect, 20 samples (build/sigma_rect)
+   * - Conveyor pair, mean offset
+     - (taken out by the taps)
+     - 2.04 mV
+     - offset_rect, 20 samples (build/sigma_rect)
+   * - Comparator, sigma of the offset at code 4
+     - 0.7 mV
+     - SIGMA_CMP
+     - offset_cmp, 20 samples (build/sigma_cmp)
+   * - Random terms at 3 sigma, as a share of 50 mV at avg
+     - 11.5%
+     - RANDOM_PCT
+     -
+   * - Mean of x - vref over (2/pi) A at 50 MHz, 50 mV peak
+     - 0.96 (4% loss)
+     - 0.293
+     - rect, apk = 50 mV (build/gain)
+   * - The same at 100 mV peak
+     - 0.96
+     - 0.557
+     - rect (the whole CI run)
+
+The random terms land close to their lines. The gain loss does not: the
+rectifier gives 0.22 to 0.29 of the ideal mean below 50 mV peak, because the
+handover between the conveyors takes several nanoseconds (see the design
+note on the conveyor handover). The taps are set from the measured transfer,
+so at tt this loss is taken out, but the no-input floor then binds. With
+2.64 mV of output at zero input (dc bench) and the random offsets at
+3 sigma, no deassert level may sit below 6.19 mV at avg, and at the gain
+measured that floor lies above the ideal tap of codes 0 to 4. Code 4
+therefore trips above 50 mV at tt, inside its 25% but with little left for
+the corners and the samples, and codes 0 to 3 trip far above their
+nominal amplitudes. The figures are in the README's results.
 
 Where a line misses
 -------------------

@@ -1,0 +1,15 @@
+# Threshold string: taps for the low codes sit on a floor
+
+## What failed
+
+The plan sets each tap at G_n (2/pi) A_n - Vh_n/2 above vref, from the typical rectifier gain at the code's own amplitude. With the rectifier as it stands, the mean of x - vref at 50 MHz is only 0.217 to 0.293 of (2/pi) A for 20 to 50 mV peak (schematic, tt, run build/gain: `signoff sim signoff/ocadet.toml rect --corner tt --at apk=0.02,...,0.16 --at fin=50e6`). Taps from those gains would put the deassert level of codes 0 to 4 at 1.3 to 5.0 mV above vref.
+
+## Cause
+
+With no input, avg already sits 2.64 mV above vref (dc bench offset_mv, run build/dc), and the random offsets of the conveyor pair (sigma of the mean 1.03 mV, runs in the handover note) and of the comparator (0.581 mV, run build/sigma_cmp) add 3.55 mV at 3 sigma. A deassert level below 6.19 mV would leave some parts asserted with no input at all, and some would assert with no input.
+
+## Fix
+
+cells/ladder.py puts no tap below 6.19 mV + Vh_n/2, so the deassert level of every code clears the no-input output with its 3-sigma offsets. Codes 0 to 4 sit on that floor (7.91 to 10.48 mV); codes 5 to 7 keep their gain-set taps. A segment below one 1 um piece is made of parallel pieces, so every piece stays drawable and matched.
+
+The price is sensitivity: codes 0 to 3 assert well above their programmed amplitudes, and code 4 near the top of its 25% window. Those rows stay in signoff/pending until the rectifier's low-amplitude gain at 50 MHz rises, which is the handover fault in the conveyor note. Once it does, GAIN is measured again and the floor no longer binds.
