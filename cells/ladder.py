@@ -22,8 +22,8 @@ HYSTERESIS_MV = [3.43, 4.337, 5.543, 6.938, 7.725, 10.542, 18.5, 27.142]
 
 # no-input floor, schematic at tt:
 NO_INPUT_MV = 2.64  # output at zero input (dc bench offset_mv, run build/dc)
-SIGMA_CONVEYOR_MV = 1.03  # random offset of the conveyor pair (runs in the handover note)
-SIGMA_COMPARATOR_MV = 0.581  # random offset of the comparator (run build/sigma_cmp)
+SIGMA_CONVEYOR_MV = 1.03  # random offset of the mean of the conveyor pair (run build/sigma_rect)
+SIGMA_COMPARATOR_MV = 0.588  # random offset of the comparator at code 4 (run build/sigma_cmp)
 FLOOR_MV = NO_INPUT_MV + 3 * math.hypot(SIGMA_CONVEYOR_MV, SIGMA_COMPARATOR_MV)
 STRING_CURRENT = 5e-6
 

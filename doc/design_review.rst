@@ -30,8 +30,10 @@ Findings on the plan
        after the signal is lost.
      - serious
      - The cross-coupled load is split into legs that the code selects, so
-       the hysteresis scales with the threshold (Vh_n = 0.27 (2/pi) A_n). The
-       taps sit at G_n (2/pi) A_n - Vh_n/2.
+       the hysteresis scales with the threshold. The legs are sized from the
+       measured transfer for about 3 dB, and the taps sit at
+       G_n (2/pi) A_n - Vh_n/2, but never below the no-input floor plus
+       Vh_n/2.
      - The hysteresis row (hyst bench at codes 0, 4 and 7, every corner), the
        project rows for the other codes, and burst_deassert_code0 (a burst at
        code 0, then no input). STATUS_1

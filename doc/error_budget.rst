@@ -80,11 +80,11 @@ from the rect bench swept in amplitude at 50 MHz.
      - offset_rect, 20 samples (build/sigma_rect)
    * - Comparator, sigma of the offset at code 4
      - 0.7 mV
-     - SIGMA_CMP
+     - 0.588 mV
      - offset_cmp, 20 samples (build/sigma_cmp)
    * - Random terms at 3 sigma, as a share of 50 mV at avg
      - 11.5%
-     - RANDOM_PCT
+     - 11.2%
      -
    * - Mean of x - vref over (2/pi) A at 50 MHz, 50 mV peak
      - 0.96 (4% loss)
@@ -101,7 +101,7 @@ handover between the conveyors takes several nanoseconds (see the design
 note on the conveyor handover). The taps are set from the measured transfer,
 so at tt this loss is taken out, but the no-input floor then binds. With
 2.64 mV of output at zero input (dc bench) and the random offsets at
-3 sigma, no deassert level may sit below 6.19 mV at avg, and at the gain
+3 sigma, no deassert level may sit below 6.20 mV at avg, and at the gain
 measured that floor lies above the ideal tap of codes 0 to 4. Code 4
 therefore trips above 50 mV at tt, inside its 25% but with little left for
 the corners and the samples, and codes 0 to 3 trip far above their
