@@ -36,7 +36,12 @@ Findings on the plan
        Vh_n/2.
      - The hysteresis row (hyst bench at codes 0, 4 and 7, every corner), the
        project rows for the other codes, and burst_deassert_code0 (a burst at
-       code 0, then no input). STATUS_1
+       code 0, then no input). At tt, codes 4 and 7 give 3.28 and 3.07 dB (run build/hyst47).
+       Code 0 gives no assert on the ramp to 1.3 of nominal, because its
+       tap sits on the no-input floor, so the row is open; on a ramp to 3.5
+       of nominal it asserts at 49.1 mV with 1.24 dB (run build/hyst03).
+       After a burst at code 0 the flag falls 181.6 ns after the input
+       stops (run build/burst04), so the deassert case is met at tt.
    * - 2
      - The losing conveyor must integrate its error up to the full sink
        current before x turns. With a clamp just past turn-off the handover
@@ -47,7 +52,11 @@ Findings on the plan
        inversion.
      - rectifier_50m and rectifier_100m rows, and the handover_time row, which
        prints the handover from the rect bench at every corner including
-       ss_cold. STATUS_2
+       ss_cold. The handover reads the bench's 5 ns ceiling at tt (run
+       build/gain) and at ss_cold, so the finding still holds in the
+       circuit. The mean is 0.557 of 2A/pi at tt, and the rectifier rows are
+       open after three recorded attempts (design note on the conveyor
+       handover).
    * - 3
      - In power-down the X-stage gates keep their running charge, so at
        ff_hot the holding X stage drives tens of uA from x through the
@@ -56,7 +65,9 @@ Findings on the plan
      - Each X-stage gate and the keep-alive clamp get a switch to vdd, and the
        sink gates go to vss.
      - idd_powerdown row, with the ipd bench entering power-down from a
-       running state with the input present. STATUS_3
+       running state with the input present. Met: the ipd bench enters power-down from the running state
+       with the input present. Its figure at ff_hot is in the README's
+       results.
    * - 4
      - A threshold ramp that returns only to 35 mV never deasserts at the fast
        corner or in a quarter of the mismatch samples, so both detection rows
@@ -66,7 +77,11 @@ Findings on the plan
        separate hyst bench ramps 0.4 to 1.3 of nominal and back and stops
        after the deassert. A missing crossing fails only its own figure.
      - threshold_code4 and hysteresis rows, and the measurement tests with a
-       missing crossing (tests/test_measure.py). STATUS_4
+       missing crossing (tests/test_measure.py). In place. The thresh bench stops after the assert, the hyst
+       bench after the deassert, and tests/test_measure.py checks that a
+       missing crossing fails only its own figures. At codes 0 to 3 the hyst
+       ramp ends without an assert, and only those figures fail (run
+       build/hyst8).
    * - 5
      - losctl raised valid 160 cycles after en, which is 1.029 us, after the
        1 us limit.
@@ -82,7 +97,10 @@ Findings on the plan
        linearly, with a ripple line. Devices are split into four or more
        instances, and both sigmas are measured early.
      - threshold_code4 row (20 samples, every corner) and the error budget
-       with the sigmas of ``make sigma``. STATUS_6
+       with the sigmas of ``make sigma``. The sigma of the conveyors' mean offset is 1.03 mV (run
+       build/sigma_rect) and the comparator's 0.588 mV at code 4 (run
+       build/sigma_cmp), 11.2% of the 25% at 3 sigma. The sampled threshold
+       figures are in the README's results.
    * - 7
      - Changing code 3 to 4 while running can pass the tree through code 0
        during the level shifters' skew and leave the comparator latched.
@@ -97,7 +115,7 @@ Findings on the plan
      - minor
      - Short split ramps stopped after their crossing, faults aimed at the
        short dc bench, and one ss_cold threshold run timed.
-     - The timing in the verification notes. STATUS_8
+     - The timing in the verification notes. Recorded in the verification notes.
 
 Cases on the code pins
 ----------------------
@@ -118,7 +136,14 @@ Cases on the code pins
        each code's assert amplitude within 25% of its nominal and its
        hysteresis within 1.5 to 4 dB.
      - Rows assert_code0 to assert_code7 and hysteresis_other_codes.
-       STATUS_9
+       Run at tt (runs build/hyst47 and build/hyst03). Codes 4 to 7
+       assert at 60.5, 75.8, 111.5 and 161.9 mV with 3.07 to 3.34 dB, so
+       their rows are met. Codes 0 to 3 give no assert on the ramp to 1.3 of
+       nominal; on a ramp to 3.5 they assert at 49.1, 51.7, 55.0 and
+       58.5 mV, which keeps their rows open (the taps sit on the no-input
+       floor). From these figures, a swap of code[0] and code[1] would put
+       code 5 at 111.5 mV and code 6 at 75.8 mV, both outside their windows.
+       No patch of that swap has been run.
    * - 10
      - A code change through losctl drops en for 200 ns. If valid follows the
        user's enable, sd falls meanwhile and reports a loss of signal that
