@@ -21,7 +21,7 @@ GAIN = [0.24023, 0.21892, 0.21692, 0.2404, 0.29339, 0.44612, 0.59124, 0.71431]
 HYSTERESIS_MV = [3.43, 4.337, 5.543, 6.938, 7.725, 10.542, 18.5, 27.142]
 
 # no-input floor, schematic at tt:
-NO_INPUT_MV = 2.64  # output at zero input (dc bench offset_mv, run build/dc)
+NO_INPUT_MV = 2.49  # avg with no input, burst bench before the burst (make burst)
 SIGMA_CONVEYOR_MV = 1.03  # random offset of the mean of the conveyor pair (run build/sigma_rect)
 SIGMA_COMPARATOR_MV = 0.588  # random offset of the comparator at code 4 (run build/sigma_cmp)
 FLOOR_MV = NO_INPUT_MV + 3 * math.hypot(SIGMA_CONVEYOR_MV, SIGMA_COMPARATOR_MV)

@@ -100,8 +100,8 @@ rectifier gives 0.22 to 0.29 of the ideal mean below 50 mV peak, because the
 handover between the conveyors takes several nanoseconds (see the design
 note on the conveyor handover). The taps are set from the measured transfer,
 so at tt this loss is taken out, but the no-input floor then binds. With
-2.64 mV of output at zero input (dc bench) and the random offsets at
-3 sigma, no deassert level may sit below 6.20 mV at avg, and at the gain
+2.49 mV of output at zero input (burst bench at rest) and the random offsets at
+3 sigma, no deassert level may sit below 6.05 mV at avg, and at the gain
 measured that floor lies above the ideal tap of codes 0 to 4. Code 4
 therefore trips above 50 mV at tt, inside its 25% but with little left for
 the corners and the samples, and codes 0 to 3 trip far above their

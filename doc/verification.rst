@@ -75,4 +75,11 @@ FAULTS
 Run time
 --------
 
-TIMING
+One threshold run at ss_cold (code 4, no mismatch, the whole macro,
+stopped after the assert at 2.69 us) took 160 s of CPU time in ngspice,
+about 60 s per simulated microsecond including the model load. It was timed
+with ``/usr/bin/time`` on a copy of the run folder of
+``signoff sim signoff/ocadet.toml thresh --corner ss_cold --samples 0``,
+on this project's 8-core build machine while other runs shared it.
+
+CI_WALL

@@ -6,10 +6,12 @@ The plan sets each tap at G_n (2/pi) A_n - Vh_n/2 above vref, from the typical r
 
 ## Cause
 
-With no input, avg already sits 2.64 mV above vref (dc bench offset_mv, run build/dc), and the random offsets of the conveyor pair (sigma of the mean 1.03 mV over 20 samples, run build/sigma_rect) and of the comparator (0.588 mV at code 4, run build/sigma_cmp) add 3.56 mV at 3 sigma. A deassert level below 6.20 mV would leave some parts asserted with no input at all, and some would assert with no input.
+With no input, avg already sits 2.49 mV above vref (burst bench before the burst, tt, run by make burst), and the random offsets of the conveyor pair (sigma of the mean 1.03 mV over 20 samples, run build/sigma_rect) and of the comparator (0.588 mV at code 4, run build/sigma_cmp) add 3.56 mV at 3 sigma. A deassert level below 6.05 mV would leave some parts asserted with no input at all, and some would assert with no input.
 
 ## Fix
 
-cells/ladder.py puts no tap below 6.20 mV + Vh_n/2, so the deassert level of every code clears the no-input output with its 3-sigma offsets. Codes 0 to 4 sit on that floor (7.91 to 10.06 mV, with the hysteresis of each code measured on the comparator alone); codes 5 to 7 keep their gain-set taps. A segment below one 1 um piece is made of parallel pieces, so every piece stays drawable and matched.
+cells/ladder.py puts no tap below 6.05 mV + Vh_n/2, so the deassert level of every code clears the no-input output with its 3-sigma offsets. Codes 0 to 4 sit on that floor (7.76 to 9.91 mV, with the hysteresis of each code measured on the comparator alone); codes 5 to 7 keep their gain-set taps. A segment below one 1 um piece is made of parallel pieces, so every piece stays drawable and matched.
 
 The price is sensitivity: codes 0 to 3 assert well above their programmed amplitudes, and code 4 near the top of its 25% window. Those rows stay in signoff/pending until the rectifier's low-amplitude gain at 50 MHz rises, which is the handover fault in the conveyor note. Once it does, GAIN is measured again and the floor no longer binds.
+
+The first cut of the floor took the no-input output from the dc bench's offset at vd = 0 (2.64 mV, then 2.76 mV once the taps had moved). That figure is read on a ramp, about 120 ns after the comparator's deassert flip at vd near -6 mV, whose kick still sits on x. The level that the floor needs is avg at rest with no input, which the burst bench holds for its first microsecond (2.49 mV at tt).
