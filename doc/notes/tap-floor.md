@@ -14,4 +14,4 @@ cells/ladder.py puts no tap below 6.05 mV + Vh_n/2, so the deassert level of eve
 
 The price is sensitivity: codes 0 to 3 assert well above their programmed amplitudes, and code 4 near the top of its 25% window. Those rows stay in signoff/pending until the rectifier's low-amplitude gain at 50 MHz rises, which is the handover fault in the conveyor note. Once it does, GAIN is measured again and the floor no longer binds.
 
-The first cut of the floor took the no-input output from the dc bench's offset at vd = 0 (2.64 mV, then 2.76 mV once the taps had moved). That figure is read on a ramp, about 120 ns after the comparator's deassert flip at vd near -6 mV, whose kick still sits on x. The level that the floor needs is avg at rest with no input, which the burst bench holds for its first microsecond (2.49 mV at tt).
+The first cut of the floor took the no-input output from the dc bench's offset at vd = 0 (2.64 mV, then 2.76 mV once the taps had moved). That figure is read on a ramp, shortly after the comparator's deassert flip near vd = -6 mV, and it moved by 0.12 mV when only the taps had changed, so it is not the level at rest. The level that the floor needs is avg at rest with no input, which the burst bench holds for its first microsecond (2.49 mV at tt).
