@@ -39,7 +39,7 @@ Findings on the plan
        code 0, then no input). At tt, codes 4 and 7 give 3.28 and 3.07 dB (run build/hyst47).
        Code 0 gives no assert on the ramp to 1.3 of nominal, because its
        tap sits on the no-input floor, so the row is open; on a ramp to 3.5
-       of nominal it asserts at 49.1 mV with 1.24 dB (run build/hyst03).
+       of nominal it asserts at 48.7 mV with 1.26 dB (run build/hyst03).
        After a burst at code 0 the flag falls 181.6 ns after the input
        stops (run build/burst04), so the deassert case is met at tt.
    * - 2
@@ -139,8 +139,8 @@ Cases on the code pins
        Run at tt (runs build/hyst47 and build/hyst03). Codes 4 to 7
        assert at 60.5, 75.8, 111.5 and 161.9 mV with 3.07 to 3.34 dB, so
        their rows are met. Codes 0 to 3 give no assert on the ramp to 1.3 of
-       nominal; on a ramp to 3.5 they assert at 49.1, 51.7, 55.0 and
-       58.5 mV, which keeps their rows open (the taps sit on the no-input
+       nominal; on a ramp to 3.5 they assert at 48.7, 51.4, 54.7 and
+       58.2 mV, which keeps their rows open (the taps sit on the no-input
        floor). From these figures, a swap of code[0] and code[1] would put
        code 5 at 111.5 mV and code 6 at 75.8 mV, both outside their windows.
        No patch of that swap has been run.
