@@ -36,12 +36,14 @@ Findings on the plan
        Vh_n/2.
      - The hysteresis row (hyst bench at codes 0, 4 and 7, every corner), the
        project rows for the other codes, and burst_deassert_code0 (a burst at
-       code 0, then no input). At tt, codes 4 and 7 give 3.28 and 3.07 dB (run build/hyst47).
-       Code 0 gives no assert on the ramp to 1.3 of nominal, because its
-       tap sits on the no-input floor, so the row is open; on a ramp to 3.5
-       of nominal it asserts at 48.7 mV with 1.26 dB (run build/hyst03).
-       After a burst at code 0 the flag falls 181.6 ns after the input
-       stops (run build/burst04), so the deassert case is met at tt.
+       code 0, then no input). In the CI run of 2026-12-25 (schematic),
+       code 4 gives 3.33, 3.21 and 3.53 dB and code 7 gives 3.07, 3.09 and
+       3.01 dB at tt, ss_cold and ff_hot. Code 0 gives no assert on the ramp
+       to 1.3 of nominal, because its tap sits on the no-input floor, so the
+       row is open; on a ramp to 3.5 of nominal it asserts at 48.7 mV with
+       1.26 dB (run build/hyst03). After a burst at code 0 the flag falls
+       184.2, 194.0 and 185.6 ns after the input stops at the three corners
+       (same CI run), so the deassert case is met.
    * - 2
      - The losing conveyor must integrate its error up to the full sink
        current before x turns. With a clamp just past turn-off the handover
@@ -136,9 +138,9 @@ Cases on the code pins
        each code's assert amplitude within 25% of its nominal and its
        hysteresis within 1.5 to 4 dB.
      - Rows assert_code0 to assert_code7 and hysteresis_other_codes.
-       Run at tt (runs build/hyst47 and build/hyst03). Codes 4 to 7
-       assert at 60.5, 75.8, 111.5 and 161.9 mV with 3.07 to 3.34 dB, so
-       their rows are met. Codes 0 to 3 give no assert on the ramp to 1.3 of
+       Run at tt (CI run of 2026-12-25 and run build/hyst03, schematic).
+       Codes 4 to 7 assert at 60.2, 75.8, 111.5 and 161.9 mV with 3.07 to
+       3.34 dB, so their rows are met. Codes 0 to 3 give no assert on the ramp to 1.3 of
        nominal; on a ramp to 3.5 they assert at 48.7, 51.4, 54.7 and
        58.2 mV, which keeps their rows open (the taps sit on the no-input
        floor). From these figures, a swap of code[0] and code[1] would put

@@ -70,7 +70,9 @@ Planted faults
 tests/faults/swap_y1_y2.patch crosses Y1 and Y2 of conveyor A, a wiring slip
 that leaves both conveyors computing vref - vd. It is aimed at dc_transfer.
 
-FAULTS
+In the CI run of 2026-12-25, signoff applied the patch to a copy and ran
+the dc bench at tt. The worst error of the transfer rose from 2.76 mV to
+396.6 mV against the 4 mV limit, so the fault was caught.
 
 Run time
 --------
@@ -82,4 +84,14 @@ with ``/usr/bin/time`` on a copy of the run folder of
 ``signoff sim signoff/ocadet.toml thresh --corner ss_cold --samples 0``,
 on this project's 8-core build machine while other runs shared it.
 
-CI_WALL
+The whole of ``.ci/run`` on a clean clone with an empty HOME took 2299 s
+(38.3 minutes) of wall time on the same 8-core machine, with nothing else
+running (CI run of 2026-12-25, timed with ``/usr/bin/time``). Of this,
+``signoff run signoff/ocadet.toml`` took 2112 s for its rows and 11 s for
+the planted fault, ``signoff run signoff/rectifier.toml`` took 166 s, and
+the package install and pytest took the rest. The aim of 30 minutes is
+missed by about 8 minutes. The plan estimated 25 s of CPU per simulated
+microsecond, and the ss_cold run above took about 60 s, so the sampled
+threshold runs and the hysteresis runs cost more than twice the budget.
+Shorter ramps that stop after the deassert, or a coarser step outside the
+edges, are the first places to win the time back.

@@ -42,7 +42,35 @@ domain (described in doc/losctl.rst, not built yet).
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic with estimated wire loads (no
+layout is drawn yet), from the CI run of 2026-12-25 (`make test` on a clean
+clone, `signoff run signoff/ocadet.toml`), except where another run is named.
+Mismatch was sampled only in the threshold row (20 fixed-seed samples a
+corner). Rows that are not met stand in `signoff/pending` with their reason.
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| dc_transfer, worst error of \|vd\| | at most 4 mV | 2.76 mV | tt | met |
+| rectifier_50m, mean ratio at 100 mV, 50 MHz | 0.9 to 1.1 | 0.557 tt, 0.621 ss_cold, 0.510 ff_hot | all three | not met |
+| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 54.3 to 64.3 tt, 49.9 to 62.0 ss_cold, 56.0 to 64.8 ff_hot; 2 samples at tt and 6 at ff_hot give no assert by 65 mV | all three | not met |
+| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 4: 3.33 tt, 3.21 ss_cold, 3.53 ff_hot; code 7: 3.07, 3.09, 3.01; code 0: no assert on the ramp | all three | not met (code 0) |
+| burst_assert, code 4 | at most 250 ns | 56.8 tt, 57.7 ss_cold, 54.2 ff_hot | all three | met |
+| burst_deassert, code 4 | at most 500 ns | 197.3 tt, 205.6 ss_cold, 198.4 ff_hot | all three | met |
+| burst_deassert_code0 | at most 500 ns | 184.2 tt, 194.0 ss_cold, 185.6 ff_hot | all three | met |
+| wakeup_valid | at most 1000 ns | 420.4 tt, 634.0 ss_cold, 494.3 ff_hot | all three | met |
+| wakeup_no_input, false asserts | 0 | 0 | all three | met |
+| idd_active | at most 2.5 mA | 2.39 mA | tt | met |
+| idd_powerdown, entered from a running state | at most 2000 nA | 92.0 nA | ff_hot | met |
+| pm_conveyor | at least 55 deg | 31.8 tt, 33.9 ss_cold, 28.6 ff_hot | all three | not met |
+| assert_code4 to assert_code7 | within 25% of 50, 75, 110, 160 mV | 60.2, 75.8, 111.5, 161.9 mV | tt | met |
+| assert_code0 to assert_code3 | within 25% of 20, 25, 32, 40 mV | no assert on the ramp to 1.3 of nominal; 48.7, 51.4, 54.7, 58.2 mV on a ramp to 3.5 of nominal (run build/hyst03) | tt | not met |
+| hysteresis_other_codes, codes 1, 2, 3, 5, 6 | 1.5 to 4 dB | codes 5 and 6: 3.13 and 3.34 dB; codes 1 to 3: no assert on the ramp | tt | not met (codes 1 to 3) |
+| model_agreement, logic and flow rows | | not built yet | | open |
+
+The planted fault tests/faults/swap_y1_y2.patch is caught by dc_transfer
+(396.6 mV against 4 mV in the same CI run). Stretch rows are printed as
+notes: rectifier_100m 0.103 to 0.148, and the conveyor handover time 4.9 to
+5 ns against 0.6 ns.
 
 ## Set-up and use
 
