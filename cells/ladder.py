@@ -33,22 +33,23 @@ SLOPE_OHM_PER_UM = 129.22
 HEAD_OHM = 35.1
 MAX_PIECE_OHM = 1150.0
 MIN_LENGTH_UM = 1.0  # well above the 0.5 um salicide-block minimum, for matching
+SHORTEST_PIECE_OHM = SLOPE_OHM_PER_UM * MIN_LENGTH_UM + HEAD_OHM
+
+
+def tap_candidates_mv(code):
+    """The gain-set tap of a code and the lowest tap that the floor allows."""
+    mean = 2 / math.pi * AMPLITUDE_MV[code]
+    half = HYSTERESIS_MV[code] / 2
+    return GAIN[code] * mean - half, FLOOR_MV + half
 
 
 def tap_heights_mv():
-    heights = []
-    for amplitude, gain, hysteresis in zip(AMPLITUDE_MV, GAIN, HYSTERESIS_MV):
-        mean = 2 / math.pi * amplitude
-        half = hysteresis / 2
-        heights.append(max(gain * mean - half, FLOOR_MV + half))
-    return heights
+    return [max(tap_candidates_mv(code)) for code in range(len(AMPLITUDE_MV))]
 
 
 def floored(code):
-    amplitude, gain = AMPLITUDE_MV[code], GAIN[code]
-    mean = 2 / math.pi * amplitude
-    half = HYSTERESIS_MV[code] / 2
-    return gain * mean - half < FLOOR_MV + half
+    gain_set, lowest = tap_candidates_mv(code)
+    return gain_set < lowest
 
 
 def segments():
@@ -58,10 +59,9 @@ def segments():
         resistance = (height - below) * 1e-3 / STRING_CURRENT
         if resistance <= 0:
             raise ValueError(f"tap {code} is not above tap {code - 1}")
-        shortest = SLOPE_OHM_PER_UM * MIN_LENGTH_UM + HEAD_OHM
-        if resistance < shortest:
+        if resistance < SHORTEST_PIECE_OHM:
             # parallel pieces, each at least MIN_LENGTH_UM long
-            parallel = math.ceil(shortest / resistance)
+            parallel = math.ceil(SHORTEST_PIECE_OHM / resistance)
             length = (resistance * parallel - HEAD_OHM) / SLOPE_OHM_PER_UM
             rows.append((code, height, resistance, 1, parallel, round(length, 2)))
         else:
