@@ -5,19 +5,23 @@ LOCK ?= ../shared/lock
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/ocadet.toml
 
-.PHONY: setup burst test signoff lock sigma crossings
+.PHONY: setup cells burst test signoff lock sigma crossings
 
 # Python packages that the measurements, tests and plots import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# generated netlists, written again from their generators
+cells:
+	$(PYTHON) cells/ladder.py > /dev/null
+
 # main job: the 50 MHz burst at typical, with its plot
-burst: setup
+burst: setup cells
 	$(SIM) burst --corner tt
 	$(PYTHON) -m ocadet.plot burst build/signoff/ocadet.sim.burst/spec/burst/tt/burst.dat doc/burst.png
 
 # the test command: measurement tests, then every configuration whole
-test: setup
+test: setup cells
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
