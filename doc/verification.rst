@@ -93,5 +93,6 @@ the package install and pytest took the rest. The aim of 30 minutes is
 missed by about 8 minutes. The plan estimated 25 s of CPU per simulated
 microsecond, and the ss_cold run above took about 60 s, so the sampled
 threshold runs and the hysteresis runs cost more than twice the budget.
-Shorter ramps that stop after the deassert, or a coarser step outside the
-edges, are the first places to win the time back.
+Both benches already stop at their last edge, so shorter ramps or a
+coarser time step away from the edges are the first places to win the
+time back.
