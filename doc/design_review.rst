@@ -67,9 +67,8 @@ Findings on the plan
      - Each X-stage gate and the keep-alive clamp get a switch to vdd, and the
        sink gates go to vss.
      - idd_powerdown row, with the ipd bench entering power-down from a
-       running state with the input present. Met: the ipd bench enters power-down from the running state
-       with the input present. Its figure at ff_hot is in the README's
-       results.
+       running state with the input present. Met with 92.0 nA at ff_hot
+       (CI run of 2026-12-25, schematic).
    * - 4
      - A threshold ramp that returns only to 35 mV never deasserts at the fast
        corner or in a quarter of the mismatch samples, so both detection rows
@@ -79,11 +78,9 @@ Findings on the plan
        separate hyst bench ramps 0.4 to 1.3 of nominal and back and stops
        after the deassert. A missing crossing fails only its own figure.
      - threshold_code4 and hysteresis rows, and the measurement tests with a
-       missing crossing (tests/test_measure.py). In place. The thresh bench stops after the assert, the hyst
-       bench after the deassert, and tests/test_measure.py checks that a
-       missing crossing fails only its own figures. At codes 0 to 3 the hyst
-       ramp ends without an assert, and only those figures fail (run
-       build/hyst8).
+       missing crossing (tests/test_measure.py). In place. At codes 0 to 3
+       the hyst ramp ends without an assert, and only those figures fail
+       (CI run of 2026-12-25).
    * - 5
      - losctl raised valid 160 cycles after en, which is 1.029 us, after the
        1 us limit.
@@ -101,8 +98,9 @@ Findings on the plan
      - threshold_code4 row (20 samples, every corner) and the error budget
        with the sigmas of ``make sigma``. The sigma of the conveyors' mean offset is 1.03 mV (run
        build/sigma_rect) and the comparator's 0.588 mV at code 4 (run
-       build/sigma_cmp), 11.2% of the 25% at 3 sigma. The sampled threshold
-       figures are in the README's results.
+       build/sigma_cmp), 11.2% of the 25% at 3 sigma. In the CI run of
+       2026-12-25, 7 of the 60 samples trip above 62.5 mV and 8 give no
+       assert by 65 mV, so the row is open (design note on the tap floor).
    * - 7
      - Changing code 3 to 4 while running can pass the tree through code 0
        during the level shifters' skew and leave the comparator latched.
@@ -117,7 +115,8 @@ Findings on the plan
      - minor
      - Short split ramps stopped after their crossing, faults aimed at the
        short dc bench, and one ss_cold threshold run timed.
-     - The timing in the verification notes. Recorded in the verification notes.
+     - The timing in the verification notes, where both figures are
+       recorded. The CI wall time misses the 30 minute aim.
 
 Cases on the code pins
 ----------------------

@@ -93,7 +93,7 @@ from the rect bench swept in amplitude at 50 MHz.
    * - The same at 100 mV peak
      - 0.96
      - 0.557
-     - rect (the whole CI run)
+     - rect, apk = 100 mV (CI run of 2026-12-25)
 
 The random terms land close to their lines. The gain loss does not: the
 rectifier gives 0.22 to 0.29 of the ideal mean below 50 mV peak, because the
