@@ -6,7 +6,7 @@ The plan sets each tap at G_n (2/pi) A_n - Vh_n/2 above vref, from the typical r
 
 ## Cause
 
-With no input, avg already sits 2.49 mV above vref (burst bench before the burst, tt, run by make burst), and the random offsets of the conveyor pair (sigma of the mean 1.03 mV over 20 samples, run build/sigma_rect) and of the comparator (0.588 mV at code 4, run build/sigma_cmp) add 3.56 mV at 3 sigma. A deassert level below 6.05 mV would leave some parts asserted with no input at all, and some would assert with no input.
+With no input, avg already sits 2.49 mV above vref (burst bench before the burst, tt, run by make burst), and the random offsets of the conveyor pair (sigma of the mean 1.03 mV over 20 samples, run build/sigma_rect) and of the comparator (0.588 mV at code 4, run build/sigma_cmp) add 3.56 mV at 3 sigma. With a deassert level below 6.05 mV, some parts would assert, or stay asserted, with no input at all.
 
 ## Fix
 
