@@ -89,8 +89,9 @@ The whole of ``.ci/run`` on a clean clone with an empty HOME took 2299 s
 running (CI run of 2026-12-25, timed with ``/usr/bin/time``). Of this,
 ``signoff run signoff/ocadet.toml`` took 2112 s for its rows and 11 s for
 the planted fault, ``signoff run signoff/rectifier.toml`` took 166 s, and
-the package install and pytest took the rest. The aim of 30 minutes is
-missed by about 8 minutes. The plan estimated 25 s of CPU per simulated
+the package install and pytest took the rest. A second run on a clean
+clone later the same day gave the same figures in 2352 s (39.2 minutes).
+The aim of 30 minutes is missed by 8 to 9 minutes. The plan estimated 25 s of CPU per simulated
 microsecond, and the ss_cold run above took about 60 s, so the sampled
 threshold runs and the hysteresis runs cost more than twice the budget.
 Both benches already stop at their last edge, so shorter ramps or a
