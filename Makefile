@@ -4,8 +4,10 @@ PYTHON ?= python3
 LOCK ?= ../shared/lock
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/ocadet.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells burst test signoff lock sigma crossings
+.PHONY: setup cells layout layout-picture burst test signoff lock sigma crossings
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -15,13 +17,21 @@ setup:
 cells:
 	$(PYTHON) cells/ladder.py > /dev/null
 
+# the rectifier core's GDS, drawn again from its script every time
+layout:
+	$(KLAYOUT) -r layout/rectifier.py
+
+# the layout picture in doc/, from the GDS that make layout wrote
+layout-picture: layout
+	$(KLAYOUT) -r layout/picture.py
+
 # main job: the 50 MHz burst at typical, with its plot
 burst: setup cells
 	$(SIM) burst --corner tt
 	$(PYTHON) -m ocadet.plot burst build/signoff/ocadet.sim.burst/spec/burst/tt/burst.dat doc/burst.png
 
 # the test command: measurement tests, then every configuration whole
-test: setup cells
+test: setup cells layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 

@@ -42,9 +42,10 @@ domain (described in doc/losctl.rst, not built yet).
 
 ## Results
 
-All figures below come from the schematic with estimated wire loads (no
-layout is drawn yet), from the CI run of 2026-12-25 (`make test` on a clean
-clone, `signoff run signoff/ocadet.toml`), except where another run is named.
+All figures below come from the schematic with estimated wire loads (the
+drawn rectifier core is not yet used by signoff/ocadet.toml), from the CI run
+of 2026-12-25 (`make test` on a clean clone, `signoff run
+signoff/ocadet.toml`), except where another run is named.
 Mismatch was sampled only in the threshold row (20 fixed-seed samples a
 corner). Rows that are not met stand in `signoff/pending` with their reason.
 
@@ -68,9 +69,11 @@ corner). Rows that are not met stand in `signoff/pending` with their reason.
 | model_agreement, logic and flow rows | | not built yet | | open |
 
 The planted fault tests/faults/swap_y1_y2.patch is caught by dc_transfer
-(396.6 mV against 4 mV in the same CI run). Stretch rows are printed as
-notes: rectifier_100m 0.103 to 0.148, and the conveyor handover time 4.9 to
-5 ns against 0.6 ns.
+(396.6 mV against 4 mV in the same CI run), and the layout fault
+tests/faults/layout_pair2_drain.patch by lvs on the drawn core
+(`signoff run signoff/rectifier.toml --only faults`, 2026-12-25). Stretch
+rows are printed as notes: rectifier_100m 0.103 to 0.148, and the conveyor
+handover time 4.9 to 5 ns against 0.6 ns.
 
 ## Set-up and use
 
@@ -85,8 +88,12 @@ Two commands do all of the set-up on a fresh machine:
 
 ```
 make burst    # the main job: a 50 MHz burst at typical, plotted to doc/burst.png
-make test     # the measurement tests, then signoff run on every configuration
+make test     # the layout, the measurement tests, then signoff run on every configuration
 ```
+
+`make layout` draws the rectifier core's GDS into build/gds/ from
+layout/rectifier.py, and `make layout-picture` draws doc/rectifier_layout.png
+from it (design note doc/notes/rectifier-layout.md).
 
 `.ci/run` installs the packages that it needs and runs `make test`. Longer
 runs are make targets outside CI, and their results are recorded in doc/
@@ -100,5 +107,6 @@ runs are make targets outside CI, and their results are recorded in doc/
 | benches/ | ngspice testbenches and their fixtures |
 | ocadet/ | waveform measurements and plots |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| tests/ | measurement tests, and planted faults under tests/faults/ |
+| layout/ | the rectifier core's klayout.db script and its picture script |
+| tests/ | measurement and layout tests, and planted faults under tests/faults/ |
 | doc/ | error budget, design review, verification notes and design notes |
