@@ -7,7 +7,7 @@ SIM := signoff sim signoff/ocadet.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells layout layout-picture burst test signoff lock sigma crossings
+.PHONY: setup cells layout layout-picture rules burst test signoff lock sigma crossings
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -25,6 +25,13 @@ layout:
 layout-picture: layout
 	$(KLAYOUT) -r layout/picture.py
 
+# the project's own LU.b and wide-metal checks on the drawn core; any violation fails
+rules: layout
+	mkdir -p build
+	$(PYTHON) -m ocadet.rules build/gds/rectifier.gds rectifier | tee build/rules.txt
+	grep -qx 'lu_b_violations = 0' build/rules.txt
+	grep -qx 'wide_metal_violations = 0' build/rules.txt
+
 # main job: the 50 MHz burst at typical, with its plot
 burst: setup cells
 	$(SIM) burst --corner tt
@@ -33,6 +40,7 @@ burst: setup cells
 # the test command: measurement tests, then every configuration whole
 test: setup cells layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) rules
 	$(MAKE) signoff
 
 signoff:
