@@ -115,12 +115,22 @@ def mean_ratio(t, x, vref, amplitude, start, stop):
     return float(mean / (2 * amplitude / math.pi))
 
 
-def handover_time(t, vd, x, vref, start, stop, tolerance=2e-3, max_delay=2e-9):
-    """Mean time, after each zero crossing of vd, before x again follows |vd| within tolerance.
+def handover_time(t, vd, x, vref, start, stop, tolerance=0.02, max_delay=2e-9):
+    """Mean time, after each zero crossing of vd, before x again follows |vd|.
 
-    The follower's own delay is taken out first: x is compared with |vd| delayed by the lag
-    that fits best over the window, so only the notch at the crossover counts.
+    x - vref is compared with |vd| delayed by the follower's own lag, and the median error is
+    subtracted as the static offset. x follows again once the rest of the error stays within
+    `tolerance` times the peak of |vd|, and only the first half of each half period is timed,
+    so a gain error at the peaks does not count. The lag and the offset are both taken from
+    the falling halves of |vd|, where the notch after a crossing does not reach.
     """
+    t, vd, x, vref = (np.asarray(column, dtype=float) for column in (t, vd, x, vref))
+    if not (len(t) == len(vd) == len(x) == len(vref)):
+        raise MeasureError("waveforms of unequal length")
+    if not all(np.all(np.isfinite(column)) for column in (t, vd, x, vref)):
+        raise MeasureError("non-finite values in the waveforms")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
     window = (t >= start) & (t <= stop)
     tw = t[window]
     if len(tw) < 10:
@@ -129,23 +139,30 @@ def handover_time(t, vd, x, vref, start, stop, tolerance=2e-3, max_delay=2e-9):
     grid = np.arange(tw[0], tw[-1], step)
     vd_grid = np.interp(grid, t, vd)
     out_grid = np.interp(grid, t, x - vref)
+    magnitude = np.abs(vd_grid)
+    peak = np.max(magnitude)
+    if peak <= 0:
+        raise MeasureError("no input in the window")
+    falling = np.gradient(magnitude) < 0
 
-    best_lag, best_error = 0, math.inf
+    # lag that fits the falling halves best
+    best_lag, best_spread = 0, math.inf
     for lag in range(int(max_delay / step) + 1):
-        error = np.mean((out_grid[lag:] - np.abs(vd_grid[: len(grid) - lag])) ** 2)
-        if error < best_error:
-            best_lag, best_error = lag, error
-    ideal = np.abs(vd_grid[: len(grid) - best_lag])
-    actual = out_grid[best_lag:]
-    bad = np.abs(actual - ideal) > tolerance
+        count = len(grid) - lag
+        spread = np.var((out_grid[lag:] - magnitude[:count])[falling[:count]])
+        if spread < best_spread:
+            best_lag, best_spread = lag, spread
+    count = len(grid) - best_lag
+    error = out_grid[best_lag:] - magnitude[:count]
+    offset = np.median(error[falling[:count]])
+    bad = np.abs(error - offset) > tolerance * peak
 
-    sign = np.sign(vd_grid[: len(grid) - best_lag])
+    sign = np.sign(vd_grid[:count])
     zeros = np.flatnonzero(sign[1:] * sign[:-1] < 0) + 1
     if len(zeros) < 2:
         raise MeasureError("fewer than two zero crossings in the window")
     durations = []
     for first, following in zip(zeros[:-1], zeros[1:]):
-        # only the first half of each half period, away from the peaks
         segment = bad[first : first + (following - first) // 2]
         late = np.flatnonzero(segment)
         durations.append(0.0 if len(late) == 0 else (late[-1] + 1) * step)

@@ -115,6 +115,80 @@ def test_handover_time_measures_the_notch_not_the_delay():
     assert clean < 0.02e-9
 
 
+
+def notch_case(notch, offset=0.0, amplitude=0.1, delay=0.2e-9, fin=50e6):
+    """x follows |vd| late by `delay`, sits at vref for `notch` after each crossing, plus an offset."""
+    t, vd, vref = sine_case(fin=fin, amplitude=amplitude)
+    delayed = np.abs(np.interp(t - delay, t, vd))
+    phase = ((t - delay) * 2 * fin) % 1.0
+    x = vref + offset + np.where(phase * 0.5 / fin < notch, 0.0, delayed)
+    return t, vd, x, vref
+
+
+def test_handover_time_takes_out_a_static_offset_of_either_sign():
+    for offset in (3e-3, -3e-3):
+        t, vd, x, vref = notch_case(notch=0.3e-9, offset=offset)
+        handover, fitted = measure.handover_time(t, vd, x, vref, 200e-9, 400e-9)
+        assert handover == pytest.approx(0.3e-9, abs=0.05e-9)
+        assert fitted == pytest.approx(0.2e-9, abs=0.02e-9)
+
+
+def test_handover_time_reads_a_long_notch_in_full():
+    t, vd, x, vref = notch_case(notch=3e-9, offset=3e-3)
+    handover, fitted = measure.handover_time(t, vd, x, vref, 200e-9, 400e-9)
+    assert handover == pytest.approx(3e-9, abs=0.1e-9)
+    assert fitted == pytest.approx(0.2e-9, abs=0.02e-9)
+
+
+def test_handover_tolerance_scales_with_the_peak():
+    # the same 1 mV step for 1 ns after each crossing is 1% of a 100 mV peak and 5% of 20 mV
+    for amplitude, expected in ((0.1, 0.0), (0.02, 1e-9)):
+        t, vd, vref = sine_case(amplitude=amplitude)
+        phase = (t * 2 * 50e6) % 1.0
+        x = vref + np.abs(vd) + np.where(phase * 0.5 / 50e6 < 1e-9, 1e-3, 0.0)
+        handover, _ = measure.handover_time(t, vd, x, vref, 200e-9, 400e-9)
+        assert handover == pytest.approx(expected, abs=0.05e-9)
+
+
+def write_rect(path, t, vd, x, vref, fin=50e6, amplitude=0.1):
+    write_table(path, {"time": t, "vd": vd, "x": x, "vref": vref,
+                       "fin": np.full_like(t, fin), "amplitude": np.full_like(t, amplitude)})
+
+
+def test_rect_bench_reads_the_notch_through_an_offset(tmp_path):
+    t, vd, x, vref = notch_case(notch=0.3e-9, offset=3e-3)
+    write_rect(tmp_path / "rect.dat", t, vd, x, vref)
+    figures = measure.bench_rect(str(tmp_path))
+    assert figures["handover_ns"] == pytest.approx(0.3, abs=0.05)
+    assert figures["delay_ns"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_handover_time_refuses_bad_waveforms():
+    t, vd, x, vref = notch_case(notch=0.3e-9)
+    broken = x.copy()
+    broken[30000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.handover_time(t, vd, broken, vref, 200e-9, 400e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.handover_time(t, np.zeros_like(vd), x, vref, 200e-9, 400e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.handover_time(t, vd, x[:-1], vref, 200e-9, 400e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.handover_time(t, vd, x, vref, 500e-9, 600e-9)
+
+
+def test_rect_bench_fails_on_a_missing_or_garbled_file(tmp_path):
+    assert measure.main(["measure", "rect", str(tmp_path)]) == 1
+    t, vd, x, vref = notch_case(notch=0.3e-9)
+    write_rect(tmp_path / "rect.dat", t, vd, x, vref)
+    lines = (tmp_path / "rect.dat").read_text().splitlines()
+    lines[20000] = lines[20000].rsplit(" ", 1)[0]
+    (tmp_path / "rect.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_rect(str(tmp_path))
+    assert measure.main(["measure", "rect", str(tmp_path)]) == 1
+
+
 # loop gain
 
 def two_pole(frequency, gain=1000, first=1e5, second=1e8):
