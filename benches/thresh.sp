@@ -1,21 +1,33 @@
-* thresh: assert amplitude on a rising ramp, 0.7 to 1.3 of nominal over 4 us, stopped after the assert
+* thresh: assert amplitude on a ramp of one nominal a microsecond through 0.75 of nominal at 0.3 us, stopped after the assert
 .param code=4
+.param rate=1 lead=0.3u top=1.5
+.param ttop={lead + (top - 0.75)*1u/rate}
+.csparam tstop={ttop + 0.3u}
 .include benches/macro.inc
 .include benches/code.inc
 Ven enlevel 0 1
-Vamp amp 0 PWL(0 {0.7*anom} 4u {1.3*anom})
+
+* en is already high at the operating point, so the macro starts awake with avg at its level at
+* rest, and the lead gives avg about five time constants to catch up before the window opens
+Vamp amp 0 PWL(0 {anom*(0.75 - rate*lead/1u)} {ttop} {anom*top} {ttop + 0.3u} {anom*top})
 Xin amp inp inn input_drive fin=50e6
+
+* nominal amplitude as a constant column for the measurement
+Vnom pnom 0 {anom}
 
 .option num_threads=1 method=gear reltol=1e-4
 .control
-save v(amp) v(flag) v(vddl)
+save v(amp) v(flag) v(vddl) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(flag) > 0.9
-tran 0.2n 4.1u 0 0.2n
+tran 0.2n $&tstop 0 0.2n
 set wr_singlescale
 set wr_vecnames
 let amp = v(amp)
 let flag = v(flag)
 let vddl = v(vddl)
-wrdata thresh.dat amp flag vddl
+let avg = v(xdut.avg) - v(vref)
+let x = v(xdut.x) - v(vref)
+let nominal = v(pnom)
+wrdata thresh.dat amp flag vddl avg x nominal
 .endc
 .end

@@ -76,6 +76,73 @@ def amplitude_at(t, amplitude, when, lag):
     return float(np.interp(when - lag, t, amplitude))
 
 
+# ramp benches
+
+def period_means(t, columns, period, step=0.1e-9):
+    """Running means over one input period, on a uniform grid, with the grid times at their centres."""
+    grid = np.arange(t[0], t[-1], step)
+    width = int(round(period / step))
+    if len(grid) < 4 * width:
+        raise MeasureError("the run is shorter than four input periods")
+    kernel = np.ones(width) / width
+    means = [np.convolve(np.interp(grid, t, column), kernel, mode="valid") for column in columns]
+    centres = grid[: len(means[0])] + (width - 1) * step / 2
+    return centres, means
+
+
+def averager_lag(time, avg, x, stop):
+    """Time constant of avg behind the rectifier's mean x, fitted as d(avg)/dt = (x - avg - offset) / tau.
+
+    Only the part of the run before `stop` is used, where the averager settles from its level at
+    rest and then follows the ramp, so the comparator's pull on avg near its decision stays out.
+    """
+    keep = time < stop
+    if np.count_nonzero(keep) < 100:
+        raise MeasureError("too little of the run before the crossing to fit the averager's lag")
+    difference = (x - avg)[keep]
+    if np.ptp(difference) < 0.2e-3:
+        raise MeasureError("avg does not settle or follow x, so its lag cannot be fitted")
+    rate = np.gradient(avg, time)[keep]
+    slope, _ = np.polyfit(difference, rate, 1)
+    if not 1e6 < slope < 1e8:
+        raise MeasureError(f"fitted averager lag is out of range (1/tau = {slope:.3g} per second)")
+    return float(1 / slope)
+
+
+def decision_lag(avg_slope):
+    """Comparator decision lag behind the static trip point when avg ramps at avg_slope (V/s).
+
+    The flip is a slow passage through the fold of the hysteresis loop, so the lag grows as the
+    ramp slows, as the slope to the power -1/3.
+    """
+    if avg_slope == 0:
+        raise MeasureError("avg does not move at the crossing")
+    return DECISION_LAG * (DECISION_SLOPE / abs(avg_slope)) ** (1 / 3)
+
+
+def slope_before(t, y, when, first=200e-9, last=60e-9):
+    """Straight-line slope of y over the stretch from `first` to `last` before `when`."""
+    window = (t >= when - first) & (t <= when - last)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("too few points before the crossing")
+    return float(np.polyfit(t[window], y[window], 1)[0])
+
+
+def ramp_amplitude(t, amplitude, mean_time, avg, edge, tau, reference_slope):
+    """Amplitude that a ramp of `reference_slope` (V/s) would read at the flag edge at `edge`.
+
+    The static crossing lies one averager lag and one decision lag before the edge. The
+    reference ramp's own decision lag, which grows with its slope, is then added back.
+    """
+    slope = slope_before(t, amplitude, edge)
+    avg_slope = slope_before(mean_time, avg, edge)
+    if slope == 0 or np.sign(slope) != np.sign(avg_slope):
+        raise MeasureError("avg does not follow the amplitude ramp at the crossing")
+    static = float(np.interp(edge - tau - decision_lag(avg_slope), t, amplitude))
+    reference_avg_slope = avg_slope * reference_slope / abs(slope)
+    return static + np.sign(slope) * reference_slope * decision_lag(reference_avg_slope)
+
+
 def ramp_crossings(t, amplitude, flag, level, lag):
     """Amplitudes at the first assert and at the first deassert after it; None where missing."""
     rise = crossing_time(t, flag, level, +1)
@@ -192,8 +259,17 @@ def phase_margin(frequency, gain_real, gain_imag):
 
 # per-testbench figures
 
-AVERAGER_TAU = 70e-9
 FLAG_LEVEL = 0.5
+
+# The ramp benches run at 50 MHz. Their figures refer to the slower ramps that the benches
+# used to run, 0.15 (thresh) and 0.3 (hyst) of nominal a microsecond, so that they keep their
+# values. The decision lag of 107 ns at 20 mV/us of avg was fitted at tt between those ramps and
+# ramps of 0.25 to 2 of nominal a microsecond (codes 4 and 7, both edges).
+INPUT_PERIOD = 20e-9
+DECISION_LAG = 107e-9
+DECISION_SLOPE = 20e3
+REFERENCE_RATE = {"thresh": 0.15e6, "hyst": 0.3e6}
+SETTLING_GUARD = 300e-9
 
 
 def bench_dc(folder):
@@ -223,9 +299,21 @@ def bench_rect(folder):
 
 
 def ramp_figures(folder, name):
-    data = read_table(os.path.join(folder, f"{name}.dat"), ["time", "amp", "flag", "vddl"])
+    """Assert and deassert amplitudes, referred to the bench's reference ramp; None where missing."""
+    data = read_table(os.path.join(folder, f"{name}.dat"), ["time", "amp", "flag", "vddl", "avg", "x", "nominal"])
+    t, amplitude, flag = data["time"], data["amp"], data["flag"]
     level = FLAG_LEVEL * constant(data["vddl"], "vddl")
-    return ramp_crossings(data["time"], data["amp"], data["flag"], level, AVERAGER_TAU)
+    reference_slope = REFERENCE_RATE[name] * constant(data["nominal"], "nominal")
+    rise = crossing_time(t, flag, level, +1)
+    if rise is None:
+        return None, None
+    fall = crossing_time(t, flag, level, -1, after=rise)
+
+    mean_time, (avg, x) = period_means(t, [data["avg"], data["x"]], INPUT_PERIOD)
+    tau = averager_lag(mean_time, avg, x, rise - SETTLING_GUARD)
+    edges = [rise] if fall is None else [rise, fall]
+    amplitudes = [ramp_amplitude(t, amplitude, mean_time, avg, edge, tau, reference_slope) for edge in edges]
+    return amplitudes[0], (amplitudes[1] if fall is not None else None)
 
 
 def bench_thresh(folder):

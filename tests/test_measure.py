@@ -60,9 +60,28 @@ def test_hysteresis_sign_follows_the_order():
     assert measure.hysteresis_db(36.5e-3, 50e-3) == pytest.approx(-2.734, abs=0.001)
 
 
+def averaged(t, amplitude, tau, fin=50e6, step=0.02e-9):
+    """x as a full-wave rectified sine of the amplitude, and avg as x through a first-order lag from zero."""
+    fine = np.arange(t[0], t[-1] + step, step)
+    x_fine = np.abs(np.interp(fine, t, amplitude) * np.sin(2 * np.pi * fin * fine))
+    avg_fine = np.empty_like(fine)
+    avg_fine[0] = 0.0
+    weight = 1 - math.exp(-step / tau)
+    for index in range(1, len(fine)):
+        avg_fine[index] = avg_fine[index - 1] + weight * (x_fine[index - 1] - avg_fine[index - 1])
+    return np.interp(t, fine, x_fine), np.interp(t, fine, avg_fine)
+
+
+def ramp_table(path, t, amplitude, flag, nominal, tau=70e-9):
+    x, avg = averaged(t, amplitude, tau)
+    write_table(path, {"time": t, "amp": amplitude, "flag": flag, "vddl": np.full_like(t, 1.2),
+                       "avg": avg, "x": x, "nominal": np.full_like(t, nominal)})
+
+
 def test_hyst_bench_missing_deassert_fails_only_its_own_figures(tmp_path):
     t, amplitude, flag = ramp_case(fall_at=1.0)
-    write_table(tmp_path / "hyst.dat", {"time": t, "amp": amplitude, "flag": flag, "vddl": np.full_like(t, 1.2)})
+    # a ramp at the reference rate, so only the averager's lag is taken off
+    ramp_table(tmp_path / "hyst.dat", t, amplitude, flag, nominal=10e-3 / 1e-6 / measure.REFERENCE_RATE["hyst"])
     figures = measure.bench_hyst(str(tmp_path))
     assert set(figures) == {"assert_mv"}
     assert figures["assert_mv"] == pytest.approx(49.3, abs=0.05)
@@ -70,8 +89,83 @@ def test_hyst_bench_missing_deassert_fails_only_its_own_figures(tmp_path):
 
 def test_thresh_bench_without_assert_prints_nothing(tmp_path):
     t, amplitude, _ = ramp_case(fall_at=1.0)
-    write_table(tmp_path / "thresh.dat", {"time": t, "amp": amplitude, "flag": np.zeros_like(t), "vddl": np.full_like(t, 1.2)})
+    ramp_table(tmp_path / "thresh.dat", t, amplitude, np.zeros_like(t), nominal=50e-3)
     assert measure.bench_thresh(str(tmp_path)) == {}
+
+
+
+def comparator_case(rate, trip, nominal=50e-3, tau=60e-9, falling=False, lead=0.3e-6):
+    """A ramp of `rate` nominal amplitudes a second through a static trip, with the flag edge one
+    averager lag and one decision lag (107 ns at 20 mV/us of avg, as slope**(-1/3)) after it."""
+    if falling:
+        start = trip + nominal * rate * (lead + 0.1e-6)
+        stop = lead + 1.4 * (start - trip) / (nominal * rate)
+        t = np.arange(0, stop, 0.2e-9)
+        amplitude = start - nominal * rate * t
+    else:
+        start = trip - nominal * rate * (lead + 0.1e-6)
+        stop = lead + 1.4 * (trip - start) / (nominal * rate)
+        t = np.arange(0, stop, 0.2e-9)
+        amplitude = start + nominal * rate * t
+    crossing = abs(trip - start) / (nominal * rate)
+    avg_slope = 2 / math.pi * nominal * rate
+    edge = crossing + tau + 107e-9 * (20e3 / avg_slope) ** (1 / 3)
+    flag = np.where((t > edge) != falling, 1.2, 0.0)
+    x, avg = averaged(t, amplitude, tau)
+    return t, amplitude, flag, x, avg, edge
+
+
+def test_averager_lag_is_fitted_from_the_settling():
+    for tau in (45e-9, 90e-9):
+        t, amplitude, _, x, avg, edge = comparator_case(rate=1e6, trip=50e-3, tau=tau)
+        mean_time, (avg_mean, x_mean) = measure.period_means(t, [avg, x], 20e-9)
+        assert measure.averager_lag(mean_time, avg_mean, x_mean, edge - 300e-9) == pytest.approx(tau, rel=0.02)
+
+
+def test_decision_lag_grows_as_the_ramp_slows():
+    assert measure.decision_lag(20e3) == pytest.approx(107e-9)
+    assert measure.decision_lag(-160e3) == pytest.approx(53.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_lag(0.0)
+
+
+def test_ramp_amplitude_does_not_depend_on_the_bench_rate():
+    # reference 0.15 nominal/us: avg ramps at 4.77 mV/us, decision lag 172.4 ns, 1.29 mV of amplitude
+    readings = []
+    for rate in (0.15e6, 1e6, 2e6):
+        t, amplitude, flag, x, avg, edge = comparator_case(rate=rate, trip=50e-3)
+        mean_time, (avg_mean, _) = measure.period_means(t, [avg, x], 20e-9)
+        readings.append(measure.ramp_amplitude(t, amplitude, mean_time, avg_mean, edge, 60e-9, 7.5e3))
+    assert readings == pytest.approx([51.29e-3] * 3, abs=0.05e-3)
+
+
+def test_ramp_amplitude_of_a_falling_edge_reads_low_by_the_reference_lag():
+    # reference 0.3 nominal/us: decision lag 136.9 ns, 2.05 mV of amplitude below the static 40 mV
+    t, amplitude, flag, x, avg, edge = comparator_case(rate=1e6, trip=40e-3, falling=True)
+    mean_time, (avg_mean, _) = measure.period_means(t, [avg, x], 20e-9)
+    reading = measure.ramp_amplitude(t, amplitude, mean_time, avg_mean, edge, 60e-9, 15e3)
+    assert reading == pytest.approx(37.95e-3, abs=0.05e-3)
+
+
+def test_thresh_bench_reads_a_fast_ramp_as_the_reference_ramp(tmp_path):
+    t, amplitude, flag, x, avg, _ = comparator_case(rate=1e6, trip=50e-3, tau=65e-9)
+    write_table(tmp_path / "thresh.dat", {"time": t, "amp": amplitude, "flag": flag, "vddl": np.full_like(t, 1.2),
+                                          "avg": avg, "x": x, "nominal": np.full_like(t, 50e-3)})
+    assert measure.bench_thresh(str(tmp_path))["assert_mv"] == pytest.approx(51.29, abs=0.05)
+
+
+def test_ramp_bench_refuses_an_avg_that_does_not_follow(tmp_path):
+    t, amplitude, flag, x, avg, _ = comparator_case(rate=1e6, trip=50e-3)
+    columns = {"time": t, "amp": amplitude, "flag": flag, "vddl": np.full_like(t, 1.2),
+               "avg": np.zeros_like(t), "x": x, "nominal": np.full_like(t, 50e-3)}
+    write_table(tmp_path / "thresh.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_thresh(str(tmp_path))
+    del columns["avg"]
+    write_table(tmp_path / "thresh.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_thresh(str(tmp_path))
+    assert measure.main(["measure", "thresh", str(tmp_path)]) == 1
 
 
 # rectifier
