@@ -75,8 +75,8 @@ Findings on the plan
        fail as checks that cannot run.
      - serious
      - The sampled thresh bench ramps up only and stops after the assert. A
-       separate hyst bench ramps 0.4 to 1.3 of nominal and back and stops
-       after the deassert. A missing crossing fails only its own figure.
+       separate hyst bench ramps up to the assert and back down at the same
+       rate, and stops after the deassert. A missing crossing fails only its own figure.
      - threshold_code4 and hysteresis rows, and the measurement tests with a
        missing crossing (tests/test_measure.py). In place. At codes 0 to 3
        the hyst ramp ends without an assert, and only those figures fail

@@ -31,15 +31,17 @@ Testbenches
      - a sine of peak ``apk`` (100 mV unless set) at ``fin``, 400 ns
      - mean_ratio, handover_ns, delay_ns
    * - thresh
-     - 50 MHz at the code's amplitude, ramped from 0.7 to 1.3 of nominal
-       over 4 us, stopped after the assert
+     - 50 MHz at the code's amplitude, ramped at one nominal amplitude a
+       microsecond, through 0.75 of nominal at 0.3 us and up to 1.5,
+       stopped after the assert
      - assert_mv
    * - hyst
-     - 50 MHz, 0.4 to 1.3 of nominal and back at the same slope, stopped
-       after the deassert
+     - 50 MHz, the same ramp up to the assert, then down at the same rate,
+       stopped after the deassert (or 0.3 us after the top with no assert)
      - assert_mv, deassert_mv, hyst_db
    * - burst
-     - 1 us quiet, 2 us of 100 mV peak at 50 MHz, 2 us quiet
+     - 0.3 us quiet, 1 us of 100 mV peak at 50 MHz, quiet until the flag
+       falls
      - t_assert_ns, t_deassert_ns
    * - wake
      - en rises with 100 mV at code 4, falls, and rises again with no input
@@ -63,6 +65,47 @@ Testbenches
 The two offset benches carry no rows. ``make sigma`` runs each of them over
 20 fixed-seed mismatch samples at typical, and the error budget records the
 result.
+
+Ramp figures
+------------
+
+In every bench that drives the whole macro, en is already high at the
+operating point, so the macro starts awake and avg starts at its level at
+rest. The wake timer only runs in the wake bench. The thresh and hyst ramps
+therefore need no wake time, only about five averager time constants
+(0.3 us) before they reach 0.75 of nominal.
+
+On a ramp the flag rises later than the amplitude that trips it, for two
+reasons. The averager lags the rectifier's mean by its time constant, which
+measure.py fits in every run from the settling of avg at the start (59 ns
+at tt, 67 ns at ss_cold and 53 ns at ff_hot in the runs below). The
+comparator then flips late, because its hysteresis loop passes slowly
+through the fold at the trip point. That lag is not a fixed delay like the
+39 to 51 ns of a 3 mV step. It grows as the ramp slows, roughly as the slope
+of avg to the power -1/3, and measure.py takes it as 107 ns at 20 mV/us of
+avg. At code 4 and tt this is 106 ns on the new ramp and about 200 ns on the
+old thresh ramp.
+
+measure.py takes both lags off to find the static crossing, and then adds
+back the decision lag of the ramp that each bench ran before (0.15 of
+nominal a microsecond for thresh, 0.3 for hyst). The figures therefore keep
+the values of the slower benches, including the decision lag that those
+carried. At code 4 and tt that is 1.5 mV on the thresh figure, and 2.4 and
+2.6 mV on the hyst assert and deassert. The 107 ns was fitted at tt to runs of code 4 at
+0.25, 0.5, 1 and 2 of nominal a microsecond and of codes 4 and 7 on the hyst
+ramp, against the slow benches. The corrected figures stay within 0.6 mV of
+the slow benches' figures in every run of the table under Run time.
+Note that the correction is a fit, and the largest miss is the code-4
+deassert, 0.59 mV low, which raises that hysteresis by 0.15 dB.
+
+Hold runs, with the input held at a fixed amplitude for up to 1.6 us,
+put the static code-4 assert at tt between 57.5 and 57.75 mV (schematic,
+runs build/try_hold_tt and build/try_hold2_tt): 57.5 mV gives no assert,
+57.75 mV asserts after 0.93 us. The thresh figure at tt (59.3 mV) is
+therefore 1.6 to 1.8 mV above the static threshold, and the hysteresis
+figures are larger than the static ones for the same reason. Setting the
+reference rate of a bench to zero in measure.py would report the static
+crossing instead, which measure.py puts at 58.0 mV for this run.
 
 Planted faults
 --------------
@@ -94,6 +137,51 @@ clone later the same day gave the same figures in 2352 s (39.2 minutes).
 The aim of 30 minutes is missed by 8 to 9 minutes. The plan estimated 25 s of CPU per simulated
 microsecond, and the ss_cold run above took about 60 s, so the sampled
 threshold runs and the hysteresis runs cost more than twice the budget.
-Both benches already stop at their last edge, so shorter ramps or a
-coarser time step away from the edges are the first places to win the
-time back.
+Both benches already stopped at their last edge, so the time was won back
+by faster ramps. The runs below compare the benches before and after that
+change on the schematic, one run each with ``signoff sim
+signoff/ocadet.toml BENCH --corner CORNER -j 1`` (``--samples 0`` for
+thresh, ``--at code=N`` for hyst and burst), timed with ``/usr/bin/time``
+on the shared 8-core machine. CPU time is user time and includes the
+post script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Run (schematic)
+     - Before: figures, CPU time
+     - After: figures, CPU time
+   * - thresh, code 4, tt
+     - 59.315 mV, 150.8 s
+     - 59.52 mV, 46.7 s
+   * - thresh, code 4, ss_cold
+     - 54.339 mV, 135.9 s
+     - 54.455 mV, 47.7 s
+   * - thresh, code 4, ff_hot
+     - 61.965 mV, 173.0 s
+     - 62.267 mV, 43.8 s
+   * - hyst, code 4, tt
+     - 60.212 and 41.036 mV, 3.330 dB, 194.8 s
+     - 60.397 and 40.444 mV, 3.483 dB, 66.8 s
+   * - hyst, code 7, tt
+     - 161.89 and 113.74 mV, 3.066 dB, 232.5 s
+     - 162.16 and 113.32 mV, 3.112 dB, 61.3 s
+   * - burst, code 4, tt
+     - 56.797 and 197.32 ns, 118.0 s
+     - 56.797 and 197.32 ns, 64.8 s
+
+From these runs, the 60 sampled thresh runs should take about 2800 s and
+the 14 hyst runs about 900 s, about an hour together against about 3.4
+hours before. This is an estimate from the nominal runs, not a CI run.
+Samples that assert near nominal stop earlier, and samples with no assert
+run to the end of the ramp at 1.35 us.
+
+The maximum time step stays at 0.2 ns. A coarser step moves the figure,
+because the rectifier's mean depends on the edges of the handover. On the
+old thresh ramp at tt (schematic) the code-4 figure was 59.315 mV at
+0.2 ns, 59.427 mV at 0.33 ns, 59.665 mV at 0.5 ns and 60.653 mV at 1 ns,
+for 150.8, 87.4, 63.2 and 46.3 s. On the new ramp, 0.33 ns gives 59.627 mV
+against 59.52 mV in 25.1 s against 46.7 s. The wake bench is unchanged,
+because its no-input phase must last 3 us and only about 0.2 us of its
+first enabled span could go.
