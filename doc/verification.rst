@@ -78,7 +78,8 @@ therefore need no wake time, only about five averager time constants
 On a ramp the flag rises later than the amplitude that trips it, for two
 reasons. The averager lags the rectifier's mean by its time constant, which
 measure.py fits in every run from the settling of avg at the start (59 ns
-at tt, 67 ns at ss_cold and 53 ns at ff_hot in the runs below). The
+at tt, 67 ns at ss_cold and 53 ns at ff_hot in the thresh runs under Run
+time). The
 comparator then flips late, because its hysteresis loop passes slowly
 through the fold at the trip point. That lag is not a fixed delay like the
 39 to 51 ns of a 3 mV step. It grows as the ramp slows, roughly as the slope
@@ -91,9 +92,9 @@ back the decision lag of the ramp that each bench ran before (0.15 of
 nominal a microsecond for thresh, 0.3 for hyst). The figures therefore keep
 the values of the slower benches, including the decision lag that those
 carried. At code 4 and tt that is 1.5 mV on the thresh figure, and 2.4 and
-2.6 mV on the hyst assert and deassert. The 107 ns was fitted at tt to runs of code 4 at
-0.25, 0.5, 1 and 2 of nominal a microsecond and of codes 4 and 7 on the hyst
-ramp, against the slow benches. The corrected figures stay within 0.6 mV of
+2.6 mV on the hyst assert and deassert. The 107 ns was fitted at tt to runs
+of code 4 at 0.25, 0.5, 1 and 2 of nominal a microsecond and of codes 4 and
+7 on the hyst ramp, against the slow benches. The corrected figures stay within 0.6 mV of
 the slow benches' figures in every run of the table under Run time.
 Note that the correction is a fit, and the largest miss is the code-4
 deassert, 0.59 mV low, which raises that hysteresis by 0.15 dB.
@@ -103,9 +104,24 @@ put the static code-4 assert at tt between 57.5 and 57.75 mV (schematic,
 runs build/try_hold_tt and build/try_hold2_tt): 57.5 mV gives no assert,
 57.75 mV asserts after 0.93 us. The thresh figure at tt (59.3 mV) is
 therefore 1.6 to 1.8 mV above the static threshold, and the hysteresis
-figures are larger than the static ones for the same reason. Setting the
-reference rate of a bench to zero in measure.py would report the static
-crossing instead, which measure.py puts at 58.0 mV for this run.
+figures are larger than the static ones for the same reason. measure.py
+puts the static crossing of the new tt run at 58.0 mV, 0.25 to 0.5 mV above
+the hold runs, so the fitted decision lag is a little short for the
+slowest approach.
+
+Handover time
+-------------
+
+The rect bench's handover_ns is the mean time after each zero crossing of
+vd before x - vref follows |vd| again. x is first compared with |vd|
+delayed by the follower's fitted lag, and the median error over the
+falling halves of |vd| is taken off as the static offset, so an offset of
+a few millivolts no longer pins the figure at its 5 ns ceiling. x follows
+once the remaining error stays within 2% of the peak of |vd| (2 mV at
+100 mV). With this rule the rect bench at tt still reads 5 ns, with a mean
+ratio of 0.557 and a fitted lag of 1.09 ns (schematic, run
+build/new_rect_tt), because x does not follow |vd| at all at 50 MHz
+(design note on the conveyor handover).
 
 Planted faults
 --------------
