@@ -1,15 +1,16 @@
-* pm: loop gain of the conveyor holding x, broken at its sense gate, vd = +100 mV and -100 mV
+* pm: loop gain of the conveyor holding x, broken at its sense gate, vd = +vdpk and -vdpk
+.param vdpk=0.1
 .include benches/core.inc
 
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 
-* conveyor A holds x at +100 mV, B at -100 mV; a 0 V source breaks each loop at the gate
-Vdpos vdpos 0 0.1
+* conveyor A holds x at +vdpk, B at -vdpk; a 0 V source breaks each loop at the gate
+Vdpos vdpos 0 {vdpk}
 Xpos vdpos xsa_pos xpos xpos vdd vsup loaded_core
 Vinjpos xsa_pos xpos dc 0 ac 1
 
-Vdneg vdneg 0 -0.1
+Vdneg vdneg 0 {-vdpk}
 Xneg vdneg xneg xsb_neg xneg vdd vsup loaded_core
 Vinjneg xsb_neg xneg dc 0 ac 1
 

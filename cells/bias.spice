@@ -1,6 +1,6 @@
 * Ocadet bias tree: cascoded mirrors from iref with power-down switches
 
-.subckt bias iref en enb ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb vclamp gsink vdd vss
+.subckt bias iref en enb ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb gka gkb gsink vdd vss
 
 * reference input, series switch then stacked diodes
 XSWIN ncas enb iref vdd sg13_hv_pmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ PMOS because an NMOS here has no gate drive left at ss_cold
@@ -162,11 +162,12 @@ XOFF3 pgate en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ ga
 XOFF4 pcas en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ gate charge only
 
 * power-down, rectifier nodes
-* The gx and vclamp switches sit on high-impedance nodes while running, so
+* The gx and gk switches sit on high-impedance nodes while running, so
 * they are long to keep their off leakage far below the stage's own current.
 XOFF5 gxa en vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u $ small, long for low leakage
 XOFF6 gxb en vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u $ small, long for low leakage
-XOFF7 vclamp en vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u $ small, long for low leakage
+XOFF7 gka en vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u $ small, long for low leakage
+XOFF13 gkb en vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u $ same
 XOFF8 ib_a en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ diode node, discharge only
 XOFF9 ib_b en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ diode node, discharge only
 XOFF10 gsink enb vss vss sg13_hv_nmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u $ small, long for low leakage

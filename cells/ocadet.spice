@@ -9,11 +9,11 @@ Xlc1 code1 c1 c1b vddl vdd vss levelup
 Xlc2 code2 c2 c2b vddl vdd vss levelup
 
 * bias tree and wake timer
-Xbias iref en_h enb_h ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb vclamp gsink vdd vss bias
+Xbias iref en_h enb_h ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb gka gkb gsink vdd vss bias
 Xwake en_h enb_h ib_wake ready readyb vdd vss wake
 
 * rectifier core, both sense pins Kelvin-tied to x
-Xrect inp inn vref x x x gxa gxb vclamp gsink ib_a ib_b ib_sink vdd vss rectifier
+Xrect inp inn vref x x x gxa gxb gka gkb gsink ib_a ib_b ib_sink vdd vss rectifier
 
 * averager, threshold and comparator
 Xavg x avg vref ready readyb vdd vss averager
