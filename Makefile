@@ -58,6 +58,12 @@ lock:
 	rsync -rl --exclude pending $(LOCK)/ .
 	signoff lock
 
+# each block's shortest benches once at the crossings that the CI corners leave out (recorded
+# in doc/verification.rst, outside CI)
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_low_rc,ff_high_rc
+crossings: setup cells layout
+	signoff sim crossings/ocadet.toml rect pm dc burst wake ipd --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+
 # random offsets at typical, 20 fixed-seed samples each (recorded in the error budget)
 sigma:
 	$(SIM) offset_rect --corner tt --samples 20

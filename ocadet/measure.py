@@ -273,12 +273,11 @@ SETTLING_GUARD = 300e-9
 
 
 def bench_dc(folder):
-    """The slow ramp after its settling time, which the deck carries as column tstart."""
-    data = read_table(os.path.join(folder, "dc.dat"), ["time", "vd", "x", "vref", "tstart"])
-    keep = data["time"] >= constant(data["tstart"], "tstart")
-    if np.count_nonzero(keep) < 10:
-        raise MeasureError("too few points after the settling time")
-    vd, x, vref = data["vd"][keep], data["x"][keep], data["vref"][keep]
+    """A static sweep of vd; every point is an operating point, so all of them count."""
+    data = read_table(os.path.join(folder, "dc.dat"), ["vd", "x", "vref"])
+    vd, x, vref = data["vd"], data["x"], data["vref"]
+    if len(vd) < 10:
+        raise MeasureError("too few points in the sweep")
     error = dc_max_error(vd, x, vref)
     zero = np.argmin(np.abs(vd))
     offset = x[zero] - vref[zero] - abs(vd[zero])
@@ -385,6 +384,33 @@ def bench_pm(folder):
     return figures
 
 
+def bench_release(folder):
+    """Release margin at code 0: the comparator's falling trip on avg less avg at rest.
+
+    avg decays from above the tap with no input. The trip is read as avg at the moment the flag
+    falls, which lies below the static trip by the comparator's decision lag, so the margin
+    errs low. The level at rest is the mean of the last 30 ns, which must have settled to
+    within 0.15 mV over the last 60 ns. A flag that never falls gives no figure.
+    """
+    data = read_table(os.path.join(folder, "release.dat"), ["time", "flag", "vddl", "avg"])
+    t, flag, avg = data["time"], data["flag"], data["avg"]
+    level = FLAG_LEVEL * constant(data["vddl"], "vddl")
+    if flag[0] < level:
+        raise MeasureError("the flag is not set at the start")
+    fall = crossing_time(t, flag, level, -1)
+    if fall is None:
+        return {}
+    tail = t >= t[-1] - 30e-9
+    settle = t >= t[-1] - 60e-9
+    if np.count_nonzero(tail) < 10:
+        raise MeasureError("too few points at the end of the run")
+    if np.ptp(avg[settle]) > 0.15e-3:
+        raise MeasureError("avg has not settled at the end of the run")
+    rest = float(np.mean(avg[tail]))
+    trip = float(np.interp(fall, t, avg))
+    return {"margin_mv": (trip - rest) * 1e3, "trip_mv": trip * 1e3, "rest_mv": rest * 1e3}
+
+
 BENCHES = {
     "dc": bench_dc,
     "rect": bench_rect,
@@ -393,6 +419,7 @@ BENCHES = {
     "burst": bench_burst,
     "wake": bench_wake,
     "pm": bench_pm,
+    "release": bench_release,
 }
 
 

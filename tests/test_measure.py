@@ -345,28 +345,34 @@ def test_burst_bench_times_both_edges(tmp_path):
 
 # bad input
 
-def write_dc_ramp(path, offset_after, offset_before=0.0):
-    """A ramp that settles at 1 us: x = vref + |vd| + offset, with its own offset before."""
-    time = np.linspace(0, 9e-6, 901)
-    vd = np.interp(time, [0, 1e-6, 9e-6], [-0.2, -0.2, 0.2])
-    x = 1.65 + np.abs(vd) + np.where(time >= 1e-6, offset_after, offset_before)
-    rows = ["time vd x vref tstart"]
-    rows += [f"{t:.9e} {v:.6e} {y:.9e} 1.65 1e-6" for t, v, y in zip(time, vd, x)]
+def write_dc_sweep(path, offset):
+    """A sweep from -200 to +200 mV: x = vref + |vd| + offset, with one worse point at +100 mV."""
+    vd = np.linspace(-0.2, 0.2, 401)
+    x = 1.65 + np.abs(vd) + offset
+    x[300] += 3 * offset
+    rows = ["v-sweep vd x vref"]
+    rows += [f"{v:.6e} {v:.6e} {y:.9e} 1.65" for v, y in zip(vd, x)]
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_dc_bench_reads_the_ramp_after_settling(tmp_path):
-    write_dc_ramp(tmp_path / "dc.dat", offset_after=2e-3, offset_before=50e-3)
+def test_dc_bench_finds_the_worst_point_and_the_offset(tmp_path):
+    write_dc_sweep(tmp_path / "dc.dat", offset=0.5e-3)
     figures = measure.bench_dc(str(tmp_path))
     assert figures["max_err_mv"] == pytest.approx(2.0, abs=1e-3)
-    assert figures["offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(0.5, abs=1e-3)
 
 
 def test_dc_bench_keeps_the_sign_of_the_offset(tmp_path):
-    write_dc_ramp(tmp_path / "dc.dat", offset_after=-3e-3)
+    write_dc_sweep(tmp_path / "dc.dat", offset=-0.75e-3)
     figures = measure.bench_dc(str(tmp_path))
     assert figures["max_err_mv"] == pytest.approx(3.0, abs=1e-3)
-    assert figures["offset_mv"] == pytest.approx(-3.0, abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(-0.75, abs=1e-3)
+
+
+def test_dc_bench_with_too_few_points_fails(tmp_path):
+    (tmp_path / "dc.dat").write_text("v-sweep vd x vref\n0 0 1.65 1.65\n0.1 0.1 1.75 1.65\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(str(tmp_path))
 
 
 def test_missing_file_fails(tmp_path):
@@ -376,17 +382,70 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_line_fails(tmp_path):
-    (tmp_path / "dc.dat").write_text("time vd x vref tstart\n0 0 1.65 1.65 0\n1 0.1 1.75 nonsense 0\n")
+    (tmp_path / "dc.dat").write_text("v-sweep vd x vref\n0 0 1.65 1.65\n0.1 0.1 1.75 nonsense\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(str(tmp_path))
     assert measure.main(["measure", "dc", str(tmp_path)]) == 1
 
 
 def test_missing_column_fails(tmp_path):
-    (tmp_path / "dc.dat").write_text("time vd x\n0 0 1.65\n1 0.1 1.75\n")
+    (tmp_path / "dc.dat").write_text("v-sweep vd x\n0 0 1.65\n0.1 0.1 1.75\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(str(tmp_path))
 
 
 def test_unknown_bench_is_a_usage_error(tmp_path):
     assert measure.main(["measure", "nosuch", str(tmp_path)]) == 2
+
+
+# release margin
+
+def write_release(path, trip, rest, fall_at=150e-9, stop=400e-9, start=9e-3, settled=True):
+    """avg decays from `start` towards `rest` with a 60 ns time constant; the flag falls at fall_at."""
+    t = np.linspace(0, stop, 4001)
+    avg = rest + (start - rest) * np.exp(-t / 60e-9)
+    avg = np.where(t < fall_at, avg, np.interp(fall_at, t, avg) + (rest - np.interp(fall_at, t, avg)) * (1 - np.exp(-(t - fall_at) / 20e-9)))
+    if not settled:
+        avg = avg + 2e-3 * t / stop
+    flag = np.where(t < fall_at, 1.2, 0.0)
+    write_table(path, {"time": t, "flag": flag, "vddl": np.full_like(t, 1.2), "avg": avg})
+    return float(np.interp(fall_at, t, avg))
+
+
+def test_release_margin_is_avg_at_the_fall_less_the_rest(tmp_path):
+    at_fall = write_release(tmp_path / "release.dat", trip=None, rest=3e-3)
+    figures = measure.bench_release(str(tmp_path))
+    assert figures["rest_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["trip_mv"] == pytest.approx(at_fall * 1e3, abs=0.02)
+    assert figures["margin_mv"] == pytest.approx(at_fall * 1e3 - 3.0, abs=0.03)
+
+
+def test_release_margin_goes_negative_when_the_rest_sits_above_the_trip(tmp_path):
+    at_fall = write_release(tmp_path / "release.dat", trip=None, rest=6e-3, start=5e-3)
+    figures = measure.bench_release(str(tmp_path))
+    assert figures["margin_mv"] == pytest.approx(at_fall * 1e3 - 6.0, abs=0.03)
+    assert figures["margin_mv"] < 0
+
+
+def test_release_without_a_fall_gives_no_figure(tmp_path):
+    write_release(tmp_path / "release.dat", trip=None, rest=3e-3, fall_at=1.0)
+    assert measure.bench_release(str(tmp_path)) == {}
+
+
+def test_release_that_has_not_settled_fails(tmp_path):
+    write_release(tmp_path / "release.dat", trip=None, rest=3e-3, settled=False)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_release(str(tmp_path))
+
+
+def test_release_with_the_flag_low_at_the_start_fails(tmp_path):
+    t = np.linspace(0, 400e-9, 401)
+    write_table(tmp_path / "release.dat", {"time": t, "flag": np.zeros_like(t), "vddl": np.full_like(t, 1.2), "avg": np.full_like(t, 3e-3)})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_release(str(tmp_path))
+
+
+def test_release_with_a_missing_column_fails(tmp_path):
+    (tmp_path / "release.dat").write_text("time flag vddl\n0 1.2 1.2\n1e-9 1.2 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_release(str(tmp_path))
