@@ -8,70 +8,78 @@ import klayout.db as db
 DDCC = """
 # name type   w     l    fingers count  nodes
 XMB    pmos   7.5   2    1       1      ib ib vdd vdd
-XMT1   pmos   37.5  2    3       4      cs1 ib vdd vdd
-XMT2   pmos   37.5  2    3       4      cs2 ib vdd vdd
-XM1    pmos   25    1    4       4      foldb y1 cs1 cs1
-XM2    pmos   25    1    4       4      folda y2 cs1 cs1
-XM3    pmos   25    1    4       4      foldb y3 cs2 cs2
-XM4    pmos   25    1    4       4      folda xs cs2 cs2
-XMPA   pmos   37.5  2    3       4      diode ib vdd vdd
-XMPB   pmos   37.5  2    3       4      gx ib vdd vdd
-XMCA   nmos   20    0.5  4       4      diode vcn folda vss
-XMCB   nmos   20    0.5  4       4      gx vcn foldb vss
-XMNA   nmos   24    4    2       4      folda diode vss vss
-XMNB   nmos   24    4    2       4      foldb diode vss vss
+XMT1   pmos   37.5  2    2       4      cs1 ib vdd vdd
+XMT2   pmos   37.5  2    2       4      cs2 ib vdd vdd
+XM1    pmos   25    1    2       4      foldb y1 cs1 cs1
+XM2    pmos   25    1    2       4      folda y2 cs1 cs1
+XM3    pmos   25    1    2       4      foldb y3 cs2 cs2
+XM4    pmos   25    1    2       4      folda xs cs2 cs2
+XMPA   pmos   37.5  2    2       4      folda ib vdd vdd
+XMPB   pmos   37.5  2    2       4      gx ib vdd vdd
+XMNA   nmos   12    2    2       4      folda folda vss vss
+XMNB   nmos   12    2    2       4      foldb folda vss vss
+XMCB   nmos   20    0.5  2       4      gx vcn foldb vss
 XMPV   pmos   7.5   2    1       1      vcn ib vdd vdd
-XMV1   nmos   4     1    1       1      vcn vcn vstack vss
-XMV2   nmos   4     1    1       1      vstack vstack vss vss
-XMX    pmos   50    0.5  10      4      x gx vdd vdd
-XMK    pmos   25    0.5  5       4      vss vclamp gx vdd
-XRZ    rppd   1     4    1       1      gx comp vss
-XCC    cmim   15    15   1       1      comp x
+XMV1   nmos   1.5   1    1       1      vcn vcn vstack vss
+XMV2   nmos   1.5   1    1       1      vstack vstack vss vss
+XMX    pmos   50    0.5  4       4      x gx vdd vdd
+XMKR   pmos   22.5  0.5  2       1      gk gx vdd vdd
+XMKS   nmos   4.5   1    3       1      gk vstack vss vss
+XMKC   pmos   10    0.5  1       1      vss gk gx vdd
+XRZ    rppd   1     8.5  1       1      gx comp vss
+XCC    cmim   23.1  23.1 1       1      comp x
 """
 
-# shared sink, its bias and the keep-alive replica, drawn between the conveyors
+# shared sink and its bias, drawn between the conveyors
 SINK = """
 # name type   w     l    fingers count  nodes
 XMDC   nmos   5     0.5  1       1      ib_sink ib_sink gsink vss
 XMDS   nmos   5     1    1       1      gsink gsink vss vss
-XMSC   nmos   50    0.5  5       7      x ib_sink sink vss
+XMSC   nmos   12    0.5  2       7      x ib_sink sink vss
 XMSS   nmos   50    1    5       7      sink gsink vss vss
-XMRX   pmos   40    0.5  8       1      replica replica vdd vdd
-XMRK   pmos   25    0.5  5       1      vclamp vclamp replica vdd
-XMRC   nmos   5     0.5  1       1      vclamp ib_sink rsink vss
-XMRS   nmos   5     1    1       1      rsink gsink vss vss
 """
 
 # placement: ring groups from the bottom up, each a (tap, net) ring round its rows, and each row
 # segments split by "|": chain takes the bases' instances in turn, mix goes round robin over them,
-# abba gives A B B A A B B A, and pair is abba with a dummy of one finger at each row end
+# abba gives A B B A A B B A, and pair is abba with a dummy of one finger at each row end.
+# The X stage, the tops and the cascode row are neighbours, so gx stays within a few channels, and
+# the pairs sit on the fold mirror with their gates towards the input straps.
 DDCC_GROUPS = [
-    ("ptap", "vss", ["abba XMNA XMNB", "abba XMCA XMCB | chain XMV1 XMV2 XRZ"]),
-    ("ntap", "vdd", ["chain XMB XMPV XMX XMK", "mix XMT1 XMT2", "mix XMPA XMPB"]),
+    ("ntap", "vdd", ["chain XMB XMPV | mix XMT1 XMT2", "chain XMX XMKR", "mix XMPA XMPB | chain XMKC"]),
+    ("ptap", "vss", ["chain XMV2 XMV1 XMKS XRZ XMCB", "abba XMNA XMNB"]),
     ("ntap", "cs1", ["pair XM1 XM2"]),
     ("ntap", "cs2", ["pair XM3 XM4"]),
 ]
 SINK_GROUPS = [
-    ("ptap", "vss", ["chain XMSS", "chain XMSC | chain XMDC XMDS XMRC XMRS"]),
-    ("ntap", "vdd", ["chain XMRX XMRK"]),
+    ("ptap", "vss", ["chain XMSS", "chain XMDC XMDS | chain XMSC"]),
 ]
 
-DDCC_PORTS = "y1 y2 y3 x xs gx vclamp ib vdd vss"
-SINK_PORTS = "x vclamp gsink ib_sink vdd vss"
-CONVEYORS = [("XA", "inp inn vref x xsa gxa vclamp ib_a vdd vss"),
-             ("XB", "inn inp vref x xsb gxb vclamp ib_b vdd vss")]
-JOINED = "inp vss inn vdd vref vclamp x"
+DDCC_PORTS = "y1 y2 y3 x xs gx gk ib vdd vss"
+SINK_PORTS = "x gsink ib_sink vss"
+CONVEYORS = [("XA", "inp inn vref x xsa gxa gka ib_a vdd vss"),
+             ("XB", "inn inp vref x xsb gxb gkb ib_b vdd vss")]
+# shared nets: supplies strapped below the core, inputs above it, x level with the X stage's drains
+BELOW = "vss vdd"
+ABOVE = "inp inn vref"
+LEVEL = "x"
 OUTPUT = "build/gds/rectifier.gds"
 
-# nets drawn wide, then pitches in um
+# nets drawn wide, then the loop's fast nodes, which get narrow wires kept apart from their neighbours
+# and the spines nearest the rings; then pitches in um
 WIDE = {"vdd", "vss", "x", "sink"}
+FAST = {"gx", "gk", "comp", "folda", "foldb"}
+NEAR_SPINES = ["gx", "comp", "x", "gk", "folda", "foldb"]
 DEVICE_GAP = 1.0
 TRACK_SPACE = 0.3
+FAST_SPACE = 0.8
+FAST_SPINE_SPACE = 1.6
 RING_MARGIN = 1.5
 RING_WIDTH = 1.0
-GROUP_GAP = 5.0
+GROUP_GAP = 3.0
 SPINE_SPACE = 0.5
 BLOCK_GAP = 6.0
+CAP_LEAD = 2.5
+MIN_SPINE = 1.0
 
 LAYERS = {"activ": (1, 0), "psd": (14, 0), "nwell": (31, 0), "nbulay": (32, 0), "tgo": (44, 0), "poly": (5, 0),
           "metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25),
@@ -159,11 +167,32 @@ def snap(value):
 
 
 def track_width(net):
-    return 0.8 if net in WIDE else 0.3
+    return 0.8 if net in WIDE else 0.2 if net in FAST else 0.3
+
+
+def track_space(net):
+    return FAST_SPACE if net in FAST else TRACK_SPACE
+
+
+def levels(nets, y):
+    # track centres upwards from y, and the first free height above them
+    centres, previous = {}, None
+    for net in nets:
+        if previous is not None:
+            y += max(track_space(previous), track_space(net))
+        y += track_width(net) / 2
+        centres[net] = snap(y)
+        y += track_width(net) / 2
+        previous = net
+    return centres, snap(y + (track_space(previous) if previous else TRACK_SPACE))
 
 
 def spine_width(net):
-    return 1.6 if net in WIDE else 0.4
+    return 1.6 if net in WIDE else 0.3 if net in FAST else 0.4
+
+
+def spine_space(net):
+    return FAST_SPINE_SPACE if net in FAST else SPINE_SPACE
 
 
 class Drawing:
@@ -215,20 +244,21 @@ class Drawing:
 class Block:
     """Rows of devices in rings, M2 tracks beside each row and one M3 spine a shared net, in a cell of its own."""
 
-    def __init__(self, drawing, name, table, groups, ports, cap_y=None):
+    def __init__(self, drawing, name, table, groups, ports, ends):
         self.drawing = drawing
-        self.cap_y = cap_y
         self.cell = drawing.layout.create_cell(name)
         self.devices = read_table(table)
         self.ports = ports.split()
+        self.ends = ends          # port -> "below" or "above", for the ports that run to a strap
         self.groups = [(tap, net, [place_row(spec, self.devices) for spec in specs]) for tap, net, specs in groups]
         check_placement(self.groups, self.devices)
         self.width = max(self.row_width(row) for _, _, rows in self.groups for row in rows)
-        self.ring_left = -RING_MARGIN - RING_WIDTH
         self.ring_right = snap(self.width + RING_MARGIN + RING_WIDTH)
         self.tracks = {}          # (net, y) -> [x0, x1, ring net]
         self.landings = []        # (net, y) of each M4 jog to a capacitor
-        self.draw()
+        self.spans = {}           # net -> (y0, y1) of its spine
+        self.draw_rows()
+        self.assign_spines()
 
     def pcell_of(self, device):
         params = {"w": "%gu" % device["w"], "l": "%gu" % device["l"]}
@@ -242,9 +272,14 @@ class Block:
     def row_width(self, row):
         return sum(self.pcell_of(device)[1].width() for device in row) + DEVICE_GAP * (len(row) - 1)
 
-    def draw(self):
+    def track(self, net):
+        return min(y for (name, y) in self.tracks if name == net)
+
+    def draw_rows(self):
         y = 0.0
         for tap, net, rows in self.groups:
+            # rows sit against the right side, where the spines are, and each ring is as wide as its rows
+            left = snap(self.width - max(self.row_width(row) for row in rows) - RING_MARGIN - RING_WIDTH)
             bottom, rungs = y, []
             for i, row in enumerate(rows):
                 if i:
@@ -252,14 +287,16 @@ class Block:
                     y += 0.5 + RING_WIDTH
                 y = self.draw_row(row, y + RING_WIDTH + 0.5, net) + 0.3
             top = snap(y + 0.5 + RING_WIDTH)
-            self.draw_ring(tap, net, bottom, top, rungs)
+            self.draw_ring(tap, net, left, bottom, top, rungs)
             y = top + GROUP_GAP
         self.top = y - GROUP_GAP
-        self.assign_spines()
-        y = self.top + 8.0 if self.cap_y is None else self.cap_y
+
+    def finish(self, cap_y=None):
+        # capacitors beside the spines with their bottom at cap_y, then every track and spine
         for device in (d for group in self.devices.values() for d in group if d["kind"] == "cmim"):
-            self.draw_cap(device, snap(self.spine_right + 3.0), snap(y))
-            y += device["l"] + 8.0
+            if cap_y is None:
+                raise ValueError("no height given for the capacitor " + device["name"])
+            self.draw_cap(device, snap(self.spine_right + 3.0), snap(cap_y))
         self.draw_tracks()
         self.draw_spines()
 
@@ -270,12 +307,12 @@ class Block:
             lower, upper = ([nodes[0]], [nodes[1]]) if device["kind"] == "rppd" else ([nodes[2], nodes[0]], [nodes[1]])
             down += [net for net in lower if net not in down]
             up += [net for net in upper if net not in up]
-        below, level = self.levels(down, y)
+        below, level = levels(down, y)
         base = snap(level + 0.4)
         height = max(device["l"] if device["kind"] == "rppd" else device["w"] / device["fingers"] for device in row)
-        above, level = self.levels(up, base + height + 0.9)
+        above, level = levels(up, base + height + 0.9)
 
-        x = snap((self.width - self.row_width(row)) / 2)
+        x = snap(self.width - self.row_width(row))
         gate_oxide = None
         for device in row:
             pcell, extent = self.pcell_of(device)
@@ -294,14 +331,6 @@ class Block:
         if gate_oxide is not None:
             self.drawing.box(self.cell, "tgo", gate_oxide.left, gate_oxide.bottom, gate_oxide.right, gate_oxide.top)
         return level
-
-    def levels(self, nets, y):
-        centres = {}
-        for net in nets:
-            y += track_width(net) / 2
-            centres[net] = snap(y)
-            y += track_width(net) / 2 + TRACK_SPACE
-        return centres, y
 
     def draw_mos(self, device, pcell, origin, below, above, ring_net):
         drawing, cell = self.drawing, self.cell
@@ -327,11 +356,11 @@ class Block:
         span = self.tracks.setdefault((net, level), [x, x, ring_net])
         span[0], span[1] = min(span[0], x), max(span[1], x)
 
-    def draw_ring(self, tap, net, bottom, top, rungs):
+    def draw_ring(self, tap, net, left, bottom, top, rungs):
         # The sides are kept 0.3 um clear of the bars and rungs, because the PCells' contact arrays run
         # to 0.07 um from their ends, and plain Activ, Metal1 and implant close the gaps.
         drawing, cell = self.drawing, self.cell
-        left, right = self.ring_left, self.ring_right
+        right = self.ring_right
         bars = [bottom] + rungs + [top - RING_WIDTH]
         for y in bars:
             self.tap(tap, left, y, right, y + RING_WIDTH)
@@ -358,18 +387,23 @@ class Block:
         for net, _ in self.tracks:
             count[net] = count.get(net, 0) + 1
         caps = {node for group in self.devices.values() for d in group if d["kind"] == "cmim" for node in d["nodes"]}
-        nets = [net for net in self.ports if net in count]
-        nets += [net for net in sorted(set(count) | caps) if net not in nets and (count.get(net, 0) > 1 or net in caps)]
         missing = [net for net in self.ports if net not in count]
         if missing:
             raise ValueError("ports with no device: " + " ".join(missing))
+        wanted = set(self.ports) | caps | {net for net in count if count[net] > 1}
+        nets = [net for net in NEAR_SPINES if net in wanted]
+        nets += [net for net in self.ports if net not in nets]
+        nets += [net for net in sorted(wanted) if net not in nets]
         self.spines = {}
-        x = self.ring_right + 1.0
+        x, previous = self.ring_right + 1.0, None
         for net in nets:
+            if previous is not None:
+                x += max(spine_space(previous), spine_space(net))
             x += spine_width(net) / 2
             self.spines[net] = snap(x)
-            x += spine_width(net) / 2 + SPINE_SPACE
-        self.spine_right = x - SPINE_SPACE
+            x += spine_width(net) / 2
+            previous = net
+        self.spine_right = x
 
     def draw_tracks(self):
         for (net, y), (x0, x1, ring_net) in self.tracks.items():
@@ -385,11 +419,16 @@ class Block:
     def draw_spines(self):
         for net, x in self.spines.items():
             levels = [y for (name, y) in self.tracks if name == net]
-            if net in self.ports:
-                levels.append(0.0)
             levels += [y for (name, y) in self.landings if name == net]
+            if self.ends.get(net) == "below":
+                levels.append(0.0)
+            elif self.ends.get(net) == "above":
+                levels.append(self.top)
             half = spine_width(net) / 2
-            self.drawing.box(self.cell, "metal3", x - half, min(levels) - 0.15, x + half, max(levels) + 0.15)
+            low, high = snap(min(levels) - 0.15), snap(max(levels) + 0.15)
+            high = max(high, snap(low + MIN_SPINE))
+            self.spans[net] = (low, high)
+            self.drawing.box(self.cell, "metal3", x - half, low, x + half, high)
             columns = 3 if net in WIDE else 1
             for y in (y for (name, y) in self.tracks if name == net):
                 self.drawing.via(self.cell, "Metal2", "Metal3", x, y, columns=columns, rows=2 if net in WIDE else 1)
@@ -397,60 +436,81 @@ class Block:
                 self.drawing.via(self.cell, "Metal3", "Metal4", x, y, columns=columns)
 
     def draw_cap(self, device, x0, y0):
-        # top plate (TopMetal1) on the first node, bottom plate (Metal5) on the second, both brought down
-        # below the capacitor to M4 jogs that run back to the spines
+        # bottom plate (Metal5) on the second node, brought out below the capacitor, and top plate
+        # (TopMetal1) on the first, brought out above it, each to an M4 jog back to its spine
         drawing, cell = self.drawing, self.cell
         top_net, bottom_net = device["nodes"]
         pcell = drawing.pcell("cmim", {"w": "%gu" % device["w"], "l": "%gu" % device["l"]})
         drawing.put(cell, pcell, x0, y0)
 
-        bottom_y, top_y, top_x = y0 - 2.5, y0 - 5.0, x0 + 6.0
-        drawing.box(cell, "metal5", x0 + 1.0, bottom_y - 0.7, x0 + 3.0, y0)
-        drawing.via(cell, "Metal4", "Metal5", x0 + 2.0, bottom_y, columns=2, rows=2)
-        drawing.box(cell, "metal4", self.spines[bottom_net], bottom_y - 0.4, x0 + 2.35, bottom_y + 0.4)
-        drawing.via(cell, "Metal4", "TopMetal1", top_x, top_y, columns=2, rows=2)
-        drawing.box(cell, "topmetal1", top_x - 0.82, top_y, top_x + 0.82, y0 + 1.0)
-        drawing.box(cell, "metal4", self.spines[top_net], top_y - 0.2, top_x + 0.35, top_y + 0.2)
+        lead_x = x0 + 2.0
+        bottom_y = snap(y0 - CAP_LEAD)
+        drawing.box(cell, "metal5", lead_x - 1.0, bottom_y - 0.7, lead_x + 1.0, y0)
+        drawing.via(cell, "Metal4", "Metal5", lead_x, bottom_y, columns=2, rows=2)
+        drawing.box(cell, "metal4", self.spines[bottom_net], bottom_y - 0.4, lead_x + 0.35, bottom_y + 0.4)
+        top_y = snap(y0 + device["l"] + CAP_LEAD)
+        drawing.via(cell, "Metal4", "TopMetal1", lead_x, top_y, columns=2, rows=2)
+        drawing.box(cell, "topmetal1", lead_x - 0.82, y0 + device["l"] - 1.0, lead_x + 0.82, top_y)
+        drawing.box(cell, "metal4", self.spines[top_net], top_y - 0.2, lead_x + 0.35, top_y + 0.2)
         self.landings += [(bottom_net, bottom_y), (top_net, top_y)]
 
 
 def main():
     drawing = Drawing()
     layout = drawing.layout
-    sink = Block(drawing, "rectifier_sink", SINK, SINK_GROUPS, SINK_PORTS)
-    conveyor = Block(drawing, "rectifier_ddcc", DDCC, DDCC_GROUPS, DDCC_PORTS, cap_y=sink.top + 8.0)
+    sides = dict([(net, "below") for net in BELOW.split()] + [(net, "above") for net in ABOVE.split()])
+
+    def ends(ports, nets):
+        return {port: sides[net] for port, net in zip(ports.split(), nets.split()) if net in sides}
+
+    sink = Block(drawing, "rectifier_sink", SINK, SINK_GROUPS, SINK_PORTS, ends(SINK_PORTS, SINK_PORTS))
+    conveyor = Block(drawing, "rectifier_ddcc", DDCC, DDCC_GROUPS, DDCC_PORTS, ends(DDCC_PORTS, CONVEYORS[0][1]))
     top = layout.create_cell("rectifier")
 
-    # conveyor A, the sink, and conveyor B mirrored about the sink; the capacitors sit above the sink
+    # conveyor A, the sink, and conveyor B mirrored about the sink. The sink's x track is level with
+    # the X stage's, so one M4 strap across the sink joins x, and the capacitors sit just above the sink.
+    level = conveyor.track(LEVEL)
+    sink_y = snap(level - sink.track(LEVEL))
+    sink.finish()
+    conveyor.finish(cap_y=sink_y + sink.top + BLOCK_GAP + CAP_LEAD + 0.7)
     width = conveyor.spine_right
     sink_x = snap(width + BLOCK_GAP - sink.cell.dbbox().left)
     mirror_x = snap(sink_x + sink.spine_right + BLOCK_GAP + width)
     places = [(conveyor, CONVEYORS[0][1], db.DTrans(0, 0)),
-              (sink, SINK_PORTS, db.DTrans(sink_x, 0)),
+              (sink, SINK_PORTS, db.DTrans(sink_x, sink_y)),
               (conveyor, CONVEYORS[1][1], db.DTrans(db.DTrans.M90, mirror_x, 0))]
     for block, _, trans in places:
         top.insert(db.DCellInstArray(block.cell.cell_index(), trans))
 
-    # straps below the blocks join the shared nets; every other port is labelled at its spine's foot
-    joined = JOINED.split()
-    strap_y, y = {}, -3.0
-    for net in joined:
-        y -= spine_width(net) / 2
-        strap_y[net] = y
-        y -= spine_width(net) / 2 + 1.0
+    # straps below the core for the supplies and above it for the inputs; every other port is
+    # labelled at its spine's foot
+    strap_y = {LEVEL: level}
+    y = min(0.0, sink_y) - 3.0
+    for net in BELOW.split():
+        strap_y[net] = y - spine_width(net) / 2
+        y -= spine_width(net) + 1.0
+    y = conveyor.top + 3.0
+    for net in ABOVE.split():
+        strap_y[net] = y + spine_width(net) / 2
+        y += spine_width(net) + 1.0
     reach = {}
     for block, nets, trans in places:
         for port, net in zip(block.ports, nets.split()):
-            x = trans * db.DPoint(block.spines[port], 0)
             half = spine_width(port) / 2
-            if net in strap_y:
-                drawing.box(top, "metal3", x.x - half, 0.0, x.x + half, strap_y[net] - half)
-                drawing.via(top, "Metal3", "Metal4", x.x, strap_y[net], columns=3 if net in WIDE else 1,
+            x = (trans * db.DPoint(block.spines[port], 0)).x
+            low, high = ((trans * db.DPoint(0, end)).y for end in block.spans[port])
+            if net == LEVEL:
+                drawing.via(top, "Metal3", "Metal4", x, level, columns=3, rows=2)
+            elif net in strap_y:
+                end = low if sides[net] == "below" else high
+                drawing.box(top, "metal3", x - half, end, x + half, strap_y[net])
+                drawing.via(top, "Metal3", "Metal4", x, strap_y[net], columns=3 if net in WIDE else 1,
                             rows=3 if net in WIDE else 1)
-                span = reach.setdefault(net, [x.x, x.x])
-                span[0], span[1] = min(span[0], x.x - half), max(span[1], x.x + half)
             else:
-                drawing.label(top, "metal3", net, x.x - half, -2.0, x.x + half, 0.0)
+                drawing.label(top, "metal3", net, x - half, low, x + half, low + MIN_SPINE)
+                continue
+            span = reach.setdefault(net, [x, x])
+            span[0], span[1] = min(span[0], x - half), max(span[1], x + half)
     for net, (x0, x1) in reach.items():
         half = spine_width(net) / 2
         drawing.label(top, "metal4", net, x0, strap_y[net] - half, x1, strap_y[net] + half)

@@ -92,8 +92,8 @@ def test_garbled_table_line_fails(line):
 
 # placement
 
-PAIRS = layout.read_table("XM1 pmos 25 1 4 4 foldb y1 cs1 cs1\nXM2 pmos 25 1 4 4 folda y2 cs1 cs1\n"
-                          "XMK pmos 25 0.5 5 4 vss vclamp gx vdd\nXMB pmos 7.5 2 1 1 ib ib vdd vdd\n")
+PAIRS = layout.read_table("XM1 pmos 25 1 2 4 foldb y1 cs1 cs1\nXM2 pmos 25 1 2 4 folda y2 cs1 cs1\n"
+                          "XMPB pmos 37.5 2 2 4 gx ib vdd vdd\nXMB pmos 7.5 2 1 1 ib ib vdd vdd\n")
 
 
 def test_pair_row_is_abba_with_a_dummy_at_each_end():
@@ -102,7 +102,7 @@ def test_pair_row_is_abba_with_a_dummy_at_each_end():
                                         "XM1C", "XM2C", "XM2D", "XM1D", "XM1A_dummy"]
     for dummy in (row[0], row[-1]):
         assert dummy["nodes"] == ["cs1"] * 4
-        assert (dummy["w"], dummy["l"], dummy["fingers"]) == (6.25, 1.0, 1)
+        assert (dummy["w"], dummy["l"], dummy["fingers"]) == (12.5, 1.0, 1)
 
 
 def test_pair_row_is_common_centroid():
@@ -113,8 +113,8 @@ def test_pair_row_is_common_centroid():
 
 
 def test_mix_and_chain_take_every_instance_once():
-    row = layout.place_row("mix XM1 XMB | chain XMK", PAIRS)
-    assert [d["name"] for d in row] == ["XM1A", "XMB", "XM1B", "XM1C", "XM1D", "XMKA", "XMKB", "XMKC", "XMKD"]
+    row = layout.place_row("mix XM1 XMB | chain XMPB", PAIRS)
+    assert [d["name"] for d in row] == ["XM1A", "XMB", "XM1B", "XM1C", "XM1D", "XMPBA", "XMPBB", "XMPBC", "XMPBD"]
 
 
 @pytest.mark.parametrize("spec", ["chain XM9", "abba XM1 XMB", "centroid XM1 XM2", "abba XM1"])
@@ -129,13 +129,13 @@ def groups_for(pair_net, extra_row):
 
 
 def test_placement_of_every_device_in_its_own_well_passes():
-    layout.check_placement(groups_for("cs1", "chain XMK XMB"), PAIRS)
+    layout.check_placement(groups_for("cs1", "chain XMPB XMB"), PAIRS)
 
 
 @pytest.mark.parametrize("pair_net, extra_row", [
-    ("vdd", "chain XMK XMB"),          # pair in the vdd well
-    ("cs1", "chain XMK"),              # XMB left out
-    ("cs1", "chain XMK XMB XMB"),      # XMB twice
+    ("vdd", "chain XMPB XMB"),         # pair in the vdd well
+    ("cs1", "chain XMPB"),             # XMB left out
+    ("cs1", "chain XMPB XMB XMB"),     # XMB twice
 ])
 def test_bad_placement_fails(pair_net, extra_row):
     with pytest.raises(ValueError):
@@ -146,3 +146,28 @@ def test_nmos_in_an_ntap_ring_fails():
     devices = layout.read_table("XMV1 nmos 4 1 1 1 vcn vcn vstack vss\n")
     with pytest.raises(ValueError):
         layout.check_placement([("ntap", "vss", [layout.place_row("chain XMV1", devices)])], devices)
+
+
+# tracks and straps
+
+def test_fast_nets_get_narrow_tracks_kept_apart():
+    centres, free = layout.levels(["vdd", "gx", "ib"], 0.0)
+    assert centres == {"vdd": 0.4, "gx": 1.7, "ib": 2.75}
+    assert free == pytest.approx(3.2)
+    centres, free = layout.levels(["ib", "gx", "vdd"], 0.0)
+    assert centres == {"ib": 0.15, "gx": 1.2, "vdd": 2.5}
+    assert free == pytest.approx(3.2)
+
+
+def test_ordinary_tracks_keep_the_plain_pitch():
+    centres, free = layout.levels(["ib", "vcn"], 1.0)
+    assert centres == {"ib": 1.15, "vcn": 1.75}
+    assert free == pytest.approx(2.2)
+
+
+def test_every_net_shared_between_blocks_has_a_strap():
+    blocks = [nets.split() for _, nets in layout.CONVEYORS] + [layout.SINK_PORTS.split()]
+    shared = {net for nets in blocks for net in nets if sum(net in other for other in blocks) > 1}
+    strapped = layout.BELOW.split() + layout.ABOVE.split() + [layout.LEVEL]
+    assert shared == {"inp", "inn", "vref", "x", "vdd", "vss"}
+    assert sorted(strapped) == sorted(shared)
