@@ -16,9 +16,14 @@ Bp sp 0 V = 1.65 + v(vd)/2
 Bn sn 0 V = 1.65 - v(vd)/2
 Rp sp inp 50
 Rn sn inn 50
-Cw_x x 0 60f
-Cw_gxa gxa 0 8f
-Cw_gxb gxb 0 8f
+* top-level routes, as in cells/ocadet.spice; the core's own wiring is extracted
+Cw_x x 0 20f
+Cw_xsa x 0 10f
+Cw_xsb x 0 10f
+Cw_gxa gxa 0 15f
+Cw_gxb gxb 0 15f
+Cw_gka gka 0 10f
+Cw_gkb gkb 0 10f
 * loads the bias would otherwise see
 Rcmp ib_cmp 0 100k
 Rstr ib_str vref 20k
