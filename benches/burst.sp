@@ -11,7 +11,9 @@ Xin amp inp inn input_drive fin=50e6
 * stop marker: high once the flag has fallen after the burst
 Bdone done 0 V = time > 1.35u && v(flag) < 0.3 ? 1 : 0
 
-.option num_threads=1 method=gear reltol=1e-4
+* The extracted core's operating point needs a conductance on every node and more iterations
+* at some codes; 1e10 ohm adds well under a nanoamp a node.
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e10 itl1=400
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.tap) v(vref)
 stop when v(done) > 0.5

@@ -25,3 +25,4 @@ Xdut inp inn vref iref en code0 code1 code2 flag vdd vddl 0 ocadet
 
 * one standard-cell input on the flag
 Cflag flag 0 5f
+

@@ -6,13 +6,15 @@ Ven enlevel 0 1
 Vamp amp 0 0
 Xin amp inp inn input_drive fin=50e6
 
-* avg starts 9 mV above vref, above the code-0 tap, as a burst would leave it
-.ic v(xdut.avg)=1.659
+* avg starts 16 mV above vref, above the code-0 tap, as a burst would leave it
+.ic v(xdut.avg)=1.666
 
-.option num_threads=1 method=gear reltol=1e-4
+* The extracted core's operating point needs a conductance on every node and more iterations
+* at some codes; 1e10 ohm adds well under a nanoamp a node.
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e10 itl1=400
 .control
 save v(flag) v(vddl) v(xdut.avg) v(vref)
-tran 0.2n 400n 0 0.2n
+tran 0.2n 450n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 let flag = v(flag)

@@ -15,7 +15,9 @@ Xin amp inp inn input_drive fin=50e6
 * nominal amplitude as a constant column for the measurement
 Vnom pnom 0 {anom}
 
-.option num_threads=1 method=gear reltol=1e-4
+* The extracted core's operating point needs a conductance on every node and more iterations
+* at some codes; 1e10 ohm adds well under a nanoamp a node.
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e10 itl1=400
 .control
 save v(amp) v(flag) v(vddl) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(flag) > 0.9

@@ -155,3 +155,122 @@ Cases on the code pins
        in the cycle in which valid rises.
      - The rule is in the losctl description. The logic and its bench are not
        built yet, so the case stands in the pending list.
+
+Findings on the first cut, the corners and the drawn core
+---------------------------------------------------------
+
+The first cut was read cell by cell and its rect and pm benches run again at
+tt, and the plan for the corners, the drawn core and the model was read
+against it. The fixes below are in the circuit and the benches; the status
+column names the run behind each figure. "Extracted" means the macro with the
+rectifier core from its extracted layout, "schematic" the core's schematic,
+and "hand-run" the loaded-core decks recorded in the design note on the
+conveyor at speed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 11
+     - The conveyor holding x crossed unity at 131 MHz with 32 degrees, and
+       x swung as a 100 MHz sine instead of following the rectified input.
+       The mirror's gate node of eight 24u/4u devices, a cascoded diode,
+       carried 2.3 pF inside the loop.
+     - serious
+     - A pole list from the operating point (design note on the conveyor at
+       speed), a plain diode mirror of 12u/2u devices, a 0.8 pF Miller pair
+       with 2.4 kohm of rppd, and narrower sink cascodes on x.
+     - pm_conveyor (plus and minus 100 mV) and pm_conveyor_small (plus and
+       minus 20 mV) at every corner. Extracted: 74.3, 78.6 and 67.2 deg at
+       tt, ss_cold and ff_hot at 100 mV, and 71.0, 77.8 and 62.7 deg at
+       20 mV (signoff sim ... pm, out build/pm_x and build/pm20_x). The
+       unity gain is 119 to 157 MHz, short of the plan's 300 MHz aim.
+   * - 12
+     - The keep-alive fixed the loser's gate voltage, so the loser's X stage
+       carried 2% of the sink and the new winner's gate had to swing 0.3 V
+       at every crossing.
+     - serious
+     - Each conveyor senses a replica of its X stage against 30 uA and
+       clamps its own gate only when the replica falls below it. The loser
+       carries 34% of the sink at tt, 28% at ss_cold and 37% at ff_hot
+       (operating point at plus 100 mV, schematic).
+     - rectifier_50m, met on the extracted core at 0.984, 0.909 and 1.049
+       (signoff sim ... rect, out build/rect_x). The handover row still
+       reads the bench's 5 ns ceiling and stays a stretch row; the design
+       note shows why the gate charge keeps it above 0.6 ns.
+   * - 13
+     - Phase margin bought with a larger Miller pair slows the handover, so a
+       design tuned to the pm row alone loses the rectifier row.
+     - serious
+     - The pm and rect benches are judged in the same runs. The committed
+       Miller pair was chosen from a sweep that printed both (design note,
+       attempt 3 and its variants).
+     - pm_conveyor and rectifier_50m in the same CI run. Figures as in
+       findings 11 and 12.
+   * - 14
+     - With the first cut's gain of 0.22 to 0.29 at 20 to 50 mV, the taps of
+       codes 0 to 4 sat on the no-input floor.
+     - serious
+     - The taps were set once from the extracted core's transfer at tt
+       (cells/ladder.py). The gain is 0.87 at 50 mV, 0.79 at 40 mV and
+       0.59 at 32 mV, so codes 3 to 7 come from the transfer. Below about
+       30 mV the rectifier does not rectify at 50 MHz (0.07 at 20 mV), so
+       codes 0 and 1, and code 2 under the floor, still sit on it.
+     - assert_code0 to assert_code7 and the hysteresis rows at tt; see the
+       results table in the README for the CI figures. The 0.8 aim at
+       20 mV is missed and printed as the stretch row rectifier_gain_20mv.
+   * - 15
+     - CI took 38 minutes on 8 cores; on a 2-core machine the same CPU would
+       run past the 120-minute limit.
+     - serious
+     - The ramp benches hold their start only as long as the fixtures need,
+       ramp at one nominal a microsecond, and correct the averager's and the
+       comparator's lag; the burst's quiet spans are shorter; the DC
+       transfer is a DC sweep of the loaded core.
+     - The CPU and wall time of .ci/run, with a line a bench, in the
+       verification notes.
+   * - 16
+     - The 3-hour cap could not be met with the ramp benches as they were.
+     - serious
+     - As finding 15, with no row, corner or sample dropped.
+     - As finding 15.
+   * - 17
+     - Once the core is drawn, a fault patched into cells/rectifier.spice or
+       cells/ddcc.spice no longer reaches a run.
+     - serious
+     - The circuit fault moved to the bias tree, which stays schematic: the
+       sink's power-down switch driven by en instead of enb
+       (tests/faults/sink_switch_en.patch). The layout fault rebuilds the
+       GDS in its build key.
+     - Both [[fault]] entries in the CI run. By hand, the patched copy gave
+       a DC error of 1650 mV against 4 mV (signoff sim ... dc at tt,
+       schematic bias, 2026-12-25).
+   * - 18
+     - The current table left out the fold's top currents, so the first cut
+       had only 0.11 mA left for speed.
+     - serious
+     - The sink stays near 0.63 mA and the tops and tails are unchanged; the
+       keep-alive costs 60 uA. The design note shows the trade.
+     - idd_active: 2.43 mA at tt (signoff sim ... idd, schematic core, run
+       of 2026-12-25); the CI figure is in the README.
+   * - 19
+     - The no-input floor used the sigma of the two conveyors' mean, while
+       with no input x rests on the larger of the two offsets.
+     - serious
+     - cells/ladder.py takes the 3-sigma level of the larger of two draws of
+       one conveyor's offset plus the comparator's, 9.14 mV for a
+       2.79 mV conveyor sigma, over a no-input level of 0.95 mV at tt.
+     - release_margin_code0, sampled 20 times at every corner: the
+       comparator's falling trip at code 0 less avg at rest with no input.
+   * - 20
+     - The crossings left out slow and hot, the likely worst case for the
+       conveyor's speed.
+     - serious
+     - The crossings run includes ss at 3.0 V and 85 C with high R and C,
+       and the rect and pm benches run there.
+     - make crossings, recorded in the verification notes.
