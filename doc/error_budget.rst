@@ -58,9 +58,11 @@ they add little.
 Measured figures
 ----------------
 
-All figures below come from the schematic at tt. The offset runs are
-``make sigma`` (20 fixed-seed mismatch samples each); the gain figures come
-from the rect bench swept in amplitude at 50 MHz.
+The figures below come from the macro with the rectifier core from its
+extracted layout, at tt, except the comparator's, which comes from the first
+cut's run of the unchanged comparator. The offset runs are ``make sigma``
+(20 fixed-seed mismatch samples each); the gain figures come from the rect
+bench swept in amplitude at 50 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -70,42 +72,41 @@ from the rect bench swept in amplitude at 50 MHz.
      - Budget
      - Measured
      - Run
+   * - One conveyor, sigma of the offset while it holds x
+     - 1.4 mV
+     - 2.79 mV (A), 2.22 mV (B)
+     - offset_rect, 20 samples (out build/sigma_rect_x)
    * - Conveyor pair, sigma of the mean offset
      - 1.0 mV
-     - 1.03 mV
-     - offset_rect, 20 samples (build/sigma_rect)
-   * - Conveyor pair, mean offset
-     - (taken out by the taps)
-     - 2.04 mV
-     - offset_rect, 20 samples (build/sigma_rect)
+     - 2.05 mV
+     - same run
    * - Comparator, sigma of the offset at code 4
      - 0.7 mV
      - 0.588 mV
-     - offset_cmp, 20 samples (build/sigma_cmp)
+     - offset_cmp, 20 samples, first cut (build/sigma_cmp)
    * - Random terms at 3 sigma, as a share of 50 mV at avg
      - 11.5%
-     - 11.2%
+     - 20.4%
      -
    * - Mean of x - vref over (2/pi) A at 50 MHz, 50 mV peak
      - 0.96 (4% loss)
-     - 0.293
-     - rect, apk = 50 mV (build/gain)
+     - 0.873
+     - rect, apk = 50 mV (out build/gain_x)
    * - The same at 100 mV peak
      - 0.96
-     - 0.557
-     - rect, apk = 100 mV (CI run of 2026-12-25)
+     - 0.984
+     - rect, apk = 100 mV (out build/rect_x)
 
-The random terms land close to their lines. The gain loss does not: the
-rectifier gives 0.22 to 0.29 of the ideal mean below 50 mV peak, because the
-handover between the conveyors takes several nanoseconds (see the design
-note on the conveyor handover). The taps are set from the measured transfer,
-so at tt this loss is taken out, but the no-input floor then binds. With
-2.49 mV of output at zero input (burst bench at rest) and the random offsets at
-3 sigma, no deassert level may sit below 6.05 mV at avg, and at the gain
-measured that floor lies above the ideal tap of codes 0 to 4. Code 4
-therefore trips above 50 mV at tt, inside its 25% but with little left for
-the corners and the samples, and codes 0 to 3 trip far above their
-nominal amplitudes. The figures are in the README's results.
+The gain now lands near its line at 50 mV and above, and the taps take out
+what is left at tt. The random line does not: the conveyor's mirror was
+shortened from 24u/4u to 12u/2u devices to take its gate node out of the
+loop, and a mirror's current mismatch at a given current grows as its length
+falls, so one conveyor's sigma doubled. A run of the loaded core with 6u/4u
+mirror devices (12 samples, schematic, hand-run) gave 1.77 against 2.36 mV
+with 12u/2u, but its mean at 100 mV fell to 0.64 at ss_cold, so that trade is
+recorded in the design note on the conveyor at speed and not taken. The
+spread of the gain over corners at 50 mV is the other large term; see the
+threshold row in the README's results.
 
 Where a line misses
 -------------------

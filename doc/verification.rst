@@ -8,8 +8,10 @@ What ngspice's ``meas`` cannot make (mean rectified level, handover time,
 ramp crossings, burst timing, phase margin) is computed by ocadet/measure.py
 as the bench's post script. Its tests are in tests/test_measure.py.
 
-Every bench drives the whole macro, or the part named below, through the
-same fixtures (benches/fixture.inc): the input through 50 ohm a side at
+The rectifier core is simulated from its extracted layout in both
+configurations (``make layout`` draws it, and signoff extracts it), and every
+other block from its schematic. Every bench drives the whole macro, or the
+part named below, through the same fixtures (benches/fixture.inc): the input through 50 ohm a side at
 1.65 V common mode, iref as 1.2 V over a kit rppd of 120 kohm copied out by a
 bench PMOS mirror at the same corner, and the 1.2 V logic pins behind
 1 kohm.
@@ -25,7 +27,9 @@ Testbenches
      - Stimulus
      - Figures
    * - dc
-     - vd held at -200 mV for 1 us, then a ramp to +200 mV over 8 us
+     - the loaded rectifier core (benches/core.inc: bias tree, core and
+       averager), vd swept from -200 to +200 mV in 1 mV steps as operating
+       points
      - max_err_mv, offset_mv
    * - rect
      - a sine of peak ``apk`` (100 mV unless set) at ``fin``, 400 ns
@@ -52,9 +56,14 @@ Testbenches
        running state
      - active_ma, pd_na
    * - pm
-     - loop broken at the sense gate of the conveyor holding x, vd of plus
-       and minus 100 mV
+     - the loaded core, loop broken at the sense gate of the conveyor holding
+       x, vd of plus and minus ``vdpk`` (100 mV unless set; 20 mV for
+       pm_conveyor_small)
      - pm_deg
+   * - release
+     - code 0 with no input; avg starts 16 mV above vref with the flag set
+       and decays to its level at rest, 450 ns
+     - margin_mv, trip_mv, rest_mv
    * - offset_rect
      - the loaded rectifier core at vd of plus and minus 50 mV (DC)
      - offset_a_mv, offset_b_mv, offset_mean_mv
@@ -118,20 +127,51 @@ delayed by the follower's fitted lag, and the median error over the
 falling halves of |vd| is taken off as the static offset, so an offset of
 a few millivolts no longer pins the figure at its 5 ns ceiling. x follows
 once the remaining error stays within 2% of the peak of |vd| (2 mV at
-100 mV). With this rule the rect bench at tt still reads 5 ns, with a mean
+100 mV). With this rule the first cut's rect bench at tt read 5 ns, with a mean
 ratio of 0.557 and a fitted lag of 1.09 ns (schematic, run
-build/new_rect_tt), because x does not follow |vd| at all at 50 MHz
-(design note on the conveyor handover).
+build/new_rect_tt), because x did not follow |vd| at all at 50 MHz. The new
+conveyor still reads the 5 ns ceiling at every corner, because x overshoots
+and rings after each handover (design note on the conveyor at speed).
+
+The dc bench was a slow ramp of the whole macro, because a DC sweep of the
+macro cannot step through the comparator's latch. With the new conveyor the
+ramp's 50 mV/us is no longer slow: the new winner's gate is integrated
+across the Miller pair by a few millivolts of error, so x lagged the ramp by
+up to 2.7 mV after each zero crossing and then jumped 4.9 mV when the
+loser's keep-alive caught it (schematic, tt). The DC transfer is therefore
+taken as operating points of the loaded core, which has no latch, and gives
+0.45 mV at tt (schematic).
+
+The release bench reads the trip as avg at the moment the flag falls. avg
+is still falling then, so this lies below the static falling trip by the
+comparator's decision lag, and the margin errs low. The level at rest is
+the mean of the last 30 ns, which must have settled to 0.15 mV over the
+last 60 ns, or the run fails.
+
+Every bench of the whole macro runs with ``rshunt=1e10`` (``1e12`` in the
+wake bench) and ``itl1=400``. With the extracted core the operating point
+failed to converge at codes 2, 4, 5, 6 and 7 without them (hyst and thresh
+at tt); the shunt adds well under a nanoamp a node. The ipd bench has only
+``itl1=400``, because it measures nanoamps.
 
 Planted faults
 --------------
 
-tests/faults/swap_y1_y2.patch crosses Y1 and Y2 of conveyor A, a wiring slip
-that leaves both conveyors computing vref - vd. It is aimed at dc_transfer.
+tests/faults/sink_switch_en.patch drives the sink's power-down switch in
+the bias tree with en instead of enb, so the switch holds the sink's mirror
+gate at vss while the macro runs. It is aimed at dc_transfer, and the bias
+tree stays schematic, so the patch reaches the run. On a patched copy the dc
+bench at tt gave 1650 mV against the 4 mV limit (signoff sim, schematic bias,
+extracted core not yet in the configuration, 2026-12-25).
 
-In the CI run of 2026-12-25, signoff applied the patch to a copy and ran
-the dc bench at tt. The worst error of the transfer rose from 2.76 mV to
-396.6 mV against the 4 mV limit, so the fault was caught.
+tests/faults/layout_pair2_drain.patch puts the drains of one side of pair 2
+on the wrong fold node in layout/rectifier.py. Its entry in
+signoff/rectifier.toml draws the GDS again from the patched script, and LVS
+catches it.
+
+The first fault, tests/faults/swap_y1_y2.patch, crossed Y1 and Y2 in
+cells/rectifier.spice. Once the core is simulated from its layout, that patch
+no longer reaches a run, so it was removed.
 
 Run time
 --------
