@@ -1,6 +1,7 @@
 * burst: 0.3 us quiet, 1 us of 100 mV peak at 50 MHz, quiet until the flag has fallen
 .param code=4
 .include benches/macro.inc
+.include benches/start.inc
 .include benches/code.inc
 Ven enlevel 0 1
 * en is already high at the operating point, so avg starts at its level at rest and the burst
@@ -11,9 +12,7 @@ Xin amp inp inn input_drive fin=50e6
 * stop marker: high once the flag has fallen after the burst
 Bdone done 0 V = time > 1.35u && v(flag) < 0.3 ? 1 : 0
 
-* The extracted core's operating point needs a conductance on every node and more iterations
-* at some codes; 1e10 ohm adds well under a nanoamp a node.
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e10 itl1=400
+.option num_threads=1 method=gear reltol=1e-4
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.tap) v(vref)
 stop when v(done) > 0.5

@@ -4,6 +4,7 @@
 .param ttop={lead + (top - 0.75)*1u/rate}
 .csparam tstop={ttop + 0.3u + 0.5*top*1u/rate}
 .include benches/macro.inc
+.include benches/start.inc
 .include benches/code.inc
 Ven enlevel 0 1
 
@@ -27,9 +28,7 @@ Cseen seen 0 1p
 Rseen seen 0 1g
 Bdone done 0 V = (v(seen) > 0.5 && v(flag) < 0.3) || (v(seen) < 0.5 && time > {ttop + 0.3u}) ? 1 : 0
 
-* The extracted core's operating point needs a conductance on every node and more iterations
-* at some codes; 1e10 ohm adds well under a nanoamp a node.
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e10 itl1=400
+.option num_threads=1 method=gear reltol=1e-4
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(done) > 0.5

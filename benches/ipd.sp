@@ -1,12 +1,13 @@
 * ipd: power-down current, entered from a running state with the input still present
 .param code=4
 .include benches/macro.inc
+.include benches/start.inc
 .include benches/code.inc
 Ven enlevel 0 PWL(0 1 0.5u 1 0.5005u 0)
 Vamp amp 0 0.1
 Xin amp inp inn input_drive fin=50e6
 
-.option num_threads=1 method=gear reltol=1e-4 itl1=400
+.option num_threads=1 method=gear reltol=1e-4
 .control
 save i(vdd) i(vddl)
 tran 0.2n 2.5u 0 0.2n

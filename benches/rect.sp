@@ -1,6 +1,7 @@
 * rect: mean rectified output for a sine of peak apk at fin
 .param code=4 fin=50e6 apk=0.1
 .include benches/macro.inc
+.include benches/start.inc
 .include benches/code.inc
 Ven enlevel 0 1
 Vamp amp 0 {apk}
@@ -9,9 +10,7 @@ Xin amp inp inn input_drive fin={fin}
 * parameters as constant columns for the measurement
 Vpf pfin 0 {fin}
 
-* The extracted core's operating point needs a conductance on every node and more iterations
-* at some codes; 1e10 ohm adds well under a nanoamp a node.
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e10 itl1=400
+.option num_threads=1 method=gear reltol=1e-4
 .control
 save v(inp) v(inn) v(xdut.x) v(vref) v(pfin) v(amp)
 tran 20p 400n 0 20p

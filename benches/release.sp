@@ -1,6 +1,7 @@
 * release: code 0 with no input; avg starts above the tap with the flag set and decays to rest
 .param code=0
 .include benches/macro.inc
+.include benches/start.inc
 .include benches/code.inc
 Ven enlevel 0 1
 Vamp amp 0 0
@@ -9,9 +10,7 @@ Xin amp inp inn input_drive fin=50e6
 * avg starts 16 mV above vref, above the code-0 tap, as a burst would leave it
 .ic v(xdut.avg)=1.666
 
-* The extracted core's operating point needs a conductance on every node and more iterations
-* at some codes; 1e10 ohm adds well under a nanoamp a node.
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e10 itl1=400
+.option num_threads=1 method=gear reltol=1e-4
 .control
 save v(flag) v(vddl) v(xdut.avg) v(vref)
 tran 0.2n 450n 0 0.2n

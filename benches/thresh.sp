@@ -4,6 +4,7 @@
 .param ttop={lead + (top - 0.75)*1u/rate}
 .csparam tstop={ttop + 0.3u}
 .include benches/macro.inc
+.include benches/start.inc
 .include benches/code.inc
 Ven enlevel 0 1
 
@@ -15,9 +16,7 @@ Xin amp inp inn input_drive fin=50e6
 * nominal amplitude as a constant column for the measurement
 Vnom pnom 0 {anom}
 
-* The extracted core's operating point needs a conductance on every node and more iterations
-* at some codes; 1e10 ohm adds well under a nanoamp a node.
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e10 itl1=400
+.option num_threads=1 method=gear reltol=1e-4
 .control
 save v(amp) v(flag) v(vddl) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(flag) > 0.9

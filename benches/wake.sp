@@ -12,7 +12,7 @@ Xc0 cb0 code0 vddl logic_drive
 Xc1 cb1 code1 vddl logic_drive
 Xc2 cb2 code2 vddl logic_drive
 
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12 itl1=400
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(en) v(flag) v(vddl)
 tran 0.2n 5.1u 0 0.2n
