@@ -117,10 +117,12 @@ def interleave(lists):
 
 
 def with_dummies(row):
-    # one finger of the pair's own size at each end, every terminal on the common source
+    # One poly finger of the pair's own size at each end, strapped to the common source. It is drawn
+    # without active, because Magic gives a MOS dummy with all terminals on cs the whole net's Metal1
+    # as its source junction, and LVS drops only such fully shorted dummies.
     model = row[0]
     dummy = dict(model, name=model["name"] + "_dummy", w=model["w"] / model["fingers"], fingers=1,
-                 nodes=[model["nodes"][3]] * 4)
+                 nodes=[model["nodes"][3]] * 4, dummy=True)
     return [dummy] + row + [dict(dummy)]
 
 
@@ -317,14 +319,18 @@ class Block:
         for device in row:
             pcell, extent = self.pcell_of(device)
             origin = db.DVector(x - extent.left, base)
-            self.drawing.put(self.cell, pcell, origin.x, origin.y)
             if device["kind"] == "rppd":
+                self.drawing.put(self.cell, pcell, origin.x, origin.y)
                 pads = sorted(self.drawing.boxes(pcell, "metal1"), key=lambda box: box.bottom)
                 low, high = pads[0].moved(origin), pads[-1].moved(origin)
                 self.stub(device["nodes"][0], low.center().x, low.bottom, below, ring_net)
                 self.stub(device["nodes"][1], high.center().x, high.top, above, ring_net)
             else:
-                self.draw_mos(device, pcell, origin, below, above, ring_net)
+                if device.get("dummy"):
+                    self.draw_dummy(device, pcell, origin, above, ring_net)
+                else:
+                    self.drawing.put(self.cell, pcell, origin.x, origin.y)
+                    self.draw_mos(device, pcell, origin, below, above, ring_net)
                 oxide = self.drawing.extent(pcell, "tgo").moved(origin)
                 gate_oxide = oxide if gate_oxide is None else gate_oxide + oxide
             x = snap(x + extent.width() + DEVICE_GAP)
@@ -333,13 +339,23 @@ class Block:
         return level
 
     def draw_mos(self, device, pcell, origin, below, above, ring_net):
-        drawing, cell = self.drawing, self.cell
-        drain, gate, source = device["nodes"][:3]
-        strips = [box.moved(origin) for box in drawing.boxes(pcell, "metal1")]
+        drain, source = device["nodes"][0], device["nodes"][2]
+        strips = [box.moved(origin) for box in self.drawing.boxes(pcell, "metal1")]
         for i, strip in enumerate(strips):
             self.stub(source if i % 2 == 0 else drain, strip.center().x, strip.bottom, below, ring_net)
 
+        self.draw_gate(device, pcell, origin, above, ring_net)
+
+    def draw_dummy(self, device, pcell, origin, above, ring_net):
+        for finger in self.drawing.boxes(pcell, "poly"):
+            finger = finger.moved(origin)
+            self.drawing.box(self.cell, "poly", finger.left, finger.bottom, finger.right, finger.top)
+        self.draw_gate(device, pcell, origin, above, ring_net)
+
+    def draw_gate(self, device, pcell, origin, above, ring_net):
         # gate strap: poly bar over the finger ends, one contact a finger, Metal1 across the contacts
+        drawing, cell = self.drawing, self.cell
+        gate = device["nodes"][1]
         fingers = [box.moved(origin) for box in drawing.boxes(pcell, "poly")]
         top = origin.y + device["w"] / device["fingers"]
         drawing.box(cell, "poly", fingers[0].left, top + 0.1, fingers[-1].right, top + 0.5)

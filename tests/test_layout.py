@@ -103,6 +103,13 @@ def test_pair_row_is_abba_with_a_dummy_at_each_end():
     for dummy in (row[0], row[-1]):
         assert dummy["nodes"] == ["cs1"] * 4
         assert (dummy["w"], dummy["l"], dummy["fingers"]) == (12.5, 1.0, 1)
+        assert dummy["dummy"] is True
+    assert not any(d.get("dummy") for d in row[1:-1])
+
+
+def test_only_pair_rows_get_dummies():
+    for spec in ("abba XM1 XM2", "mix XM1 XMB", "chain XMPB"):
+        assert not any(d.get("dummy") for d in layout.place_row(spec, PAIRS))
 
 
 def test_pair_row_is_common_centroid():

@@ -13,7 +13,7 @@ Conveyor A is on the left, the shared sink is in the middle, and conveyor B is t
 | pair 1 | ntap on cs1, in a well of its own | A B B A A B B A of XM1 and XM2, a dummy at each end |
 | pair 2 | ntap on cs2, in a well of its own | the same for XM3 and XM4 |
 
-The order follows the loop. gx lands on three neighbouring rows (the X stage's gates, the gx-side tops' drains with the clamp's source, and the cascodes' drains with XRZ), and the fold nodes run from the tops through the mirror into the pairs directly above it. Each input pair sits in its own well tied to its common source, as the schematic's bulk terminals say. The dummies are one finger of the pair's size with gate, source and drain on the common source, so LVS drops them. Every ring has a tap rung between its rows, which keeps each device within one row's height of a tie (the kit's LU.a and LU.b).
+The order follows the loop. gx lands on three neighbouring rows (the X stage's gates, the gx-side tops' drains with the clamp's source, and the cascodes' drains with XRZ), and the fold nodes run from the tops through the mirror into the pairs directly above it. Each input pair sits in its own well tied to its common source, as the schematic's bulk terminals say. The dummies are poly only: one gate finger of the pair's size at each row end, with no active under it, strapped to the common source. We first drew them as transistors with every terminal on the common source, which LVS drops, but Magic then extracts a transistor whose source and drain are one net with all of its diffusion on one terminal and gives the other terminal the whole net's Metal1 (about 178 um2 and 1.07 mm on cs1 and cs2). A dummy with its source and drain on a net of its own is not dropped by LVS, so the dummies keep only their poly. Every ring has a tap rung between its rows, which keeps each device within one row's height of a tie (the kit's LU.a and LU.b).
 
 The sink is one ptap ring, with the mirror XMSS below and the sink bias XMDC, XMDS and the cascodes XMSC above it. It is placed so that its x track is level with the X stage's, and the two Miller capacitors (cap_cmim) sit just above it, one beside each conveyor's spines.
 
@@ -31,15 +31,16 @@ The device tables near the top of the script mirror the schematics, one line a g
 
 ## Results
 
-From `signoff run signoff/rectifier.toml --only drc,lvs,pex` on the extracted layout (run of 2026-12-25, 8 s), and `make rules` on the same GDS:
+From `signoff run signoff/rectifier.toml --only drc,lvs,pex` on the extracted layout (run of 2026-12-25, 21 s), and `make rules` on the same GDS:
 
 | Check | Result |
 |---|---|
 | area | 46,916 um2 (253.2 x 185.3 um) |
 | DRC, kit KLayout decks on one thread | no violation |
 | LVS, Magic and netgen | 130 devices and 16 ports match |
-| wiring capacitance | 1,479 fF in all |
-| LU.b and wide-metal spacing (`make rules`, 2.6 min) | no violation, farthest N+ point 10.55 um from a tie (limit 20 um), smallest wide-metal margin 0.06 um |
+| wiring capacitance | 1,482 fF in all |
+| junctions in the extracted netlist (`signoff extract signoff/rectifier.toml rectifier`) | largest as or ad 6.4 um2, largest ps or pd 38.2 um, every transistor |
+| LU.b and wide-metal spacing (`make rules`, 3.0 min) | no violation, farthest N+ point 10.55 um from a tie (limit 20 um), smallest wide-metal margin 0.06 um |
 | layout fault tests/faults/layout_pair2_drain.patch | caught by lvs (`signoff run signoff/rectifier.toml --only faults`) |
 
 Every net that carries an estimated load in cells/ocadet.spice still has more wiring than that estimate. Each figure below is the sum of every extracted capacitor on the net, to ground and to other nets, from that run's pex netlist. The first drawing's figures are from its own run on the earlier schematic, which had no gk.
