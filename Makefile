@@ -33,7 +33,7 @@ rules: layout
 	grep -qx 'wide_metal_violations = 0' build/rules.txt
 
 # main job: the 50 MHz burst at typical, with its plot
-burst: setup cells
+burst: setup cells layout
 	$(SIM) burst --corner tt
 	$(PYTHON) -m ocadet.plot burst build/signoff/ocadet.sim.burst/spec/burst/tt/burst.dat doc/burst.png
 
@@ -62,7 +62,8 @@ lock:
 # in doc/verification.rst, outside CI)
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_low_rc,ff_high_rc
 crossings: setup cells layout
-	signoff sim crossings/ocadet.toml rect pm dc burst wake ipd --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+	-signoff sim crossings/ocadet.toml rect --at fin=50e6 --at apk=0.1 --corner $(CROSSINGS) -j 4 --out build/crossings/rect
+	-signoff sim crossings/ocadet.toml pm dc burst wake ipd --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
 
 # random offsets at typical, 20 fixed-seed samples each (recorded in the error budget)
 sigma:

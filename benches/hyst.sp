@@ -32,7 +32,7 @@ Bdone done 0 V = (v(seen) > 0.5 && v(flag) < 0.3) || (v(seen) < 0.5 && time > {t
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(done) > 0.5
-tran 0.2n $&tstop 0 0.2n
+tran 0.2n $&tstop 0 0.33n
 set wr_singlescale
 set wr_vecnames
 let amp = v(amp)

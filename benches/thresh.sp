@@ -20,7 +20,7 @@ Vnom pnom 0 {anom}
 .control
 save v(amp) v(flag) v(vddl) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(flag) > 0.9
-tran 0.2n $&tstop 0 0.2n
+tran 0.2n $&tstop 0 0.33n
 set wr_singlescale
 set wr_vecnames
 let amp = v(amp)

@@ -36,14 +36,13 @@ Findings on the plan
        Vh_n/2.
      - The hysteresis row (hyst bench at codes 0, 4 and 7, every corner), the
        project rows for the other codes, and burst_deassert_code0 (a burst at
-       code 0, then no input). In the CI run of 2026-12-25 (schematic),
-       code 4 gives 3.33, 3.21 and 3.53 dB and code 7 gives 3.07, 3.09 and
-       3.01 dB at tt, ss_cold and ff_hot. Code 0 gives no assert on the ramp
-       to 1.3 of nominal, because its tap sits on the no-input floor, so the
-       row is open; on a ramp to 3.5 of nominal it asserts at 48.7 mV with
-       1.26 dB (run build/hyst03). After a burst at code 0 the flag falls
-       184.2, 194.0 and 185.6 ns after the input stops at the three corners
-       (same CI run), so the deassert case is met.
+       code 0, then no input). In the signoff run of 2026-12-25
+       (extracted core), code 4 gives 2.27, 2.13 and 2.38 dB and code 7
+       gives 2.79, 2.69 and 3.02 dB at tt, ss_cold and ff_hot. Code 0 gives
+       no assert at tt and ss_cold and 0.82 dB at ff_hot, because its tap
+       sits on the no-input floor, so the row is open. After a burst at
+       code 0 the flag falls 152.1, 155.6 and 149.8 ns after the input
+       stops (same run), so the deassert case is met.
    * - 2
      - The losing conveyor must integrate its error up to the full sink
        current before x turns. With a clamp just past turn-off the handover
@@ -54,11 +53,11 @@ Findings on the plan
        inversion.
      - rectifier_50m and rectifier_100m rows, and the handover_time row, which
        prints the handover from the rect bench at every corner including
-       ss_cold. The handover reads the bench's 5 ns ceiling at tt (run
-       build/gain) and at ss_cold, so the finding still holds in the
-       circuit. The mean is 0.557 of 2A/pi at tt, and the rectifier rows are
-       open after three recorded attempts (design note on the conveyor
-       handover).
+       ss_cold. The handover still reads the bench's 5 ns ceiling at
+       every corner, but with the keep-alive sensed as a current (finding
+       12) the mean at 100 mV is 0.984, 0.909 and 1.049 at tt, ss_cold and
+       ff_hot, so rectifier_50m is met (signoff run of 2026-12-25,
+       extracted core). rectifier_100m stays a missed stretch row.
    * - 3
      - In power-down the X-stage gates keep their running charge, so at
        ff_hot the holding X stage drives tens of uA from x through the
@@ -78,9 +77,9 @@ Findings on the plan
        separate hyst bench ramps up to the assert and back down at the same
        rate, and stops after the deassert. A missing crossing fails only its own figure.
      - threshold_code4 and hysteresis rows, and the measurement tests with a
-       missing crossing (tests/test_measure.py). In place. At codes 0 to 3
-       the hyst ramp ends without an assert, and only those figures fail
-       (CI run of 2026-12-25).
+       missing crossing (tests/test_measure.py). In place. At code 0 the hyst ramp
+       ends without an assert at tt and ss_cold, and only those figures
+       fail (signoff run of 2026-12-25).
    * - 5
      - losctl raised valid 160 cycles after en, which is 1.029 us, after the
        1 us limit.
@@ -96,11 +95,13 @@ Findings on the plan
        linearly, with a ripple line. Devices are split into four or more
        instances, and both sigmas are measured early.
      - threshold_code4 row (20 samples, every corner) and the error budget
-       with the sigmas of ``make sigma``. The sigma of the conveyors' mean offset is 1.03 mV (run
-       build/sigma_rect) and the comparator's 0.588 mV at code 4 (run
-       build/sigma_cmp), 11.2% of the 25% at 3 sigma. In the CI run of
-       2026-12-25, 7 of the 60 samples trip above 62.5 mV and 8 give no
-       assert by 65 mV, so the row is open (design note on the tap floor).
+       with the sigmas of ``make sigma``. With the new conveyor, the sigma of
+       the conveyors' mean offset is 2.05 mV (make sigma, extracted core)
+       against the budget's 1.0 mV, and the comparator's 0.588 mV. The
+       samples still land inside the window: 43.5 to 56.3, 49.0 to 62.3 and
+       38.1 to 50.0 mV at tt, ss_cold and ff_hot (signoff run of
+       2026-12-25), so the row is met with little margin at ss_cold and
+       ff_hot.
    * - 7
      - Changing code 3 to 4 while running can pass the tree through code 0
        during the level shifters' skew and leave the comparator latched.
@@ -137,14 +138,14 @@ Cases on the code pins
        each code's assert amplitude within 25% of its nominal and its
        hysteresis within 1.5 to 4 dB.
      - Rows assert_code0 to assert_code7 and hysteresis_other_codes.
-       Run at tt (CI run of 2026-12-25 and run build/hyst03, schematic).
-       Codes 4 to 7 assert at 60.2, 75.8, 111.5 and 161.9 mV with 3.07 to
-       3.34 dB, so their rows are met. Codes 0 to 3 give no assert on the ramp to 1.3 of
-       nominal; on a ramp to 3.5 they assert at 48.7, 51.4, 54.7 and
-       58.2 mV, which keeps their rows open (the taps sit on the no-input
-       floor). From these figures, a swap of code[0] and code[1] would put
-       code 5 at 111.5 mV and code 6 at 75.8 mV, both outside their windows.
-       No patch of that swap has been run.
+       Run at tt (signoff run of 2026-12-25, extracted core).
+       Codes 2 to 7 assert at 36.2, 40.8, 50.6, 76.0, 111.7 and 162.7 mV, so
+       their assert rows are met. Code 1 asserts at 34.8 mV and code 0 not
+       at all, and codes 1 and 2 give 1.07 and 1.42 dB, which keeps those
+       rows open (the taps of codes 0 and 1 sit on the no-input floor). From
+       these figures, a swap of code[0] and code[1] would put code 5 at
+       111.7 mV and code 6 at 76.0 mV, both outside their windows. No patch
+       of that swap has been run.
    * - 10
      - A code change through losctl drops en for 200 ns. If valid follows the
        user's enable, sd falls meanwhile and reports a loss of signal that

@@ -32,7 +32,8 @@ Testbenches
        points
      - max_err_mv, offset_mv
    * - rect
-     - a sine of peak ``apk`` (100 mV unless set) at ``fin``, 400 ns
+     - a sine of peak ``apk`` (100 mV unless set) at ``fin``, 300 ns, the
+       last 200 ns measured
      - mean_ratio, handover_ns, delay_ns
    * - thresh
      - 50 MHz at the code's amplitude, ramped at one nominal amplitude a
@@ -233,7 +234,7 @@ hours before. This is an estimate from the nominal runs, not a CI run.
 Samples that assert near nominal stop earlier, and samples with no assert
 run to the end of the ramp at 1.35 us.
 
-The maximum time step stays at 0.2 ns. A coarser step moves the figure,
+The maximum time step stayed at 0.2 ns in these runs. A coarser step moves the figure,
 because the rectifier's mean depends on the edges of the handover. On the
 old thresh ramp at tt (schematic) the code-4 figure was 59.315 mV at
 0.2 ns, 59.427 mV at 0.33 ns, 59.665 mV at 0.5 ns and 60.653 mV at 1 ns,
@@ -241,3 +242,66 @@ for 150.8, 87.4, 63.2 and 46.3 s. On the new ramp, 0.33 ns gives 59.627 mV
 against 59.52 mV in 25.1 s against 46.7 s. The wake bench is unchanged,
 because its no-input phase must last 3 us and only about 0.2 us of its
 first enabled span could go.
+
+With the new conveyor and the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted core is slower to simulate than its schematic, and the new
+release row adds 60 sampled runs. ``make signoff`` in the working tree on
+2026-12-25, on the 8-core machine with the crossings run sharing it for its
+last ten minutes, took 31.6 minutes of wall time and 13,343 s of CPU (user
+plus system, ``/usr/bin/time -v``), 3.7 CPU hours. The wall time of each
+run, summed over the runs of a bench, was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 20 48
+
+   * - Bench
+     - Runs
+     - Wall time summed
+     - Simulated time a run
+   * - thresh
+     - 60
+     - 3846 s
+     - up to the assert, 0.5 to 1 us
+   * - release
+     - 60
+     - 2187 s
+     - 450 ns
+   * - rect
+     - 8, and 3 in the core's configuration
+     - 2499 s, and about 900 s
+     - 400 ns at a 20 ps step
+   * - hyst
+     - 14
+     - 1520 s
+     - up to the deassert, 1 to 1.4 us
+   * - wake
+     - 3
+     - 1048 s
+     - 5.1 us
+   * - burst
+     - 6
+     - 811 s
+     - up to the deassert after 1.3 us
+   * - ipd, idd
+     - 1 each
+     - 203 s, 125 s
+     - 2.5 us, 1.5 us
+   * - pm, dc
+     - 6, 1
+     - 51 s, 8 s
+     - AC and DC
+
+That is over the 3-hour cap, so four benches were made cheaper without
+dropping a row, corner or sample: thresh, hyst and release take a maximum
+step of 0.33 ns instead of 0.2 ns, and rect runs 300 ns instead of 400 ns,
+which still leaves 100 ns for the start and the same 200 ns measuring
+window. The effect on the marginal figures was checked before CI (below).
+
+The checks of the marginal figures with the cheaper benches, on the extracted
+core (``signoff sim``, 2026-12-25): threshold_code4 over 20 samples gave
+38.0 to 62.1 mV at ss_cold and ff_hot together with the 0.33 ns step,
+against 38.1 to 62.3 mV with 0.2 ns in the run above; rect at 300 ns gave
+0.9088 at ss_cold and 0.9835 at tt, against 0.9087 and 0.9836 at 400 ns.

@@ -42,38 +42,50 @@ domain (described in doc/losctl.rst, not built yet).
 
 ## Results
 
-All figures below come from the schematic with estimated wire loads (the
-drawn rectifier core is not yet used by signoff/ocadet.toml), from the CI run
-of 2026-12-25 (`make test` on a clean clone, `signoff run
-signoff/ocadet.toml`), except where another run is named.
-Mismatch was sampled only in the threshold row (20 fixed-seed samples a
-corner). Rows that are not met stand in `signoff/pending` with their reason.
+The rectifier core is drawn (layout/rectifier.py) and both configurations
+simulate it from its extracted layout; every other block is its schematic
+with estimated wire loads on the top-level routes. The figures below come
+from `signoff run` of both configurations on 2026-12-25 (`make signoff` in
+the working tree, the run recorded in doc/verification.rst), except where
+another run is named. The threshold and release rows are the worst of 20
+fixed-seed mismatch samples at each corner. Rows that are not met stand in
+`signoff/pending` with their reason.
 
-| Row | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| dc_transfer, worst error of \|vd\| | at most 4 mV | 2.76 mV | tt | met |
-| rectifier_50m, mean ratio at 100 mV, 50 MHz | 0.9 to 1.1 | 0.557 tt, 0.621 ss_cold, 0.510 ff_hot | all three | not met |
-| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 54.3 to 64.3 tt, 49.9 to 62.0 ss_cold, 56.0 to 64.8 ff_hot; 2 samples at tt and 6 at ff_hot give no assert by 65 mV | all three | not met |
-| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 4: 3.33 tt, 3.21 ss_cold, 3.53 ff_hot; code 7: 3.07, 3.09, 3.01; code 0: no assert on the ramp | all three | not met (code 0) |
-| burst_assert, code 4 | at most 250 ns | 56.8 tt, 57.7 ss_cold, 54.2 ff_hot | all three | met |
-| burst_deassert, code 4 | at most 500 ns | 197.3 tt, 205.6 ss_cold, 198.4 ff_hot | all three | met |
-| burst_deassert_code0 | at most 500 ns | 184.2 tt, 194.0 ss_cold, 185.6 ff_hot | all three | met |
-| wakeup_valid | at most 1000 ns | 420.4 tt, 634.0 ss_cold, 494.3 ff_hot | all three | met |
-| wakeup_no_input, false asserts | 0 | 0 | all three | met |
-| idd_active | at most 2.5 mA | 2.39 mA | tt | met |
-| idd_powerdown, entered from a running state | at most 2000 nA | 92.0 nA | ff_hot | met |
-| pm_conveyor | at least 55 deg | 31.8 tt, 33.9 ss_cold, 28.6 ff_hot | all three | not met |
-| assert_code4 to assert_code7 | within 25% of 50, 75, 110, 160 mV | 60.2, 75.8, 111.5, 161.9 mV | tt | met |
-| assert_code0 to assert_code3 | within 25% of 20, 25, 32, 40 mV | no assert on the ramp to 1.3 of nominal; 48.7, 51.4, 54.7, 58.2 mV on a ramp to 3.5 of nominal (run build/hyst03) | tt | not met |
-| hysteresis_other_codes, codes 1, 2, 3, 5, 6 | 1.5 to 4 dB | codes 5 and 6: 3.13 and 3.34 dB; codes 1 to 3: no assert on the ramp | tt | not met (codes 1 to 3) |
-| model_agreement, logic and flow rows | | not built yet | | open |
+| Row | Limit | Figure (tt, ss_cold, ff_hot) | Status |
+|---|---|---|---|
+| rectifier_50m, mean ratio at 100 mV, 50 MHz, extracted core | 0.9 to 1.1 | 0.984, 0.909, 1.049 | met |
+| core_rectifier_50m, the same on the core's own configuration | 0.9 to 1.1 | see doc/verification.rst | met |
+| dc_transfer, worst error of \|vd\| (tt) | at most 4 mV | 1.30 mV | met |
+| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 43.5 to 56.3, 49.0 to 62.3, 38.1 to 50.0 | met |
+| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 4: 2.27, 2.13, 2.38; code 7: 2.79, 2.69, 3.02; code 0: no assert, no assert, 0.82 | not met (code 0) |
+| burst_assert, code 4 | at most 250 ns | 67.0, 80.3, 57.5 | met |
+| burst_deassert, code 4 | at most 500 ns | 110.5, 111.7, 108.7 | met |
+| burst_deassert_code0 | at most 500 ns | 152.1, 155.6, 149.8 | met |
+| wakeup_valid | at most 1000 ns | 553.2, 661.9, 491.0 | met |
+| wakeup_no_input, false asserts | 0 | 0, 0, 0 | met |
+| idd_active (tt) | at most 2.5 mA | 2.485 mA | met |
+| idd_powerdown, entered from a running state (ff_hot) | at most 2000 nA | 103 nA | met |
+| pm_conveyor, at plus and minus 100 mV | at least 55 deg | 74.3, 78.5, 67.2 (unity gain 131, 157, 119 MHz) | met |
+| pm_conveyor_small, at plus and minus 20 mV | at least 55 deg | 71.0, 77.8, 62.7 | met |
+| release_margin_code0, with mismatch | at least 0 mV | worst 1.38 mV (ff_hot) | met |
+| assert_code2 to assert_code7 (tt) | within 25% of 32, 40, 50, 75, 110, 160 mV | 36.2, 40.8, 50.6, 76.0, 111.7, 162.7 mV | met |
+| assert_code0, assert_code1 (tt) | within 25% of 20, 25 mV | no assert; 34.8 mV | not met |
+| hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 1.07, 1.42, 1.97, 2.35, 2.82 dB | not met (codes 1, 2) |
+| model_agreement, logic and flow rows | | not built yet | open |
 
-The planted fault tests/faults/swap_y1_y2.patch is caught by dc_transfer
-(396.6 mV against 4 mV in the same CI run), and the layout fault
-tests/faults/layout_pair2_drain.patch by lvs on the drawn core
-(`signoff run signoff/rectifier.toml --only faults`, 2026-12-25). Stretch
-rows are printed as notes: rectifier_100m 0.103 to 0.148, and the conveyor
-handover time 4.9 to 5 ns against 0.6 ns.
+Stretch rows and aims, printed and not gating: rectifier_100m gives 0.553,
+0.389 and 0.809; the handover reads the bench's 5 ns ceiling at every
+corner; the mean at 20 mV peak is 0.074 and at 50 mV 0.873 of 2A/pi (tt).
+Below about 30 mV peak the rectifier does not rectify at 50 MHz, which is
+why codes 0 and 1 miss; the design note doc/notes/conveyor-at-speed.md gives
+the pole list, the handover analysis and the attempts.
+
+Both planted faults are caught in the same run: tests/faults/sink_switch_en.patch
+(the sink's power-down switch driven by en) by dc_transfer, and
+tests/faults/layout_pair2_drain.patch (a pair's drains on the wrong fold
+node in the layout script) by LVS. The drawn core has zero DRC errors and
+matches its schematic in LVS, and the project's own LU.b and wide-metal
+checks (`make rules`) find no violation.
 
 ## Set-up and use
 
@@ -97,7 +109,8 @@ from it (design note doc/notes/rectifier-layout.md).
 
 `.ci/run` installs the packages that it needs and runs `make test`. Longer
 runs are make targets outside CI, and their results are recorded in doc/
-(`make sigma` for the random offsets).
+(`make sigma` for the random offsets, `make crossings` for the corners of
+the specification's ranges that CI does not run).
 
 ## Layout of the repository
 
@@ -105,7 +118,8 @@ runs are make targets outside CI, and their results are recorded in doc/
 |---|---|
 | cells/ | one SPICE subcircuit a block, and ladder.py, which writes ladder.spice |
 | benches/ | ngspice testbenches and their fixtures |
-| ocadet/ | waveform measurements and plots |
+| ocadet/ | waveform measurements, plots and the project's own layout rule checks |
+| crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | layout/ | the rectifier core's klayout.db script and its picture script |
 | tests/ | measurement and layout tests, and planted faults under tests/faults/ |

@@ -81,11 +81,26 @@ Variants of attempt 3 that were run and not kept (hand-run, schematic):
 | mirror at L = 4 um (6u/4u) | 65.5 / 73.0 / 57.7 deg | 0.87 / 0.64 / 1.09 | offset sigma 1.77 against 2.36 mV (12 samples), but a wider spread of the mean over corners |
 | Miller pair 0.7 pF, 2.3 kohm | 56.5 / 57.4 / 55.7 deg | 0.91 / 0.83 / 0.97 | ff_hot margin at the edge |
 
+## Drawn and extracted
+
+With the core drawn and extracted, the conveyor is faster than its schematic: the X stage,
+tops and cascodes are drawn as two-finger devices with shared drains, and the wiring of gx
+came to 52 fF. The signoff run of 2026-12-25 gives (extracted core, whole macro):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mean at 100 mV, 50 MHz | 0.984 | 0.909 | 1.049 |
+| phase margin at 100 mV | 74.3 deg, 131 MHz | 78.5 deg, 157 MHz | 67.2 deg, 119 MHz |
+| phase margin at 20 mV | 71.0 deg, 104 MHz | 77.8 deg, 122 MHz | 62.7 deg, 95 MHz |
+
+At tt the mean is 0.074 at 20 mV, 0.060 at 25 mV, 0.59 at 32 mV, 0.79 at 40 mV and 0.87 at
+50 mV (signoff sim ... rect --at apk, extracted core), and avg rests 0.95 mV above vref with
+no input (release bench, no mismatch). The taps are set from these figures.
+
 ## What stays open
 
-The mean at ss_cold (0.78) misses 0.9, the handover is far above 0.6 ns, and the rectifier does
-not rectify below about 35 mV peak at 50 MHz, so the taps of codes 0 to 3 sit on the no-input
-floor. The offset of one conveyor grew from 1.46 to 2.72 mV sigma with the shorter mirror.
+The handover is far above 0.6 ns, and the rectifier does not rectify below about 30 mV peak at
+50 MHz, so the taps of codes 0 and 1 sit on the no-input floor. The offset of one conveyor grew from 1.46 to 2.72 mV sigma with the shorter mirror.
 A conveyor that meets the design point needs either much more transconductance per unit of
 gate charge (more first-stage current than the 2.5 mA budget leaves) or a handover that does
 not move the X-stage gate, which the specified circuit, a source-only X stage per conveyor
