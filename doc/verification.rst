@@ -305,3 +305,50 @@ core (``signoff sim``, 2026-12-25): threshold_code4 over 20 samples gave
 38.0 to 62.1 mV at ss_cold and ff_hot together with the 0.33 ns step,
 against 38.1 to 62.3 mV with 0.2 ns in the run above; rect at 300 ns gave
 0.9088 at ss_cold and 0.9835 at tt, against 0.9087 and 0.9836 at 400 ns.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest benches once at the corners of
+the specification's ranges that CI leaves out, with crossings/ocadet.toml,
+which adds these corners to the macro's own configuration: ss_hot (slow,
+3.0 V, 85 C, high R and C), ff_hot_low (fast, 3.0 V, 85 C, low R and C),
+ff_cold_high (fast, 3.6 V, -40 C, low R and C), ss_low_rc (slow, 3.3 V,
+27 C, low R and C) and ff_high_rc (fast, 3.3 V, 27 C, high R and C). It ran
+once on 2026-12-25, on the extracted core, with no mismatch. Figures in the
+order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc, ff_high_rc:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Row
+     - Limit
+     - Figures
+   * - rectifier_50m (rect, 100 mV, 50 MHz)
+     - 0.9 to 1.1
+     - 0.878, 0.999, 1.031, 0.982, 0.986: missed at ss_hot, listed in
+       signoff/pending
+   * - pm_conveyor, at 100 mV
+     - at least 55 deg
+     - 80.4, 68.3, 65.7, 70.0, 77.5 deg (unity gain 96 to 180 MHz)
+   * - pm_conveyor_small, at 20 mV
+     - at least 55 deg
+     - 74.7, 63.9, 66.1, 66.2, 75.0 deg
+   * - dc_transfer
+     - at most 4 mV
+     - 1.72, 2.15, 1.30, 0.78, 1.89 mV
+   * - burst_assert and burst_deassert, code 4
+     - 250 and 500 ns
+     - 86.8 and 121.2, 61.7 and 106.9, 56.1 and 97.1, 62.5 and 100.3,
+       71.6 and 121.4 ns
+   * - wakeup_valid, with no false assert
+     - 1000 ns
+     - 705.7, 527.4, 434.0, 561.6, 567.5 ns, no false assert
+   * - idd_powerdown
+     - 2000 nA
+     - 89.8, 95.6, 59.8, 76.8, 69.8 nA
+
+Slow and hot at 3.0 V is, as expected, the worst case for the conveyor's
+speed: its unity gain falls to 96 MHz and the mean to 0.878, against 0.909
+at ss_cold. The other blocks work at every crossing.
