@@ -45,19 +45,19 @@ domain (described in doc/losctl.rst, not built yet).
 The rectifier core is drawn (layout/rectifier.py) and both configurations
 simulate it from its extracted layout; every other block is its schematic
 with estimated wire loads on the top-level routes. The figures below come
-from `signoff run` of both configurations on 2026-12-25 (`make signoff` in
-the working tree, the run recorded in doc/verification.rst), except where
-another run is named. The threshold and release rows are the worst of 20
-fixed-seed mismatch samples at each corner. Rows that are not met stand in
-`signoff/pending` with their reason.
+from the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs
+`signoff run` on both configurations; its times are in doc/verification.rst),
+except where another run is named. The threshold and release rows are the
+worst of 20 fixed-seed mismatch samples at each corner. Rows that are not
+met stand in `signoff/pending` with their reason.
 
 | Row | Limit | Figure (tt, ss_cold, ff_hot) | Status |
 |---|---|---|---|
 | rectifier_50m, mean ratio at 100 mV, 50 MHz, extracted core | 0.9 to 1.1 | 0.984, 0.909, 1.049 | met |
-| core_rectifier_50m, the same on the core's own configuration | 0.9 to 1.1 | see doc/verification.rst | met |
+| core_rectifier_50m, the same in the core's own configuration | 0.9 to 1.1 | 0.984, 0.909, 1.049 | met |
 | dc_transfer, worst error of \|vd\| (tt) | at most 4 mV | 1.30 mV | met |
-| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 43.5 to 56.3, 49.0 to 62.3, 38.1 to 50.0 | met |
-| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 4: 2.27, 2.13, 2.38; code 7: 2.79, 2.69, 3.02; code 0: no assert, no assert, 0.82 | not met (code 0) |
+| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 43.4 to 56.0, 48.9 to 62.1, 38.0 to 49.8 | met |
+| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 4: 2.27, 2.14, 2.37; code 7: 2.79, 2.70, 3.02; code 0: no assert, no assert, 0.80 | not met (code 0) |
 | burst_assert, code 4 | at most 250 ns | 67.0, 80.3, 57.5 | met |
 | burst_deassert, code 4 | at most 500 ns | 110.5, 111.7, 108.7 | met |
 | burst_deassert_code0 | at most 500 ns | 152.1, 155.6, 149.8 | met |
@@ -67,14 +67,15 @@ fixed-seed mismatch samples at each corner. Rows that are not met stand in
 | idd_powerdown, entered from a running state (ff_hot) | at most 2000 nA | 103 nA | met |
 | pm_conveyor, at plus and minus 100 mV | at least 55 deg | 74.3, 78.5, 67.2 (unity gain 131, 157, 119 MHz) | met |
 | pm_conveyor_small, at plus and minus 20 mV | at least 55 deg | 71.0, 77.8, 62.7 | met |
-| release_margin_code0, with mismatch | at least 0 mV | worst 1.38 mV (ff_hot) | met |
-| assert_code2 to assert_code7 (tt) | within 25% of 32, 40, 50, 75, 110, 160 mV | 36.2, 40.8, 50.6, 76.0, 111.7, 162.7 mV | met |
+| release_margin_code0, with mismatch | at least 0 mV | worst 2.00, 2.71, 1.38 mV | met |
+| assert_code2 to assert_code7 (tt) | within 25% of 32, 40, 50, 75, 110, 160 mV | 36.1, 40.6, 50.3, 75.9, 111.7, 162.6 mV | met |
 | assert_code0, assert_code1 (tt) | within 25% of 20, 25 mV | no assert; 34.8 mV | not met |
-| hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 1.07, 1.42, 1.97, 2.35, 2.82 dB | not met (codes 1, 2) |
+| hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 1.06, 1.41, 1.95, 2.37, 2.83 dB | not met (codes 1, 2) |
+| lu_b and wide_metal_spacing, drawn core | at most 20 um; at least 0 um | 10.55 um; 0.06 um (`make rules`, which stands in) | met by the own check; open as tool rows |
 | model_agreement, logic and flow rows | | not built yet | open |
 
 Stretch rows and aims, printed and not gating: rectifier_100m gives 0.553,
-0.389 and 0.809; the handover reads the bench's 5 ns ceiling at every
+0.390 and 0.808; the handover reads the bench's 5 ns ceiling at every
 corner; the mean at 20 mV peak is 0.074 and at 50 mV 0.873 of 2A/pi (tt).
 Below about 30 mV peak the rectifier does not rectify at 50 MHz, which is
 why codes 0 and 1 miss; the design note doc/notes/conveyor-at-speed.md gives
