@@ -352,3 +352,58 @@ order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc, ff_high_rc:
 Slow and hot at 3.0 V is, as expected, the worst case for the conveyor's
 speed: its unity gain falls to 96 MHz and the mean to 0.878, against 0.909
 at ss_cold. The other blocks work at every crossing.
+
+The CI run
+~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME (``/usr/bin/time -v bash
+.ci/run``, CI=true), on the 8-core machine with nothing else running, on
+2026-12-25: exit 0, both configurations SIGNOFF OPEN, 30.3 minutes of wall
+time (1818 s from the script's own clock for ``make test``) and 11,610 s of
+CPU (11,566 s user, 44 s system), 3.2 CPU hours. An earlier run of the same
+content, with the crossings run sharing the machine for its first quarter
+hour, took 36.9 minutes and 11,358 s. The wall time of each bench's runs,
+summed, in the clean run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 20
+
+   * - Bench
+     - Runs
+     - Wall time summed
+   * - thresh
+     - 60
+     - 3179 s
+   * - rect (both configurations)
+     - 11
+     - 2813 s
+   * - release
+     - 60
+     - 1546 s
+   * - hyst
+     - 14
+     - 1363 s
+   * - wake
+     - 3
+     - 1059 s
+   * - burst
+     - 6
+     - 785 s
+   * - ipd, idd
+     - 1 each
+     - 220 s, 136 s
+   * - pm, dc
+     - 6, 1
+     - 53 s, 9 s
+
+The rest is pytest, ``make rules`` (about 2.6 minutes on one core for the
+LU.b search), the layout, DRC, LVS and extraction, and the two faults.
+
+The total misses both the 2.5-hour aim and the 3-hour cap, and it stands in
+signoff/pending. On a 2-core machine it would take about 97 minutes, inside
+the 120-minute limit but with little room. The cheaper benches saved less
+than the estimate, because the extracted core costs more per simulated
+microsecond than the schematic did. The largest items left are the 60
+sampled thresh runs, whose ramp holds about 0.3 us before the window opens,
+the 11 rect runs at a 20 ps step, and the 60 release runs.
