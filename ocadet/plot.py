@@ -24,7 +24,7 @@ def plot_burst(source, target):
     bottom.set_ylabel("flag (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Burst of 100 mV peak at 50 MHz, code 4, tt (schematic)")
+    figure.suptitle("Burst of 100 mV peak at 50 MHz, code 4, tt (extracted rectifier core)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
