@@ -400,7 +400,7 @@ def test_unknown_bench_is_a_usage_error(tmp_path):
 
 # release margin
 
-def write_release(path, trip, rest, fall_at=150e-9, stop=400e-9, start=9e-3, settled=True):
+def write_release(path, rest, fall_at=150e-9, stop=400e-9, start=9e-3, settled=True):
     """avg decays from `start` towards `rest` with a 60 ns time constant; the flag falls at fall_at."""
     t = np.linspace(0, stop, 4001)
     avg = rest + (start - rest) * np.exp(-t / 60e-9)
@@ -413,7 +413,7 @@ def write_release(path, trip, rest, fall_at=150e-9, stop=400e-9, start=9e-3, set
 
 
 def test_release_margin_is_avg_at_the_fall_less_the_rest(tmp_path):
-    at_fall = write_release(tmp_path / "release.dat", trip=None, rest=3e-3)
+    at_fall = write_release(tmp_path / "release.dat", rest=3e-3)
     figures = measure.bench_release(str(tmp_path))
     assert figures["rest_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["trip_mv"] == pytest.approx(at_fall * 1e3, abs=0.02)
@@ -421,19 +421,19 @@ def test_release_margin_is_avg_at_the_fall_less_the_rest(tmp_path):
 
 
 def test_release_margin_goes_negative_when_the_rest_sits_above_the_trip(tmp_path):
-    at_fall = write_release(tmp_path / "release.dat", trip=None, rest=6e-3, start=5e-3)
+    at_fall = write_release(tmp_path / "release.dat", rest=6e-3, start=5e-3)
     figures = measure.bench_release(str(tmp_path))
     assert figures["margin_mv"] == pytest.approx(at_fall * 1e3 - 6.0, abs=0.03)
     assert figures["margin_mv"] < 0
 
 
 def test_release_without_a_fall_gives_no_figure(tmp_path):
-    write_release(tmp_path / "release.dat", trip=None, rest=3e-3, fall_at=1.0)
+    write_release(tmp_path / "release.dat", rest=3e-3, fall_at=1.0)
     assert measure.bench_release(str(tmp_path)) == {}
 
 
 def test_release_that_has_not_settled_fails(tmp_path):
-    write_release(tmp_path / "release.dat", trip=None, rest=3e-3, settled=False)
+    write_release(tmp_path / "release.dat", rest=3e-3, settled=False)
     with pytest.raises(measure.MeasureError):
         measure.bench_release(str(tmp_path))
 
