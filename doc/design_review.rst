@@ -85,8 +85,9 @@ Findings on the plan
        1 us limit.
      - serious
      - valid rises 128 cycles (823 ns) after en.
-     - The losctl description gives 128 cycles. The logic and its bench are
-       not built yet and stand in the pending list.
+     - losctl counts 128 cycles, and the logic bench's valid_timing check
+       fails on any other count or a valid later than 1 us. Met, with no
+       failure (rtl bench, signoff sim of 2026-12-25, RTL in Icarus).
    * - 6
      - The threshold budget did not add up, the ripple line was missing, and
        the per-instance length mismatch raises the conveyor sigma.
@@ -108,8 +109,9 @@ Findings on the plan
      - minor
      - The code changes only in power-down, or through losctl, which holds en
        low for at least 200 ns.
-     - The rule is in the losctl description. The bench case of a code change
-       through losctl is not built yet and stands in the pending list.
+     - The logic bench changes the code through losctl and fails if en is low
+       for fewer than 32 cycles or code_out moves with en high. Met, with no
+       failure (rtl bench, signoff sim of 2026-12-25, RTL in Icarus).
    * - 8
      - The CI estimate counted only the sampled threshold runs and came to
        about 40 minutes with everything else.
@@ -154,8 +156,11 @@ Cases on the code pins
      - valid falls in the cycle in which losctl lowers en, for any reason.
        sd holds while valid is low and is loaded from the synchronised flag
        in the cycle in which valid rises.
-     - The rule is in the losctl description. The logic and its bench are not
-       built yet, so the case stands in the pending list.
+     - The logic bench changes the code under 100 mV with the input above
+       both codes (sd must stay high while valid is high) and across the
+       input level in both directions (sd must take the new value as valid
+       rises). Met, with no failure (rtl bench, signoff sim of 2026-12-25,
+       RTL in Icarus).
 
 Findings on the first cut, the corners and the drawn core
 ---------------------------------------------------------

@@ -71,6 +71,11 @@ Testbenches
    * - offset_cmp
      - the comparator alone, avg ramped 20 mV past a fixed tap and back
      - offset_mv, hysteresis_mv
+   * - rtl
+     - losctl in Icarus against a behavioural model of the flag, and its
+       reset test (a command, ``python3 -m ocadet.rtl``, at no corner;
+       the losctl description gives its checks)
+     - failures, unknown_outputs
 
 The two offset benches carry no rows. ``make sigma`` runs each of them over
 20 fixed-seed mismatch samples at typical, and the error budget records the
@@ -169,6 +174,10 @@ tests/faults/layout_pair2_drain.patch puts the drains of one side of pair 2
 on the wrong fold node in layout/rectifier.py. Its entry in
 signoff/rectifier.toml draws the GDS again from the patched script, and LVS
 catches it.
+
+tests/faults/losctl_valid_64.patch makes losctl raise valid 64 cycles after
+en instead of 128. It is aimed at logic_bench, and a patched copy gives 319
+failures of the logic bench (``python3 -m ocadet.rtl``, 2026-12-25).
 
 The first fault, tests/faults/swap_y1_y2.patch, crossed Y1 and Y2 in
 cells/rectifier.spice. Once the core is simulated from its layout, that patch

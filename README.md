@@ -13,8 +13,10 @@ the input the other way round and both share one current sink, so the X node
 follows the larger of +vd and -vd above vref with no diode cut-in. An RC
 averager, an rppd string with a tap tree, and a comparator whose
 cross-coupled load is split into code-selected legs make the flag. A small
-SystemVerilog block, losctl, will sequence and debounce it in the 1.2 V
-domain (described in doc/losctl.rst, not built yet).
+SystemVerilog block, losctl (rtl/losctl.sv, described in doc/losctl.rst),
+sequences en and code and debounces the flag in the 1.2 V domain. Its
+Icarus testbench and reset test run as the rtl bench; its OpenROAD flow is
+not built yet.
 
 ```
  inp ──┬──► Y1  DDCC A  X ─┐
@@ -72,7 +74,8 @@ met stand in `signoff/pending` with their reason.
 | assert_code0, assert_code1 (tt) | within 25% of 20, 25 mV | no assert; 34.8 mV | not met |
 | hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 1.06, 1.41, 1.95, 2.37, 2.83 dB | not met (codes 1, 2) |
 | lu_b and wide_metal_spacing, drawn core | at most 20 um; at least 0 um | 10.55 um; 0.06 um (`make rules`, which stands in) | met by the own check; open as tool rows |
-| model_agreement, logic and flow rows | | not built yet | open |
+| logic_bench and logic_reset, failures and unknown outputs of losctl in Icarus (`signoff sim` of the rtl bench, 2026-12-25) | 0 each | 0 and 0, at no corner | met |
+| model_agreement and flow rows | | not built yet | open |
 
 Stretch rows and aims, printed and not gating: rectifier_100m gives 0.553,
 0.390 and 0.808; the handover reads the bench's 5 ns ceiling at every
@@ -86,11 +89,15 @@ Both planted faults are caught in the same run: tests/faults/sink_switch_en.patc
 tests/faults/layout_pair2_drain.patch (a pair's drains on the wrong fold
 node in the layout script) by LVS. The drawn core has zero DRC errors and
 matches its schematic in LVS, and the project's own LU.b and wide-metal
-checks (`make rules`) find no violation.
+checks (`make rules`) find no violation. The logic fault,
+tests/faults/losctl_valid_64.patch (valid 64 cycles after en), gives 319
+failures of the logic bench on a patched copy (`python3 -m ocadet.rtl`,
+2026-12-25); it has not been through a CI run yet.
 
 ## Set-up and use
 
-The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, and the
+The project needs ngspice, Icarus Verilog 13 (`iverilog` on PATH), the
+IHP SG13G2 PDK under `PDK_ROOT`, and the
 sign-off tool `signoff`, which judges every figure against the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in
@@ -119,9 +126,10 @@ the specification's ranges that CI does not run).
 |---|---|
 | cells/ | one SPICE subcircuit a block, and ladder.py, which writes ladder.spice |
 | benches/ | ngspice testbenches and their fixtures |
-| ocadet/ | waveform measurements, plots and the project's own layout rule checks |
+| rtl/ | losctl in SystemVerilog, and its Icarus testbench and reset test under rtl/tb/ |
+| ocadet/ | waveform measurements, plots, the project's own layout rule checks and the logic bench's runner |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | layout/ | the rectifier core's klayout.db script and its picture script |
-| tests/ | measurement and layout tests, and planted faults under tests/faults/ |
+| tests/ | measurement, layout and logic-runner tests, and planted faults under tests/faults/ |
 | doc/ | error budget, design review, verification notes and design notes |
