@@ -468,7 +468,7 @@ module losctl_tb;
         $finish(0);
     end
 
-    // the run takes under 2 ms of simulated time
+    // the run takes about 0.26 ms of simulated time
     initial begin
         #5ms;
         $fatal(1, "the testbench did not finish");
