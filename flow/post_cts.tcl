@@ -1,0 +1,7 @@
+# port delays against the built tree, then timing repair
+set ::clock_tree_built 1
+source $::env(LOSCTL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
