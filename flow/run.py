@@ -82,6 +82,11 @@ def read(path):
     return path.read_text()
 
 
+def figures(timing_log, route_log):
+    slacks = corner_slacks(read(timing_log))
+    return slacks["slow"], slacks["fast"], violations(read(route_log))
+
+
 def run_make(flow_home, rtl, targets, log):
     command = [
         "make", "-C", str(flow_home),
@@ -113,10 +118,10 @@ def main():
     run_make(flow_home, rtl, ["run", f"RUN_SCRIPT={FLOW_DIR / 'timing.tcl'}",
                               "RUN_LOG_NAME_STEM=7_timing"], WORK / "timing.log")
 
-    slacks = corner_slacks(read(WORK / "logs" / STAGE / "7_timing.log"))
-    count = violations(read(WORK / "logs" / STAGE / "5_2_route.log"))
-    print(f"slack_slow_ns = {slacks['slow']:.4f}")
-    print(f"slack_fast_ns = {slacks['fast']:.4f}")
+    slow, fast, count = figures(WORK / "logs" / STAGE / "7_timing.log",
+                                WORK / "logs" / STAGE / "5_2_route.log")
+    print(f"slack_slow_ns = {slow:.4f}")
+    print(f"slack_fast_ns = {fast:.4f}")
     print(f"violations = {count}")
 
 
