@@ -7,7 +7,7 @@ SIM := signoff sim signoff/ocadet.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells layout layout-picture rules burst test signoff lock sigma crossings
+.PHONY: setup cells layout layout-picture rules burst test signoff lock sigma crossings flow
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -52,6 +52,11 @@ signoff:
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
+
+# losctl through the stock OpenROAD flow to a routed layout, in build/flow/
+LOSCTL_RTL ?= rtl/losctl.sv
+flow:
+	LOSCTL_RTL=$(LOSCTL_RTL) $(PYTHON) flow/run.py
 
 # copy the locked limits unchanged
 lock:
