@@ -60,3 +60,58 @@ could be stale when ``valid`` returns.
 The logic testbench must check both a code change with the input present
 (``sd`` never falls while ``valid`` is high) and a code change that crosses
 the input level (``sd`` takes the new value in the cycle ``valid`` rises).
+
+Implementation
+--------------
+
+losctl is placed and routed by the stock OpenROAD-flow-scripts on the
+ihp-sg13g2 platform. ``make flow`` runs flow/run.py, which takes
+rtl/losctl.sv (``LOSCTL_RTL`` names another file) through synthesis,
+floorplan, placement, clock tree synthesis, routing and finish, with
+flow/config.mk and flow/constraint.sdc. Its working folders are under
+build/flow/, and each run starts from an empty one. The flow's own LVS
+target does not run as installed, so the script does not call it.
+
+The flow repairs two Liberty corners together: slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C), with margins of 0.1 ns on setup and hold. Every corner
+gets a derate of 5% early and late on cells and nets, and a clock uncertainty
+of 0.2 ns for setup and 0.05 ns for hold. Register inputs arrive 0.1 to
+2.0 ns and outputs are due 0 to 2.0 ns after the registers' mean clock
+arrival, so the port delays are set again once the tree is built and timing
+is repaired after that. The macro's ``flag`` is asynchronous and goes to the
+two-flop synchroniser only, so it has no hold check and its setup check is
+replaced by a 1 ns bound on the delay to the first flop.
+
+The figures are read from the routed database in a separate OpenROAD
+session, with the parasitics that OpenRCX extracts from the routing. The
+platform has one set of extraction rules, which is used at both corners. The
+slack of a corner is the worse of setup and hold there, and the violation
+count adds the detailed router's last DRC count and the antenna checker's
+nets.
+
+The run below is the stand-in flow run of 2026-12-25 (``make flow`` with
+``LOSCTL_RTL`` on a stand-in). rtl/losctl.sv did not exist yet, so the
+figures come from a routed stand-in with the same ports and about the same
+registers (28 flops), which is not kept in the repository. They will change
+when the real RTL is routed.
+
+============================= ================================================
+Figure                        Stand-in flow run of 2026-12-25, routed layout
+============================= ================================================
+die                           99.4 um by 99.4 um (core 62.1 um square)
+utilisation                   60% planned, 69% after repair
+cells, without fill           164, of which 28 flops, 5 clock buffers and 25
+                              repair buffers
+slack_slow_ns                 0.333 (hold; setup 0.726, on the flag bound)
+slack_fast_ns                 0.128 (hold; setup 0.888)
+violations                    0 (no DRC and no antenna violation)
+CPU time                      82 s (64 s user, 17 s system) and 68 s wall,
+                              on two threads
+============================= ================================================
+
+The power ring takes 17.5 um on each side, which is most of the die at this
+size. The flow's KLayout deck (its ``drc`` target) was run once on the same
+layout and reports only its 15 density and fill rules, which hold for a whole
+chip and not for a block of this size. The bench ``flow`` of the macro's
+sign-off configuration runs the same script, and ``signoff sim`` took its
+three figures. A whole sign-off run was not made.
