@@ -1,4 +1,7 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -100,3 +103,25 @@ def test_route_log_without_drc_count():
                      if "DRT-0199" not in line)
     with pytest.raises(flow.FlowError, match="no DRC count"):
         flow.violations(text)
+
+
+# the script itself stops before the flow
+
+def run_script(**overrides):
+    env = dict(os.environ, **overrides)
+    return subprocess.run([sys.executable, str(ROOT / "flow" / "run.py")], env=env, cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_missing_rtl_fails_without_figures():
+    result = run_script(LOSCTL_RTL=str(CASES / "absent.sv"))
+    assert result.returncode != 0
+    assert "missing RTL" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_missing_platform_fails_without_figures():
+    result = run_script(LOSCTL_RTL=str(CASES / "route.log"), FLOW_HOME=str(CASES))
+    assert result.returncode != 0
+    assert "no ihp-sg13g2 platform" in result.stderr
+    assert "=" not in result.stdout

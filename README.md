@@ -113,6 +113,12 @@ runs are make targets outside CI, and their results are recorded in doc/
 (`make sigma` for the random offsets, `make crossings` for the corners of
 the specification's ranges that CI does not run).
 
+`make flow` places and routes losctl with the stock OpenROAD-flow-scripts
+(under `FLOW_HOME`, /opt/orfs/flow by default) and prints its routed slack
+at the slow and fast corners and its violation count. The bench `flow` of
+the macro's configuration runs the same script (losctl control block,
+Implementation).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -122,6 +128,7 @@ the specification's ranges that CI does not run).
 | ocadet/ | waveform measurements, plots and the project's own layout rule checks |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
+| flow/ | losctl's configuration, constraints and script for the stock OpenROAD flow |
 | layout/ | the rectifier core's klayout.db script and its picture script |
 | tests/ | measurement and layout tests, and planted faults under tests/faults/ |
 | doc/ | error budget, design review, verification notes and design notes |
