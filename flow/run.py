@@ -15,7 +15,7 @@ WORK = ROOT / "build" / "flow"
 STAGE = Path("ihp-sg13g2") / "losctl" / "base"
 CORNERS = ("slow", "fast")
 
-# OpenSTA's worst slack with no timed path
+# OpenSTA gives about 1e30 as the worst slack where no path is timed
 UNTIMED = 1e20
 
 SLACK_LINE = re.compile(r"slack (\S+) (max|min) (\S+)")
