@@ -128,25 +128,25 @@ slack of a corner is the worse of setup and hold there, and the violation
 count adds the detailed router's last DRC count and the antenna checker's
 nets.
 
-The run below is the stand-in flow run of 2026-12-25 (``make flow`` with
-``LOSCTL_RTL`` on a stand-in). rtl/losctl.sv did not exist yet, so the
-figures come from a routed stand-in with the same ports and about the same
-registers (28 flops), which is not kept in the repository. They will change
-when the real RTL is routed.
+The run below is ``make flow`` on rtl/losctl.sv of 2026-12-25 (the routed
+layout, timed with OpenRCX parasitics).
 
 ============================= ================================================
-Figure                        Stand-in flow run of 2026-12-25, routed layout
+Figure                        make flow of 2026-12-25, routed layout
 ============================= ================================================
-die                           99.4 um by 99.4 um (core 62.1 um square)
-utilisation                   60% planned, 69% after repair
-cells, without fill           164, of which 28 flops, 5 clock buffers and 25
+die                           99.4 um by 99.4 um (core area 3429 um2)
+utilisation                   60% planned, 71% after repair
+cells, without fill           160, of which 24 flops, 5 clock buffers and 23
                               repair buffers
-slack_slow_ns                 0.333 (hold; setup 0.726, on the flag bound)
-slack_fast_ns                 0.128 (hold; setup 0.888)
+slack_slow_ns                 0.321 (hold)
+slack_fast_ns                 0.137 (hold)
 violations                    0 (no DRC and no antenna violation)
-CPU time                      82 s (64 s user, 17 s system) and 68 s wall,
+CPU time                      96 s (77 s user, 18 s system) and 77 s wall,
                               on two threads
 ============================= ================================================
+
+The flow was first brought up on a stand-in with the same ports and 28
+flops, which gave 0.333 ns, 0.128 ns and no violation, and is not kept.
 
 The power ring takes 17.5 um on each side, which is most of the die at this
 size. The flow's KLayout deck (its ``drc`` target) was run once on the same

@@ -15,8 +15,8 @@ averager, an rppd string with a tap tree, and a comparator whose
 cross-coupled load is split into code-selected legs make the flag. A small
 SystemVerilog block, losctl (rtl/losctl.sv, described in doc/losctl.rst),
 sequences en and code and debounces the flag in the 1.2 V domain. Its
-Icarus testbench and reset test run as the rtl bench; its OpenROAD flow is
-not built yet.
+Icarus testbench and reset test run as the rtl bench, and the flow bench
+takes it through the stock OpenROAD flow.
 
 ```
  inp ──┬──► Y1  DDCC A  X ─┐
@@ -75,7 +75,8 @@ met stand in `signoff/pending` with their reason.
 | hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 1.06, 1.41, 1.95, 2.37, 2.83 dB | not met (codes 1, 2) |
 | lu_b and wide_metal_spacing, drawn core | at most 20 um; at least 0 um | 10.55 um; 0.06 um (`make rules`, which stands in) | met by the own check; open as tool rows |
 | logic_bench and logic_reset, failures and unknown outputs of losctl in Icarus (`signoff sim` of the rtl bench, 2026-12-25) | 0 each | 0 and 0, at no corner | met |
-| model_agreement and flow rows | | not built yet | open |
+| flow_slack_slow, flow_slack_fast, flow_violations, routed losctl (`make flow`, 2026-12-25) | at least 0 ns; at least 0 ns; 0 | 0.321 ns, 0.137 ns, 0 | met |
+| model_agreement | | not built yet | open |
 
 Stretch rows and aims, printed and not gating: rectifier_100m gives 0.553,
 0.390 and 0.808; the handover reads the bench's 5 ns ceiling at every
