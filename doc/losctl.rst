@@ -99,7 +99,82 @@ with the macro's fast flag and one with a flag slower than the slow corner's
 measured wake-up (661.9 ns in the wakeup_valid row at ss_cold, CI run of
 2026-12-25, extracted core).
 
-=========== ========== ============ ============== ========
+=========== ========== ============ ============== ===============
+Setting     Wake (ns)  Assert (ns)  Deassert (ns)  Flag low after
+                                                   en falls (ns)
+=========== ========== ============ ============== ===============
+short       250        50           50             2
+long        450        250          500            20
+=========== ========== ============ ============== ===============
+
+Each copy runs directed cases (a wake, code changes with 100 mV present,
+code changes that cross the input level in both directions, several codes in
+one gap, power-downs long and short, loss and return of the input, flag
+pulses at debounce 0, 1, 7 and 15), then 200 random steps of enables,
+codes, input levels, debounce settings and flag glitches with a fixed seed.
+A monitor judges every cycle, and each miss counts as a failure.
+
+======================= ====================================================
+Check                   Fails when
+======================= ====================================================
+valid_timing            ``valid`` rises other than exactly 128 cycles after
+                        ``en``, later than 1 us after it, or not at all
+valid_with_en           ``valid`` is high with ``en`` low, or falls while
+                        ``en`` stays high
+code_gap                ``code_out`` changes with ``en`` high on either
+                        side of the clock edge, or ``en`` is low for fewer
+                        than 32 cycles
+sd_hold                 ``sd`` changes while ``valid`` stays low
+sd_load                 ``sd`` differs from the synchronised flag in the
+                        cycle ``valid`` rises
+debounce                with ``valid`` high, ``sd`` changes other than
+                        exactly when the synchronised flag has held a new
+                        value for ``debounce + 1`` cycles
+code_change_present     ``sd`` is low with ``valid`` high through a code
+                        change under 100 mV that both codes detect
+code_change_crossing    ``sd`` lacks the new code's value in the cycle
+                        ``valid`` rises (100 mV, codes 2 to 7, 7 to 5, 6 to 4)
+settled_at_valid        ``sd`` lacks the model's settled flag as ``valid``
+                        rises after a wake
+glitch                  a flag pulse of ``debounce`` cycles reaches ``sd``,
+                        or one of ``debounce + 1`` cycles does not reach it
+                        exactly ``debounce + 3`` cycles after the falling
+                        clock edge at which it starts, or the pulse on
+                        ``sd`` is not ``debounce + 1`` cycles long
+sequence                a directed case times out or ends with the wrong
+                        ``code_out`` or ``sd``
+unknown_output          an output is X or Z after reset
+======================= ====================================================
+
+The reset test (rtl/tb/losctl_reset_tb.sv) holds ``rst_n`` low with every
+input driven and ``flag`` low, high, floating and unknown in turn, releases
+it and samples the outputs for 300 cycles. A floating or unknown flag is
+driven high 100 cycles after the release, well before ``valid`` rises. A
+last case resets the block in the middle of a run and samples it 1 ns later,
+with no clock edge. Each output bit seen unknown in a case counts once.
+
+``python3 -m ocadet.rtl`` compiles both with ``iverilog -g2012`` and runs
+them, and its last two lines are ``failures = N`` and
+``unknown_outputs = N``. It fails with no figure if a source does not
+compile, a simulation stops with an error, or a last line is missing or
+garbled. It is the ``rtl`` bench of signoff/ocadet.toml, behind the rows
+logic_bench and logic_reset.
+
+Results
+-------
+
+``signoff sim signoff/ocadet.toml rtl --corner tt`` (2026-12-25, the RTL in
+Icarus 13) gives 0 failures and 0 unknown outputs.
+
+The planted fault tests/faults/losctl_valid_64.patch raises ``valid`` 64
+cycles after ``en``. On a patched copy the testbench gives 319 failures:
+valid_timing in both copies, and in the long copy code_change_present,
+code_change_crossing and settled_at_valid, because ``sd`` is loaded before
+the slow flag has risen.
+
+The RTL also synthesises in Yosys (read_slang and the generic synth,
+2026-12-25) to 24 flops and no latch. The OpenROAD flow is described below.
+
 Implementation
 --------------
 

@@ -128,14 +128,14 @@ Handover time
 -------------
 
 The rect bench's handover_ns is the mean time after each zero crossing of
-vd before x - vref follows |vd| again. x is first compared with |vd|
+vd before x - vref follows ``|vd|`` again. x is first compared with ``|vd|``
 delayed by the follower's fitted lag, and the median error over the
-falling halves of |vd| is taken off as the static offset, so an offset of
+falling halves of ``|vd|`` is taken off as the static offset, so an offset of
 a few millivolts no longer pins the figure at its 5 ns ceiling. x follows
-once the remaining error stays within 2% of the peak of |vd| (2 mV at
+once the remaining error stays within 2% of the peak of ``|vd|`` (2 mV at
 100 mV). With this rule the first cut's rect bench at tt read 5 ns, with a mean
 ratio of 0.557 and a fitted lag of 1.09 ns (schematic, run
-build/new_rect_tt), because x did not follow |vd| at all at 50 MHz. The new
+build/new_rect_tt), because x did not follow ``|vd|`` at all at 50 MHz. The new
 conveyor still reads the 5 ns ceiling at every corner, because x overshoots
 and rings after each handover (design note on the conveyor at speed).
 
