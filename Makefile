@@ -7,7 +7,7 @@ SIM := signoff sim signoff/ocadet.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells layout layout-picture rules burst test signoff lock sigma crossings flow
+.PHONY: setup cells layout layout-picture rules burst test signoff lock sigma crossings flow datasheet-plots
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -36,6 +36,13 @@ rules: layout
 burst: setup cells layout
 	$(SIM) burst --corner tt
 	$(PYTHON) -m ocadet.plot burst build/signoff/ocadet.sim.burst/spec/burst/tt/burst.dat doc/burst.png
+
+# the datasheet's DC-transfer and wake-up plots, from the dc and wake benches at typical
+datasheet-plots: setup cells layout
+	$(SIM) dc --corner tt --out build/sheet_dc
+	$(SIM) wake --corner tt --out build/sheet_wake
+	$(PYTHON) -m ocadet.plot dc_transfer build/sheet_dc/spec/dc/tt/dc.dat doc/dc_transfer.png
+	$(PYTHON) -m ocadet.plot wakeup build/sheet_wake/spec/wake/tt/wake.dat doc/wakeup.png
 
 # the test command: measurement tests, then every configuration whole
 test: setup cells layout

@@ -76,7 +76,7 @@ def plot_wakeup(source, target):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper right", fontsize=8)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Wake-up: code 4 with 100 mV peak, then code 0 with no input, tt (extracted rectifier core)")
+    figure.suptitle("Wake-up, code 4 with 100 mV peak, then code 0 with no input\ntt, extracted rectifier core", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
