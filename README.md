@@ -116,6 +116,9 @@ make test     # the layout, the measurement tests, then signoff run on every con
 layout/rectifier.py, and `make layout-picture` draws doc/rectifier_layout.png
 from it (design note doc/notes/rectifier-layout.md).
 
+`make datasheet-plots` runs the dc and wake benches at tt and draws
+doc/dc_transfer.png and doc/wakeup.png for the datasheet.
+
 `.ci/run` installs the packages that it needs and runs `make test`. Longer
 runs are make targets outside CI, and their results are recorded in doc/
 (`make sigma` for the random offsets, `make crossings` for the corners of
@@ -140,4 +143,4 @@ Implementation).
 | flow/ | losctl's configuration, constraints and script for the stock OpenROAD flow |
 | layout/ | the rectifier core's klayout.db script and its picture script |
 | tests/ | measurement, layout and logic-runner tests, and planted faults under tests/faults/ |
-| doc/ | error budget, design review, verification notes and design notes |
+| doc/ | datasheet, error budget, design review, verification notes and design notes |
