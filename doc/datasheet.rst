@@ -484,7 +484,7 @@ Timing
 .. figure:: burst.png
 
    A burst of 100 mV peak at 50 MHz at code 4 and tt, with avg and tap
-   (burst bench, ``make burst``, extracted core).
+   (burst bench, ``make burst`` of 2026-12-25, extracted core).
 
 Supply current
 ~~~~~~~~~~~~~~
