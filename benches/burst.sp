@@ -16,7 +16,7 @@ Bdone done 0 V = time > 1.35u && v(flag) < 0.3 ? 1 : 0
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.tap) v(vref)
 stop when v(done) > 0.5
-tran 0.2n 2.3u 0 0.2n
+tran 0.2n 2.3u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 let amp = v(amp)

@@ -10,7 +10,7 @@ Xin amp inp inn input_drive fin=50e6
 .option num_threads=1 method=gear reltol=1e-4
 .control
 save i(vdd) i(vddl)
-tran 0.2n 2.5u 0 0.2n
+tran 0.2n 2.5u 0 1n
 let supply = -(i(vdd) + i(vddl))
 meas tran running avg supply from=0.3u to=0.5u
 meas tran off avg supply from=2u to=2.5u

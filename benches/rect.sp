@@ -13,7 +13,7 @@ Vpf pfin 0 {fin}
 .option num_threads=1 method=gear reltol=1e-4
 .control
 save v(inp) v(inn) v(xdut.x) v(vref) v(pfin) v(amp)
-tran 20p 300n 0 20p
+tran 50p 200n 0 50p
 set wr_singlescale
 set wr_vecnames
 let vd = v(inp) - v(inn)

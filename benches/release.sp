@@ -13,7 +13,7 @@ Xin amp inp inn input_drive fin=50e6
 .option num_threads=1 method=gear reltol=1e-4
 .control
 save v(flag) v(vddl) v(xdut.avg) v(vref)
-tran 0.2n 450n 0 0.33n
+tran 0.2n 450n 0 1n
 set wr_singlescale
 set wr_vecnames
 let flag = v(flag)

@@ -15,7 +15,7 @@ Xc2 cb2 code2 vddl logic_drive
 .option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(en) v(flag) v(vddl) v(amp) v(vref) v(xdut.avg) v(xdut.tap) v(xdut.ready)
-tran 0.2n 5.1u 0 0.2n
+tran 0.2n 5.1u 0 1n
 set wr_singlescale
 set wr_vecnames
 let en = v(en)

@@ -315,6 +315,53 @@ core (``signoff sim``, 2026-12-25): threshold_code4 over 20 samples gave
 against 38.1 to 62.3 mV with 0.2 ns in the run above; rect at 300 ns gave
 0.9088 at ss_cold and 0.9835 at tt, against 0.9087 and 0.9836 at 400 ns.
 
+Coarser steps where the figures have room
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run below this section missed the 3-hour cap, so five more benches
+were made cheaper, again without dropping a row, corner or sample. Their
+maximum step had been set for the ramp benches, while their figures are
+times with hundreds of nanoseconds of room or levels with no input at all.
+The rect bench takes a 50 ps step instead of 20 ps and runs 200 ns instead
+of 300 ns, and its mean is taken over the whole periods in the last 120 ns.
+x had settled 40 ns after the start (mean over 6 and 10 periods from 40,
+60, 80 and 100 ns all 0.9088 at ss_cold). wake and release take 1 ns, burst
+0.5 ns and ipd 1 ns. reltol was left at 1e-4, because 3e-4 and 1e-3 saved
+under 10% (thresh at tt, 39.6 s against 36.8 s).
+
+The runs below are ``signoff sim`` on the extracted core, 2026-12-25,
+before the change (the CI run, or a run of the same deck) and after it, with
+CPU time from ``/usr/bin/time`` on the shared 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Bench
+     - Before
+     - After
+   * - rect, 100 mV, 50 MHz, tt, ss_cold, ff_hot
+     - 0.984, 0.909, 1.049 (CI run)
+     - 0.98355, 0.90882, 1.0486
+   * - rect, 100 mV, 100 MHz, the same corners
+     - 0.553, 0.390, 0.808 (CI run)
+     - 0.5515, 0.3901, 0.8061
+   * - rect, one run at ff_hot, 100 MHz
+     - 0.80782, 250 s
+     - 0.8071 at 50 ps for 300 ns, 138 s; 12 runs of the new deck 819 s
+   * - release, 20 samples at ff_hot, worst margin
+     - 1.38 mV (CI run); 5.114 mV and 23.4 s for one tt run
+     - 1.3817 mV, 229 s for the 20 runs; 5.114 mV and 15.2 s at tt
+   * - wake, t_valid at tt, ss_cold, ff_hot
+     - 553.2, 661.9, 491.0 ns (CI run); 288 s at tt
+     - 552.4 ns and 119 s at tt; 661.7, 490.6 ns
+   * - burst, code 4, assert and deassert at tt, ss_cold, ff_hot
+     - 67.0 and 110.5, 80.3 and 111.7, 57.5 and 108.7 ns; 127 s at tt
+     - 66.9 and 110.7 (81 s), 80.3 and 111.7, 57.3 and 108.9 ns
+   * - ipd, ff_hot
+     - 103 nA (CI run)
+     - 103.0 nA
+
 Crossings
 ---------
 

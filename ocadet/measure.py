@@ -271,6 +271,10 @@ DECISION_SLOPE = 20e3
 REFERENCE_RATE = {"thresh": 0.15e6, "hyst": 0.3e6}
 SETTLING_GUARD = 300e-9
 
+# The rect bench's mean is taken over whole periods in its last 120 ns; x has settled 40 ns after
+# the start, and the first 80 ns are left out.
+RECT_WINDOW = 120e-9
+
 
 def bench_dc(folder):
     """A static sweep of vd; every point is an operating point, so all of them count."""
@@ -289,7 +293,7 @@ def bench_rect(folder):
     t = data["time"]
     fin = constant(data["fin"], "fin")
     amplitude = constant(data["amplitude"], "amplitude")
-    periods = math.floor(200e-9 * fin)
+    periods = math.floor(RECT_WINDOW * fin)
     stop = t[-1]
     start = stop - periods / fin
     ratio = mean_ratio(t, data["x"], data["vref"], amplitude, start, stop)
