@@ -272,11 +272,13 @@ The run that drew this plot (``signoff sim signoff/ocadet.toml wake
 --corner tt --out build/sheet_wake``, 2026-12-25, extracted core) gives a
 valid flag 553.25 ns after ``en`` and no false assert, the same as the CI
 run. In its waveforms ``ready`` rises about 365 ns after each rise of
-``en``. While the tree starts, avg falls to about 115 mV below vref although
-it is clamped, and the tap swings from about 112 mV below vref to about
-80 mV above it before it settles towards its 24 mV at code 4. The flag is
-gated until ``ready`` rises, so none of this reaches it (figures read from
-the plotted data of that run).
+``en``. While the tree starts, the sink comes up before the conveyors' X
+stages and pulls x to ground for about 80 ns, so avg, although clamped, falls
+to about 84 mV below vref through the averager's resistor, and the tap dips
+about 110 mV below vref for a moment. x has recovered before ``ready``
+rises, and the flag is gated until then, so none of this reaches it (figures
+read from the waveforms of that run and of a copy of the deck that also saved
+x).
 
 Electrical characteristics
 --------------------------
