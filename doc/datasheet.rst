@@ -274,7 +274,7 @@ valid flag 553.25 ns after ``en`` and no false assert, the same as the CI
 run. In its waveforms ``ready`` rises about 365 ns after each rise of
 ``en``. While the tree starts, the sink comes up before the conveyors' X
 stages and pulls x to ground for about 80 ns, so avg, although clamped, falls
-to about 84 mV below vref through the averager's resistor, and the tap dips
+to about 110 mV and then 84 mV below vref through the averager's resistor, and the tap dips
 about 110 mV below vref for a moment. x has recovered before ``ready``
 rises, and the flag is gated until then, so none of this reaches it (figures
 read from the waveforms of that run and of a copy of the deck that also saved

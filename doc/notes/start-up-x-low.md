@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the wake bench at tt (extracted core, 2026-12-25, with x and ready saved in a copy of the deck), x stays within a few millivolts of vref for about 240 ns after en rises, then falls to ground at about 460 ns and stays there for about 80 ns. It returns to vref + |vd| at about 570 ns, just as ready rises. Meanwhile avg, which is clamped to vref until ready, reads about 84 mV below vref, and the tap dips about 110 mV below vref for a few tens of nanoseconds. The architecture expects the conveyors to settle with avg held at vref.
+In the wake bench at tt (extracted core, 2026-12-25, with x and ready saved in a copy of the deck), x stays within a few millivolts of vref for about 240 ns after en rises, then falls to ground at about 460 ns and stays there for about 80 ns. It returns to vref + |vd| at about 570 ns, just as ready rises. Meanwhile avg, which is clamped to vref until ready, dips to about 110 mV below vref and then reads about 84 mV below it, and the tap dips about 110 mV below vref for a few tens of nanoseconds. The architecture expects the conveyors to settle with avg held at vref.
 
 ## Cause
 
