@@ -71,11 +71,6 @@ def count_rises(t, y, level, start, stop):
     return int(np.sum((t[rises] >= start) & (t[rises] <= stop)))
 
 
-def amplitude_at(t, amplitude, when, lag):
-    """Input amplitude `lag` seconds before `when`; the averager lags a ramp by its time constant."""
-    return float(np.interp(when - lag, t, amplitude))
-
-
 # ramp benches
 
 def period_means(t, columns, period, step=0.1e-9):
@@ -141,18 +136,6 @@ def ramp_amplitude(t, amplitude, mean_time, avg, edge, tau, reference_slope):
     static = float(np.interp(edge - tau - decision_lag(avg_slope), t, amplitude))
     reference_avg_slope = avg_slope * reference_slope / abs(slope)
     return static + np.sign(slope) * reference_slope * decision_lag(reference_avg_slope)
-
-
-def ramp_crossings(t, amplitude, flag, level, lag):
-    """Amplitudes at the first assert and at the first deassert after it; None where missing."""
-    rise = crossing_time(t, flag, level, +1)
-    if rise is None:
-        return None, None
-    fall = crossing_time(t, flag, level, -1, after=rise)
-    assert_amplitude = amplitude_at(t, amplitude, rise, lag)
-    if fall is None:
-        return assert_amplitude, None
-    return assert_amplitude, amplitude_at(t, amplitude, fall, lag)
 
 
 def hysteresis_db(assert_amplitude, deassert_amplitude):
@@ -261,6 +244,11 @@ def phase_margin(frequency, gain_real, gain_imag):
 
 FLAG_LEVEL = 0.5
 
+
+def flag_level(data):
+    """Threshold on the flag, half of the 1.2 V supply column."""
+    return FLAG_LEVEL * constant(data["vddl"], "vddl")
+
 # The ramp benches run at 50 MHz. Their figures refer to the slower ramps that the benches
 # used to run, 0.15 (thresh) and 0.3 (hyst) of nominal a microsecond, so that they keep their
 # values. The decision lag of 107 ns at 20 mV/us of avg was fitted at tt between those ramps and
@@ -305,7 +293,7 @@ def ramp_figures(folder, name):
     """Assert and deassert amplitudes, referred to the bench's reference ramp; None where missing."""
     data = read_table(os.path.join(folder, f"{name}.dat"), ["time", "amp", "flag", "vddl", "avg", "x", "nominal"])
     t, amplitude, flag = data["time"], data["amp"], data["flag"]
-    level = FLAG_LEVEL * constant(data["vddl"], "vddl")
+    level = flag_level(data)
     reference_slope = REFERENCE_RATE[name] * constant(data["nominal"], "nominal")
     rise = crossing_time(t, flag, level, +1)
     if rise is None:
@@ -338,7 +326,7 @@ def bench_hyst(folder):
 def bench_burst(folder):
     data = read_table(os.path.join(folder, "burst.dat"), ["time", "amp", "flag", "vddl"])
     t, flag = data["time"], data["flag"]
-    level = FLAG_LEVEL * constant(data["vddl"], "vddl")
+    level = flag_level(data)
     peak = np.max(data["amp"])
     start = crossing_time(t, data["amp"], peak / 2, +1)
     stop = crossing_time(t, data["amp"], peak / 2, -1, after=start)
@@ -357,7 +345,7 @@ def bench_burst(folder):
 def bench_wake(folder):
     data = read_table(os.path.join(folder, "wake.dat"), ["time", "en", "flag", "vddl"])
     t, enable, flag = data["time"], data["en"], data["flag"]
-    level = FLAG_LEVEL * constant(data["vddl"], "vddl")
+    level = flag_level(data)
     first = crossing_time(t, enable, level, +1)
     if first is None:
         raise MeasureError("enable never rises")
@@ -398,7 +386,7 @@ def bench_release(folder):
     """
     data = read_table(os.path.join(folder, "release.dat"), ["time", "flag", "vddl", "avg"])
     t, flag, avg = data["time"], data["flag"], data["avg"]
-    level = FLAG_LEVEL * constant(data["vddl"], "vddl")
+    level = flag_level(data)
     if flag[0] < level:
         raise MeasureError("the flag is not set at the start")
     fall = crossing_time(t, flag, level, -1)

@@ -39,20 +39,9 @@ def ramp_case(fall_at):
     return t, amplitude, flag
 
 
-def test_ramp_crossings_take_the_amplitude_one_lag_earlier():
-    t, amplitude, flag = ramp_case(fall_at=9e-6)
-    rise, fall = measure.ramp_crossings(t, amplitude, flag, 0.6, lag=100e-9)
-    assert rise == pytest.approx(49e-3, abs=0.05e-3)
-    assert fall == pytest.approx(51e-3, abs=0.05e-3)
-    assert measure.hysteresis_db(rise, fall) == pytest.approx(20 * math.log10(49 / 51), abs=0.01)
-
-
-def test_ramp_without_deassert_gives_only_the_assert():
-    t, amplitude, flag = ramp_case(fall_at=1.0)
-    rise, fall = measure.ramp_crossings(t, amplitude, flag, 0.6, lag=0)
-    assert rise == pytest.approx(50e-3, abs=0.05e-3)
-    assert fall is None
-    assert measure.hysteresis_db(rise, fall) is None
+def test_hysteresis_needs_both_crossings():
+    assert measure.hysteresis_db(50e-3, None) is None
+    assert measure.hysteresis_db(None, 36.5e-3) is None
 
 
 def test_hysteresis_sign_follows_the_order():
