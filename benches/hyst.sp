@@ -1,6 +1,6 @@
 * hyst: ramp of one nominal a microsecond up to the assert and down at the same rate, stopped after the deassert
 .param code=4
-.param rate=1 lead=0.3u top=1.5
+.param rate=1 lead=0.2u top=1.5
 .param ttop={lead + (top - 0.75)*1u/rate}
 .csparam tstop={ttop + 0.3u + 0.5*top*1u/rate}
 .include benches/macro.inc

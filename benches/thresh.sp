@@ -1,6 +1,6 @@
-* thresh: assert amplitude on a ramp of one nominal a microsecond through 0.75 of nominal at 0.3 us, stopped after the assert
+* thresh: assert amplitude on a ramp of one nominal a microsecond through 0.75 of nominal at 0.2 us, stopped after the assert
 .param code=4
-.param rate=1 lead=0.3u top=1.5
+.param rate=1 lead=0.2u top=1.5
 .param ttop={lead + (top - 0.75)*1u/rate}
 .csparam tstop={ttop + 0.3u}
 .include benches/macro.inc
@@ -9,7 +9,7 @@
 Ven enlevel 0 1
 
 * en is already high at the operating point, so the macro starts awake with avg at its level at
-* rest, and the lead gives avg about five time constants to catch up before the window opens
+* rest, and the lead gives avg about three time constants to catch up before the window opens
 Vamp amp 0 PWL(0 {anom*(0.75 - rate*lead/1u)} {ttop} {anom*top} {ttop + 0.3u} {anom*top})
 Xin amp inp inn input_drive fin=50e6
 

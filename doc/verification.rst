@@ -362,6 +362,19 @@ CPU time from ``/usr/bin/time`` on the shared 8-core machine.
      - 103 nA (CI run)
      - 103.0 nA
 
+The ramp benches thresh and hyst open their window 0.2 us after the start
+instead of 0.3 us (three averager time constants instead of four), and
+measure.py fits the averager's lag on the run up to 200 ns before the assert
+instead of 300 ns, so that a sample that asserts as the window opens still
+has 100 points to fit. threshold_code4 over the same 20 samples at ss_cold
+and ff_hot moved by -0.11 to +0.27 mV a sample (mean +0.006 mV), with the
+worst figures at 62.114 and 38.097 mV against 62.119 and 38.025 mV in the CI
+run; 40 runs took 1550 s of CPU, 38.7 s a run. The 14 hyst runs gave the
+same figures to within 0.01 dB and 0.01 mV at every code and corner
+(for example code 4 at ff_hot 2.383 dB, code 7 at ss_cold 2.696 dB, code 1
+at tt 34.81 mV), in 1082 s of CPU, 77 s a run. Both were ``signoff sim`` on
+the extracted core, 2026-12-25.
+
 Crossings
 ---------
 

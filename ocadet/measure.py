@@ -257,7 +257,7 @@ INPUT_PERIOD = 20e-9
 DECISION_LAG = 107e-9
 DECISION_SLOPE = 20e3
 REFERENCE_RATE = {"thresh": 0.15e6, "hyst": 0.3e6}
-SETTLING_GUARD = 300e-9
+SETTLING_GUARD = 200e-9
 
 # The rect bench's mean is taken over whole periods in its last 120 ns; x has settled 40 ns after
 # the start, and the first 80 ns are left out.
