@@ -1,0 +1,237 @@
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy import stats
+
+from ocadet import model
+
+
+def ideal(**changes):
+    values = dict(
+        offset_a=0.0, offset_b=0.0, gain=1.0, rest=0.0,
+        response_frequency=[1e6, 1e9], response_real=[1.0, 1.0], response_imag=[0.0, 0.0],
+        handover_width=0.0, handover_frequency=50e6, tau=70e-9,
+        taps=[0.01] * 8, trip_rise=[0.012] * 8, trip_fall=[0.008] * 8,
+        noise_x=1e-9, noise_comparator=1e-9,
+    )
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# rectifier
+
+@pytest.mark.parametrize("amplitude", [0.02, 0.1])
+def test_ideal_rectifier_gives_two_a_over_pi(amplitude):
+    mean = model.mean_x(ideal(), amplitude, 50e6)
+    assert mean == pytest.approx(2 * amplitude / math.pi, rel=1e-4)
+
+
+def test_offsets_and_gain_add_as_a_follower():
+    parameters = ideal(offset_a=2e-3, offset_b=2e-3, gain=0.9)
+    assert model.mean_x(parameters, 0.1, 50e6) == pytest.approx(2e-3 + 0.9 * 0.2 / math.pi, rel=1e-4)
+
+
+@pytest.mark.parametrize("dead_time", [0.5e-9, 1.0e-9])
+def test_dead_time_costs_two_pi_squared_f_squared_t_squared(dead_time):
+    frequency, amplitude = 50e6, 0.1
+    width = amplitude * math.sin(2 * math.pi * frequency * dead_time)
+    parameters = ideal(handover_width=width)
+    loss = 1 - model.mean_x(parameters, amplitude, frequency) / (2 * amplitude / math.pi)
+    assert loss == pytest.approx(2 * math.pi**2 * frequency**2 * dead_time**2, rel=0.04)
+
+
+def test_no_handover_below_the_width_leaves_only_the_offset():
+    parameters = ideal(offset_a=1e-3, offset_b=1e-3, handover_width=0.03)
+    assert model.mean_x(parameters, 0.02, 50e6) == pytest.approx(1e-3, abs=1e-6)
+
+
+def test_width_scales_with_the_loop_gain():
+    # a single-pole follower at 100 MHz: T = 100 MHz / jf, so the width doubles from 25 to 50 MHz
+    frequency = np.geomspace(1e6, 1e9, 200)
+    closed = 1 / (1 + 1j * frequency / 100e6)
+    parameters = ideal(response_frequency=frequency.tolist(), response_real=closed.real.tolist(),
+                       response_imag=closed.imag.tolist(), handover_width=0.01, handover_frequency=25e6)
+    assert parameters.width(50e6) == pytest.approx(0.02, rel=0.03)
+    assert parameters.width(12.5e6) == pytest.approx(0.005, rel=0.03)
+
+
+def test_response_outside_the_measured_band_fails():
+    with pytest.raises(model.ModelError):
+        ideal().response(2e9)
+
+
+# averager
+
+@pytest.mark.parametrize("tau", [20e-9, 70e-9])
+def test_single_pole_gives_its_known_ripple(tau):
+    frequency = 50e6
+    phase = 2 * math.pi * np.arange(4096) / 4096
+    tone = 0.03 + 0.01 * np.cos(2 * phase)
+    expected = 0.01 / math.sqrt(1 + (2 * math.pi * 2 * frequency * tau) ** 2)
+    assert model.ripple(tone, frequency, tau) == pytest.approx(expected, rel=1e-3)
+
+
+def test_full_wave_ripple_is_mostly_its_second_harmonic():
+    frequency, tau, amplitude = 50e6, 70e-9, 0.05
+    phase = 2 * math.pi * np.arange(4096) / 4096
+    wave = amplitude * np.abs(np.sin(phase))
+    second = 4 * amplitude / (3 * math.pi) / math.sqrt(1 + (4 * math.pi * frequency * tau) ** 2)
+    assert model.ripple(wave, frequency, tau) == pytest.approx(second, rel=0.05)
+
+
+# comparator and codes
+
+def test_assert_and_deassert_come_from_their_own_trips():
+    parameters = ideal(tau=1.0, trip_rise=[0.03] * 8, trip_fall=[0.02] * 8)
+    rows = model.code_levels(parameters)
+    assert rows[4]["assert"] == pytest.approx(0.03 * math.pi / 2, rel=1e-3)
+    assert rows[4]["deassert"] == pytest.approx(0.02 * math.pi / 2, rel=1e-3)
+
+
+def test_a_trip_out_of_reach_gives_no_amplitude():
+    parameters = ideal(tau=1.0, trip_rise=[0.5] * 8)
+    assert model.code_levels(parameters)[0]["assert"] is None
+
+
+def test_transfer_error_of_a_gain_error():
+    assert model.transfer_error_db(ideal()) == pytest.approx(0, abs=0.01)
+    assert model.transfer_error_db(ideal(gain=0.9)) == pytest.approx(-20 * math.log10(0.9), abs=0.01)
+    assert model.transfer_error_db(ideal(gain=1.1)) == pytest.approx(20 * math.log10(1.1), abs=0.01)
+
+
+def test_transfer_error_with_no_output_is_the_floor():
+    parameters = ideal(offset_a=-1e-3, offset_b=-1e-3, handover_width=0.05)
+    assert model.transfer_error_db(parameters) == pytest.approx(60)
+
+
+# no-input odds
+
+def test_false_detect_odds_of_the_larger_offset(monkeypatch):
+    monkeypatch.setattr(model, "SIGMA_COMPARATOR", 1e-9)
+    sigma = model.SIGMA_CONVEYOR
+    near = model.false_detect_odds(ideal(trip_rise=[2 * sigma] * 8), 0)
+    far = model.false_detect_odds(ideal(trip_rise=[3 * sigma] * 8), 0)
+    assert near == pytest.approx(1 - stats.norm.cdf(2) ** 2, rel=0.01)
+    assert far == pytest.approx(1 - stats.norm.cdf(3) ** 2, rel=0.01)
+
+
+def test_false_detect_odds_grow_with_the_rest_level():
+    low = model.false_detect_odds(ideal(rest=0.0, trip_rise=[0.01] * 8), 0)
+    high = model.false_detect_odds(ideal(rest=0.002, trip_rise=[0.01] * 8), 0)
+    assert high > low
+
+
+# block runs
+
+@pytest.mark.parametrize("offsets", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_dc_parameters_find_each_conveyor_offset(tmp_path, offsets):
+    vd = np.arange(-0.2, 0.2001, 0.002)
+    x = np.maximum(offsets[0] + 1.01 * vd, offsets[1] - 1.01 * vd)
+    write_table(tmp_path / "core_dc.dat", {"vd": vd, "x": x})
+    found = model.dc_parameters(tmp_path)
+    assert found["offset_a"] == pytest.approx(offsets[0], abs=1e-6)
+    assert found["offset_b"] == pytest.approx(offsets[1], abs=1e-6)
+    assert found["gain"] == pytest.approx(1.01, abs=1e-6)
+    assert found["rest"] == pytest.approx(max(offsets), abs=1e-6)
+
+
+def test_missing_dc_run_fails(tmp_path):
+    with pytest.raises(model.MeasureError):
+        model.dc_parameters(tmp_path)
+
+
+def ramp_tables(tmp_path, rise_at, fall_at):
+    """Every code's avg ramps 10 mV past its tap and back; out is high from rise_at until fall_at."""
+    time = np.linspace(0, model.RAMP_LEAD + 2 * model.RAMP_TIME, 4201)
+    up = np.clip((time - model.RAMP_LEAD) / model.RAMP_TIME, 0, 1)
+    down = np.clip((time - model.RAMP_LEAD - model.RAMP_TIME) / model.RAMP_TIME, 0, 1)
+    offset = -0.01 + 0.02 * (up - down)
+    rising = time < model.RAMP_LEAD + model.RAMP_TIME
+    high = rising & (offset > rise_at) & (time > model.RAMP_LEAD)
+    high = high | (~rising & (offset > fall_at) & high.any())
+    taps = [0.01 * (code + 1) for code in model.CODES]
+    for code in model.CODES:
+        write_table(tmp_path / f"ramp_{code}.dat",
+                    {"time": time, "out": np.where(high, 3.3, 0.0), "avg": taps[code] + offset})
+    return taps
+
+
+def test_trip_points_are_the_rising_and_falling_flips(tmp_path):
+    taps = ramp_tables(tmp_path, rise_at=0.004, fall_at=-0.002)
+    rise, fall = model.trip_points(tmp_path, taps)
+    assert rise[3] == pytest.approx(0.044, abs=0.05e-3)
+    assert fall[3] == pytest.approx(0.038, abs=0.05e-3)
+
+
+def test_trip_outside_the_ramp_fails(tmp_path):
+    taps = ramp_tables(tmp_path, rise_at=0.03, fall_at=-0.002)
+    with pytest.raises(model.ModelError):
+        model.trip_points(tmp_path, taps)
+
+
+def test_missing_ramp_fails(tmp_path):
+    with pytest.raises(model.MeasureError):
+        model.trip_points(tmp_path, [0.01] * 8)
+
+
+@pytest.mark.parametrize("taps", [[0.01, 0.012, 0.013, 0.017, 0.024, 0.04, 0.06, 0.09],
+                                  [0.01, 0.013, 0.012, 0.017, 0.024, 0.04, 0.06, 0.09]])
+def test_string_taps_must_rise_with_the_code(tmp_path, taps):
+    write_table(tmp_path / "string_op.dat", {f"tap{code}": [taps[code]] for code in model.CODES})
+    if taps[1] < taps[2]:
+        assert model.string_taps(tmp_path) == pytest.approx(taps)
+    else:
+        with pytest.raises(model.ModelError):
+            model.string_taps(tmp_path)
+
+
+# parameter files
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.save(ideal(offset_a=1e-3), path)
+    assert model.load(path).offset_a == 1e-3
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.load(tmp_path / "none.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"offset_a": 0.001, "gain": ')
+    with pytest.raises(model.ModelError):
+        model.load(path)
+
+
+@pytest.mark.parametrize("change", [
+    {"gain": None},
+    {"tau": "70n"},
+    {"taps": [0.01] * 7},
+    {"tau": float("nan")},
+    {"unknown": 1.0},
+])
+def test_bad_parameter_fails(tmp_path, change):
+    path = tmp_path / "parameters.json"
+    model.save(ideal(), path)
+    raw = json.loads(path.read_text())
+    for name, value in change.items():
+        if value is None:
+            raw.pop(name)
+        else:
+            raw[name] = value
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError):
+        model.load(path)
