@@ -7,7 +7,7 @@ SIM := signoff sim signoff/ocadet.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells layout layout-picture rules burst test signoff lock sigma crossings
+.PHONY: setup cells layout layout-picture rules burst model-plots test signoff lock sigma crossings
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -36,6 +36,12 @@ rules: layout
 burst: setup cells layout
 	$(SIM) burst --corner tt
 	$(PYTHON) -m ocadet.plot burst build/signoff/ocadet.sim.burst/spec/burst/tt/burst.dat doc/burst.png
+
+# the model at typical, with its transfer and code plots
+model-plots: setup cells layout
+	$(SIM) model --corner tt --out build/modelsim
+	$(PYTHON) -m ocadet.plot transfer build/modelsim/spec/model/tt/model.json doc/transfer.png
+	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png
 
 # the test command: measurement tests, then every configuration whole
 test: setup cells layout

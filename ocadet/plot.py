@@ -1,5 +1,7 @@
 """Datasheet plots from the testbenches' wrdata files."""
 
+import json
+import math
 import sys
 
 import matplotlib
@@ -29,7 +31,68 @@ def plot_burst(source, target):
     figure.savefig(target, dpi=90)
 
 
-PLOTS = {"burst": plot_burst}
+def read_model(source):
+    """The model bench's model.json; a missing file or key fails."""
+    with open(source) as handle:
+        data = json.load(handle)
+    for key in ("corner", "amplitude", "mean", "transistor", "codes", "window"):
+        if key not in data:
+            raise KeyError(f"{source}: no {key}")
+    return data
+
+
+def plot_transfer(source, target):
+    data = read_model(source)
+    amplitude_mv = [value * 1e3 for value in data["amplitude"]]
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.plot(amplitude_mv, [2 * value / math.pi * 1e3 for value in data["amplitude"]],
+              color="grey", linestyle=":", label="ideal 2A/pi")
+    for frequency, means in data["mean"].items():
+        axes.plot(amplitude_mv, [value * 1e3 for value in means], label=f"model, {frequency} MHz")
+    for point in data["transistor"]:
+        axes.plot(point["amplitude"] * 1e3, point["mean"] * 1e3, "o", color="black",
+                  label=f"transistors, {point['frequency'] / 1e6:g} MHz (extracted core)")
+    axes.set_xlabel("input amplitude (mV peak, differential)")
+    axes.set_ylabel("mean of x - vref (mV)")
+    axes.legend(fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.set_title(f"Rectifier mean, model against transistors, {data['corner']}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
+def plot_codes(source, target):
+    data = read_model(source)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    labelled = set()
+
+    def label(name):
+        if name in labelled:
+            return None
+        labelled.add(name)
+        return name
+
+    for row in data["codes"]:
+        code, nominal = row["code"], row["nominal"] * 1e3
+        axes.plot([code, code], [nominal * (1 - data["window"]), nominal * (1 + data["window"])],
+                  color="lightgrey", linewidth=8, solid_capstyle="butt",
+                  label=label("window"))
+        axes.plot(code, nominal, "_", color="grey", markersize=14, label=label("nominal"))
+        if row["assert"] is not None:
+            axes.plot(code, row["assert"] * 1e3, "^", color="tab:red", label=label("assert"))
+        if row["deassert"] is not None:
+            axes.plot(code, row["deassert"] * 1e3, "v", color="tab:blue", label=label("deassert"))
+    axes.set_yscale("log")
+    axes.set_xlabel("code")
+    axes.set_ylabel("input amplitude (mV peak)")
+    axes.legend(fontsize=8, loc="upper left")
+    axes.grid(True, alpha=0.3)
+    axes.set_title(f"Assert and deassert by code, model at 50 MHz, {data['corner']}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
+PLOTS = {"burst": plot_burst, "transfer": plot_transfer, "codes": plot_codes}
 
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:

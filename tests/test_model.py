@@ -235,3 +235,20 @@ def test_bad_parameter_fails(tmp_path, change):
     path.write_text(json.dumps(raw))
     with pytest.raises(model.ModelError):
         model.load(path)
+
+
+# plots
+
+def test_plots_read_the_model_file_and_refuse_a_short_one(tmp_path):
+    from ocadet import plot
+
+    figures, curves = model.results(ideal(tau=70e-9), 0.98)
+    assert figures["mean_err_pct"] == pytest.approx(abs(1 / 0.98 - 1) * 100, rel=1e-3)
+    source = tmp_path / "model.json"
+    source.write_text(json.dumps(curves))
+    plot.plot_codes(source, tmp_path / "codes.png")
+    assert (tmp_path / "codes.png").stat().st_size > 0
+    del curves["codes"]
+    source.write_text(json.dumps(curves))
+    with pytest.raises(KeyError):
+        plot.plot_codes(source, tmp_path / "codes.png")
