@@ -65,6 +65,15 @@ Testbenches
      - code 0 with no input; avg starts 16 mV above vref with the flag set
        and decays to its level at rest, 450 ns
      - margin_mv, trip_mv, rest_mv
+   * - tap
+     - the bias tree and string alone at ``code`` (4 for its row), as an
+       operating point
+     - tap_mv
+   * - model
+     - a command (``python3 -m ocadet.model bench``) that runs its own block
+       decks and the loaded core at 100 mV peak, 50 MHz (doc/model.rst)
+     - mean_err_pct, transfer_err_db, the model's assert and deassert of
+       every code, the noise and false-detect odds estimates
    * - offset_rect
      - the loaded rectifier core at vd of plus and minus 50 mV (DC)
      - offset_a_mv, offset_b_mv, offset_mean_mv
@@ -164,6 +173,19 @@ gate at vss while the macro runs. It is aimed at dc_transfer, and the bias
 tree stays schematic, so the patch reaches the run. On a patched copy the dc
 bench at tt gave 1650 mV against the 4 mV limit (signoff sim, schematic bias,
 extracted core not yet in the configuration, 2026-12-25).
+
+tests/faults/string_mirror_ratio.patch leaves the string branch of the bias
+tree with three mirror units and cascodes instead of four, so ib_str falls to
+about 3.75 uA and every tap a quarter. It is aimed at tap_code4, whose bench
+is one operating point. On a patched copy (signoff sim, 2026-12-25) the tap
+at code 4 gave 17.80, 17.77 and 17.83 mV at tt, ss_cold and ff_hot against
+22.72 to 25.12 mV (23.73, 23.70 and 23.78 mV clean), and the model bench at
+tt put the code-4 assert at 40.0 mV against 47.9 mV clean (and code 7 at 130.9
+against 166.2 mV), with the taps read a quarter low. ``signoff run signoff/ocadet.toml --only
+faults`` on 2026-12-25 failed tap_code4 in the patched copy (17.77 to
+17.83 mV) and dc_transfer in the copy with the sink fault (1650 mV), but it
+was stopped before its verdict, because its clean half runs every row of the
+configuration. The faults check itself is left to CI.
 
 tests/faults/layout_pair2_drain.patch puts the drains of one side of pair 2
 on the wrong fold node in layout/rectifier.py. Its entry in

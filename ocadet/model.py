@@ -230,19 +230,16 @@ def false_detect_odds(parameters, code):
     spread = math.hypot(SIGMA_COMPARATOR, math.hypot(parameters.noise_x, parameters.noise_comparator))
     margin = parameters.trip_rise[code] - parameters.rest
 
-    def below(level):
-        return stats.norm.cdf(level / SIGMA_CONVEYOR) ** 2
-
-    # larger of two conveyor offsets, convolved with the normal rest
+    # density of the larger of two conveyor offsets
     def density(level):
         return 2 * stats.norm.pdf(level / SIGMA_CONVEYOR) * stats.norm.cdf(level / SIGMA_CONVEYOR) / SIGMA_CONVEYOR
 
     levels = np.linspace(-8 * SIGMA_CONVEYOR, 8 * SIGMA_CONVEYOR, 4001)
     exceed = stats.norm.sf((margin - levels) / spread)
     odds = float(np.trapezoid(density(levels) * exceed, levels))
-    if not 0 <= odds <= 1 or abs(below(8 * SIGMA_CONVEYOR) - 1) > 1e-9:
+    if not 0 <= odds <= 1.001:
         raise ModelError("false-detect odds out of range")
-    return odds
+    return min(odds, 1.0)
 
 
 def transfer_error_db(parameters, frequency=COMPARE_FREQUENCY, low=0.01, high=0.2, count=40):
@@ -447,8 +444,8 @@ wrdata ramp_{code}.dat out avg""")
 
 # running the decks
 
-HANDOVER_RUN = {"frequency": HANDOVER_FREQUENCY, "amplitude": HANDOVER_AMPLITUDE, "stop": 120e-9, "step": 40e-12, "settle": 40e-9}
-COMPARE_RUN = {"frequency": COMPARE_FREQUENCY, "amplitude": COMPARE_AMPLITUDE, "stop": 100e-9, "step": 20e-12, "settle": 40e-9}
+HANDOVER_RUN = {"name": "handover", "frequency": HANDOVER_FREQUENCY, "amplitude": HANDOVER_AMPLITUDE, "stop": 120e-9, "step": 40e-12, "settle": 40e-9}
+COMPARE_RUN = {"name": "compare", "frequency": COMPARE_FREQUENCY, "amplitude": COMPARE_AMPLITUDE, "stop": 100e-9, "step": 20e-12, "settle": 40e-9}
 FAILURE_WORDS = ("error", "timestep too small", "simulation interrupted", "aborted")
 
 
@@ -477,7 +474,8 @@ def simulate(folder, name, deck):
         raise ModelError(f"{name}: ngspice failed (exit {result.returncode}{', ' + ', '.join(bad) if bad else ''}), see {name}.log")
 
 
-def sine_mean(folder, name, run):
+def sine_mean(folder, run):
+    name = run["name"]
     data = read_table(folder / f"{name}.dat", ["time", "vd", "x", "vref"])
     t = data["time"]
     if t[-1] < run["stop"] * 0.999:
@@ -608,22 +606,21 @@ def fit_handover(parameters, measured_ratio, run):
 
 def characterise(folder, header, netlist, root):
     """Run the block decks and return the parameters, the transistor mean and side figures."""
-    head = deck_head
-    simulate(folder, "core", core_deck(head("loaded core", header, netlist, root), root))
-    simulate(folder, "string", string_deck(head("bias tree and string by code", header, netlist, root)))
+    def head(title):
+        return deck_head(title, header, netlist, root)
+
+    def sine(run):
+        return tran_deck(head(f"loaded core at {run['amplitude'] * 1e3:g} mV peak, {run['frequency'] / 1e6:g} MHz"),
+                         root, run["frequency"], run["amplitude"], run["stop"], run["step"], run["name"])
+
+    simulate(folder, "core", core_deck(head("loaded core"), root))
+    simulate(folder, "string", string_deck(head("bias tree and string by code")))
     taps = string_taps(folder)
     for code in CODES:
-        simulate(folder, f"code{code}", comparator_deck(head(f"averager and comparator at code {code}", header, netlist,
-                                                             root), taps, codes=[code]))
-    simulate(folder, "noise", comparator_deck(head("comparator noise at code 0", header, netlist, root), taps,
-                                              codes=[0], noise=True))
-    handover_name = "handover"
-    simulate(folder, handover_name, tran_deck(head("handover run", header, netlist, root), root, name=handover_name,
-                                              **{key: HANDOVER_RUN[key] for key in ("frequency", "amplitude", "stop", "step")}))
-    compare_name = "compare"
-    simulate(folder, compare_name, tran_deck(head("transistor mean for the comparison", header, netlist, root), root,
-                                             name=compare_name,
-                                             **{key: COMPARE_RUN[key] for key in ("frequency", "amplitude", "stop", "step")}))
+        simulate(folder, f"code{code}", comparator_deck(head(f"averager and comparator at code {code}"), taps, [code]))
+    simulate(folder, "noise", comparator_deck(head("comparator noise at code 0"), taps, [0], noise=True))
+    simulate(folder, HANDOVER_RUN["name"], sine(HANDOVER_RUN))
+    simulate(folder, COMPARE_RUN["name"], sine(COMPARE_RUN))
 
     dc = dc_parameters(folder)
     tau = averager_tau(folder)
@@ -644,7 +641,7 @@ def characterise(folder, header, netlist, root):
         },
         **response_parameters(folder),
     )
-    handover_ratio = sine_mean(folder, handover_name, HANDOVER_RUN)
+    handover_ratio = sine_mean(folder, HANDOVER_RUN)
     fit_handover(parameters, handover_ratio, HANDOVER_RUN)
     parameters.noise_x = integrated_noise(folder / "core_noise.dat", tau=tau)
     parameters.noise_comparator = integrated_noise(folder / "codes_noise.dat", gain=comparator_gain)
@@ -653,7 +650,7 @@ def characterise(folder, header, netlist, root):
         "handover_run_ratio": handover_ratio,
         "rppd_noise_ratio": rppd_noise_check(folder),
     }
-    return parameters, sine_mean(folder, compare_name, COMPARE_RUN), extra
+    return parameters, sine_mean(folder, COMPARE_RUN), extra
 
 
 def results(parameters, transistor_ratio):

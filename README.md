@@ -72,19 +72,26 @@ met stand in `signoff/pending` with their reason.
 | assert_code0, assert_code1 (tt) | within 25% of 20, 25 mV | no assert; 34.8 mV | not met |
 | hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 1.06, 1.41, 1.95, 2.37, 2.83 dB | not met (codes 1, 2) |
 | lu_b and wide_metal_spacing, drawn core | at most 20 um; at least 0 um | 10.55 um; 0.06 um (`make rules`, which stands in) | met by the own check; open as tool rows |
-| model_agreement, logic and flow rows | | not built yet | open |
+| model_agreement, model's mean against transistors at 100 mV, 50 MHz | at most 5% | 2.03, 1.43, 1.58 % (model bench, signoff sim of 2026-12-25) | met |
+| tap_code4, tap above vref at code 4 | 22.72 to 25.12 mV | 23.73, 23.70, 23.78 mV (tap bench, signoff sim of 2026-12-25) | met |
+| logic and flow rows | | not built yet | open |
 
-Stretch rows and aims, printed and not gating: rectifier_100m gives 0.553,
+Stretch rows and aims, printed and not gating: the model's transfer deviates
+from 2A/pi by up to 26.4 dB at tt over 10 to 200 mV (model_transfer, limit
+1 dB; doc/model.rst); rectifier_100m gives 0.553,
 0.390 and 0.808; the handover reads the bench's 5 ns ceiling at every
 corner; the mean at 20 mV peak is 0.074 and at 50 mV 0.873 of 2A/pi (tt).
 Below about 30 mV peak the rectifier does not rectify at 50 MHz, which is
 why codes 0 and 1 miss; the design note doc/notes/conveyor-at-speed.md gives
 the pole list, the handover analysis and the attempts.
 
-Both planted faults are caught in the same run: tests/faults/sink_switch_en.patch
+Both planted faults were caught in the same run: tests/faults/sink_switch_en.patch
 (the sink's power-down switch driven by en) by dc_transfer, and
 tests/faults/layout_pair2_drain.patch (a pair's drains on the wrong fold
-node in the layout script) by LVS. The drawn core has zero DRC errors and
+node in the layout script) by LVS. The third, tests/faults/string_mirror_ratio.patch
+(three string mirror units instead of four), is aimed at tap_code4 and moves
+the model's assert levels; it was run on a patched copy with signoff sim, not
+yet in a CI run (doc/verification.rst). The drawn core has zero DRC errors and
 matches its schematic in LVS, and the project's own LU.b and wide-metal
 checks (`make rules`) find no violation.
 
@@ -104,7 +111,8 @@ make burst    # the main job: a 50 MHz burst at typical, plotted to doc/burst.pn
 make test     # the layout, the measurement tests, then signoff run on every configuration
 ```
 
-`make layout` draws the rectifier core's GDS into build/gds/ from
+`make model-plots` runs the model bench at typical and draws doc/transfer.png
+and doc/codes.png from it (doc/model.rst). `make layout` draws the rectifier core's GDS into build/gds/ from
 layout/rectifier.py, and `make layout-picture` draws doc/rectifier_layout.png
 from it (design note doc/notes/rectifier-layout.md).
 
@@ -119,7 +127,7 @@ the specification's ranges that CI does not run).
 |---|---|
 | cells/ | one SPICE subcircuit a block, and ladder.py, which writes ladder.spice |
 | benches/ | ngspice testbenches and their fixtures |
-| ocadet/ | waveform measurements, plots and the project's own layout rule checks |
+| ocadet/ | waveform measurements, the behavioural model, plots and the project's own layout rule checks |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | layout/ | the rectifier core's klayout.db script and its picture script |
