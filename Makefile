@@ -7,7 +7,7 @@ SIM := signoff sim signoff/ocadet.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells layout layout-picture rules burst test signoff lock sigma crossings flow datasheet-plots
+.PHONY: setup cells layout layout-picture rules burst model-plots test signoff lock sigma crossings flow datasheet-plots
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -43,6 +43,11 @@ datasheet-plots: setup cells layout
 	$(SIM) wake --corner tt --out build/sheet_wake
 	$(PYTHON) -m ocadet.plot dc_transfer build/sheet_dc/spec/dc/tt/dc.dat doc/dc_transfer.png
 	$(PYTHON) -m ocadet.plot wakeup build/sheet_wake/spec/wake/tt/wake.dat doc/wakeup.png
+# the model at typical, with its transfer and code plots
+model-plots: setup cells layout
+	$(SIM) model --corner tt --out build/modelsim
+	$(PYTHON) -m ocadet.plot transfer build/modelsim/spec/model/tt/model.json doc/transfer.png
+	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png
 
 # the test command: measurement tests, then every configuration whole
 test: setup cells layout
