@@ -43,10 +43,12 @@ datasheet-plots: setup cells layout
 	$(SIM) wake --corner tt --out build/sheet_wake
 	$(PYTHON) -m ocadet.plot dc_transfer build/sheet_dc/spec/dc/tt/dc.dat doc/dc_transfer.png
 	$(PYTHON) -m ocadet.plot wakeup build/sheet_wake/spec/wake/tt/wake.dat doc/wakeup.png
-# the model at typical, with its transfer and code plots
+# the model at typical, with its transfer and code plots; the transfer plot also marks the
+# rect bench's transistor runs at typical
 model-plots: setup cells layout
 	$(SIM) model --corner tt --out build/modelsim
-	$(PYTHON) -m ocadet.plot transfer build/modelsim/spec/model/tt/model.json doc/transfer.png
+	$(SIM) rect --corner tt --out build/modelsim_rect
+	$(PYTHON) -m ocadet.plot transfer build/modelsim/spec/model/tt/model.json doc/transfer.png build/modelsim_rect/spec/rect/tt*
 	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png
 
 # the test command: measurement tests, then every configuration whole

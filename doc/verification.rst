@@ -186,11 +186,12 @@ is one operating point. On a patched copy (signoff sim, 2026-12-25) the tap
 at code 4 gave 17.80, 17.77 and 17.83 mV at tt, ss_cold and ff_hot against
 22.72 to 25.12 mV (23.73, 23.70 and 23.78 mV clean), and the model bench at
 tt put the code-4 assert at 40.0 mV against 47.9 mV clean (and code 7 at 130.9
-against 166.2 mV), with the taps read a quarter low. ``signoff run signoff/ocadet.toml --only
-faults`` on 2026-12-25 failed tap_code4 in the patched copy (17.77 to
-17.83 mV) and dc_transfer in the copy with the sink fault (1650 mV), but it
-was stopped before its verdict, because its clean half runs every row of the
-configuration. The faults check itself is left to CI.
+against 166.2 mV), with the taps read a quarter low.
+
+In the CI run at 51a036b the faults check caught this fault by tap_code4
+(17.77 to 17.83 mV over the three corners), the sink fault by dc_transfer
+(1650 mV at tt), the logic fault by logic_bench (319 failures) and the
+layout fault by LVS (unmatched fold nodes of both conveyors).
 
 tests/faults/layout_pair2_drain.patch puts the drains of one side of pair 2
 on the wrong fold node in layout/rectifier.py. Its entry in
@@ -217,7 +218,8 @@ on this project's 8-core build machine while other runs shared it.
 
 The whole of ``.ci/run`` on a clean clone with an empty HOME took 2299 s
 (38.3 minutes) of wall time on the same 8-core machine, with nothing else
-running (CI run of 2026-12-25, timed with ``/usr/bin/time``). Of this,
+running (an earlier CI run of 2026-12-25, before the ramp benches were
+shortened, timed with ``/usr/bin/time``). Of this,
 ``signoff run signoff/ocadet.toml`` took 2112 s for its rows and 11 s for
 the planted fault, ``signoff run signoff/rectifier.toml`` took 166 s, and
 the package install and pytest took the rest. A second run on a clean
@@ -337,10 +339,65 @@ core (``signoff sim``, 2026-12-25): threshold_code4 over 20 samples gave
 against 38.1 to 62.3 mV with 0.2 ns in the run above; rect at 300 ns gave
 0.9088 at ss_cold and 0.9835 at tt, against 0.9087 and 0.9836 at 400 ns.
 
+The CI run at 131b50a
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME (``/usr/bin/time -v bash
+.ci/run``, CI=true), on the 8-core machine with nothing else running, on
+2026-12-25, at commit 131b50a: exit 0, both configurations SIGNOFF OPEN, 30.3 minutes of wall
+time (1818 s from the script's own clock for ``make test``) and 11,610 s of
+CPU (11,566 s user, 44 s system), 3.2 CPU hours. An earlier run of the same
+content, with the crossings run sharing the machine for its first quarter
+hour, took 36.9 minutes and 11,358 s. The wall time of each bench's runs,
+summed, in the clean run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 20
+
+   * - Bench
+     - Runs
+     - Wall time summed
+   * - thresh
+     - 60
+     - 3179 s
+   * - rect (both configurations)
+     - 11
+     - 2813 s
+   * - release
+     - 60
+     - 1546 s
+   * - hyst
+     - 14
+     - 1363 s
+   * - wake
+     - 3
+     - 1059 s
+   * - burst
+     - 6
+     - 785 s
+   * - ipd, idd
+     - 1 each
+     - 220 s, 136 s
+   * - pm, dc
+     - 6, 1
+     - 53 s, 9 s
+
+The rest is pytest, ``make rules`` (about 2.6 minutes on one core for the
+LU.b search), the layout, DRC, LVS and extraction, and the two faults.
+
+The total misses both the 2.5-hour aim and the 3-hour cap, and it stands in
+signoff/pending. On a 2-core machine it would take about 97 minutes, inside
+the 120-minute limit but with little room. The cheaper benches saved less
+than the estimate, because the extracted core costs more per simulated
+microsecond than the schematic did. The largest items left are the 60
+sampled thresh runs, whose ramp holds about 0.3 us before the window opens,
+the 11 rect runs at a 20 ps step, and the 60 release runs.
+
 Coarser steps where the figures have room
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The CI run below this section missed the 3-hour cap, so five more benches
+The CI run at 131b50a missed the 3-hour cap, so five more benches
 were made cheaper, again without dropping a row, corner or sample. Their
 maximum step had been set for the ramp benches, while their figures are
 times with hundreds of nanoseconds of room or levels with no input at all.
@@ -397,6 +454,63 @@ same figures to within 0.01 dB and 0.01 mV at every code and corner
 at tt 34.81 mV), in 1082 s of CPU, 77 s a run. Both were ``signoff sim`` on
 the extracted core, 2026-12-25.
 
+The CI run at 51a036b
+~~~~~~~~~~~~~~~~~~~~~
+
+With the cheaper benches, the model, the tap row, losctl's logic bench and
+flow and the two new faults, ``.ci/run`` on a clean clone with an empty HOME
+(``/usr/bin/time -v bash .ci/run``, CI=true, every other variable cleared
+but PATH, PDK_ROOT and FLOW_HOME), on the 8-core machine with nothing else
+running, on 2026-12-25 at commit 51a036b: exit 0, both configurations
+SIGNOFF OPEN, pytest 184 passed, 19.1 minutes of wall time (1142 s from the
+script's own clock for ``make test``) and 6733 s of CPU (6686 s user, 47 s
+system), 1.87 CPU hours. That is under both the 2.5-hour aim and the 3-hour
+cap. On a 2-core machine the same CPU would take about 56 minutes. The wall
+time of each bench's runs, summed, from the run folders' file times:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 20
+
+   * - Bench
+     - Runs
+     - Wall time summed
+   * - thresh
+     - 60
+     - 2129 s
+   * - release
+     - 60
+     - 987 s
+   * - hyst
+     - 14
+     - 944 s
+   * - rect (the macro's configuration, and the core's)
+     - 8, and 3
+     - 470 s, and 166 s for the core's whole spec check
+   * - burst
+     - 6
+     - 501 s
+   * - model
+     - 3
+     - 390 s
+   * - wake
+     - 3
+     - 371 s
+   * - idd, ipd
+     - 1 each
+     - 124 s, 62 s
+   * - flow (two threads)
+     - 1
+     - 69 s
+   * - pm, dc, tap, rtl
+     - 6, 1, 3, 1
+     - 44 s, 7 s, 3 s, 1 s
+
+The macro's spec check took 773 s of wall time and its three faults 8 s.
+The rest is pytest, ``make rules`` (about 2.6 minutes on one core), the
+layout, DRC, LVS and extraction. The figures of every row are those of the
+run at 131b50a to within the changes recorded above (the README's results).
+
 Crossings
 ---------
 
@@ -443,58 +557,3 @@ order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc, ff_high_rc:
 Slow and hot at 3.0 V is, as expected, the worst case for the conveyor's
 speed: its unity gain falls to 96 MHz and the mean to 0.878, against 0.909
 at ss_cold. The other blocks work at every crossing.
-
-The CI run
-~~~~~~~~~~
-
-``.ci/run`` on a clean clone with an empty HOME (``/usr/bin/time -v bash
-.ci/run``, CI=true), on the 8-core machine with nothing else running, on
-2026-12-25: exit 0, both configurations SIGNOFF OPEN, 30.3 minutes of wall
-time (1818 s from the script's own clock for ``make test``) and 11,610 s of
-CPU (11,566 s user, 44 s system), 3.2 CPU hours. An earlier run of the same
-content, with the crossings run sharing the machine for its first quarter
-hour, took 36.9 minutes and 11,358 s. The wall time of each bench's runs,
-summed, in the clean run:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 20
-
-   * - Bench
-     - Runs
-     - Wall time summed
-   * - thresh
-     - 60
-     - 3179 s
-   * - rect (both configurations)
-     - 11
-     - 2813 s
-   * - release
-     - 60
-     - 1546 s
-   * - hyst
-     - 14
-     - 1363 s
-   * - wake
-     - 3
-     - 1059 s
-   * - burst
-     - 6
-     - 785 s
-   * - ipd, idd
-     - 1 each
-     - 220 s, 136 s
-   * - pm, dc
-     - 6, 1
-     - 53 s, 9 s
-
-The rest is pytest, ``make rules`` (about 2.6 minutes on one core for the
-LU.b search), the layout, DRC, LVS and extraction, and the two faults.
-
-The total misses both the 2.5-hour aim and the 3-hour cap, and it stands in
-signoff/pending. On a 2-core machine it would take about 97 minutes, inside
-the 120-minute limit but with little room. The cheaper benches saved less
-than the estimate, because the extracted core costs more per simulated
-microsecond than the schematic did. The largest items left are the 60
-sampled thresh runs, whose ramp holds about 0.3 us before the window opens,
-the 11 rect runs at a 20 ps step, and the 60 release runs.

@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import sys
 
 import matplotlib
@@ -9,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from ocadet import measure
 from ocadet.measure import read_table
 
 
@@ -93,17 +95,38 @@ def read_model(source):
     return data
 
 
-def plot_transfer(source, target):
+def rect_points(folders):
+    """(frequency, amplitude, mean) of each rect bench run folder, read from its rect.dat."""
+    points = []
+    for folder in folders:
+        figures = measure.bench_rect(folder)
+        data = measure.read_table(os.path.join(folder, "rect.dat"), ["time", "vd", "x", "vref", "fin", "amplitude"])
+        amplitude = measure.constant(data["amplitude"], "amplitude")
+        points.append((measure.constant(data["fin"], "fin"), amplitude,
+                       figures["mean_ratio"] * 2 * amplitude / math.pi))
+    return points
+
+
+def plot_transfer(source, target, *rect_folders):
+    """The model's mean against amplitude, with the transistor runs of the model bench and of
+    any rect bench folders given."""
     data = read_model(source)
     amplitude_mv = [value * 1e3 for value in data["amplitude"]]
     figure, axes = plt.subplots(figsize=(6, 4))
     axes.plot(amplitude_mv, [2 * value / math.pi * 1e3 for value in data["amplitude"]],
               color="grey", linestyle=":", label="ideal 2A/pi")
+    colours = {}
     for frequency, means in data["mean"].items():
-        axes.plot(amplitude_mv, [value * 1e3 for value in means], label=f"model, {frequency} MHz")
-    for point in data["transistor"]:
-        axes.plot(point["amplitude"] * 1e3, point["mean"] * 1e3, "o", color="black",
-                  label=f"transistors, {point['frequency'] / 1e6:g} MHz (extracted core)")
+        line, = axes.plot(amplitude_mv, [value * 1e3 for value in means], label=f"model, {frequency} MHz")
+        colours[float(frequency) * 1e6] = line.get_color()
+    points = [(point["frequency"], point["amplitude"], point["mean"]) for point in data["transistor"]]
+    points += rect_points(rect_folders)
+    labelled = set()
+    for frequency, amplitude, mean in sorted(points):
+        label = None if frequency in labelled else f"transistors, {frequency / 1e6:g} MHz (extracted core)"
+        labelled.add(frequency)
+        axes.plot(amplitude * 1e3, mean * 1e3, "o", color=colours.get(frequency, "black"),
+                  markeredgecolor="black", label=label)
     axes.set_xlabel("input amplitude (mV peak, differential)")
     axes.set_ylabel("mean of x - vref (mV)")
     axes.legend(fontsize=8)
@@ -153,6 +176,6 @@ PLOTS = {
 }
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
-        sys.exit(f"usage: python3 -m ocadet.plot {{{'|'.join(PLOTS)}}} SOURCE TARGET")
-    PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])
+    if len(sys.argv) < 4 or sys.argv[1] not in PLOTS or (len(sys.argv) > 4 and sys.argv[1] != "transfer"):
+        sys.exit(f"usage: python3 -m ocadet.plot {{{'|'.join(PLOTS)}}} SOURCE TARGET [RECT_FOLDER...]")
+    PLOTS[sys.argv[1]](*sys.argv[2:])

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -96,3 +98,31 @@ def test_plot_fails_without_a_column_it_draws(tmp_path, name, columns, missing):
     write_table(source, table)
     with pytest.raises(MeasureError):
         plot.PLOTS[name](str(source), str(tmp_path / "plot.png"))
+
+
+def write_rect_folder(folder, fin, amplitude, scale):
+    """A rect run folder whose x is `scale` times the full-wave rectified input."""
+    folder.mkdir()
+    t = np.linspace(0, 200e-9, 40001)
+    vd = amplitude * np.sin(2 * np.pi * fin * t)
+    vref = np.full_like(t, 1.65)
+    with open(folder / "rect.dat", "w") as handle:
+        handle.write("time vd x vref fin amplitude\n")
+        for row in zip(t, vd, vref + scale * np.abs(vd), vref):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + f" {fin:.6e} {amplitude:.6e}\n")
+    return folder
+
+
+def test_transfer_points_come_from_the_rect_folders(tmp_path):
+    fast = write_rect_folder(tmp_path / "fast", 100e6, 0.1, 0.5)
+    slow = write_rect_folder(tmp_path / "slow", 50e6, 0.02, 1.0)
+    points = plot.rect_points([fast, slow])
+    assert points[0][:2] == pytest.approx((100e6, 0.1))
+    assert points[0][2] == pytest.approx(0.5 * 2 * 0.1 / math.pi, rel=0.01)
+    assert points[1][:2] == pytest.approx((50e6, 0.02))
+    assert points[1][2] == pytest.approx(2 * 0.02 / math.pi, rel=0.01)
+
+
+def test_transfer_points_refuse_a_missing_folder(tmp_path):
+    with pytest.raises((OSError, MeasureError)):
+        plot.rect_points([tmp_path / "none"])
