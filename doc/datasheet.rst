@@ -166,7 +166,7 @@ Threshold codes
 
 The code selects the assert amplitude below. Each code's window is 25% of
 its nominal amplitude on either side. The assert amplitudes and hysteresis
-are from the hyst bench at tt in the CI run of 2026-12-25 (extracted core,
+are from the hyst bench at tt in the CI run at 51a036b (extracted core,
 no mismatch), which ramps a 50 MHz input up through the assert and back down
 through the deassert.
 
@@ -269,13 +269,14 @@ near vref plus the larger conveyor offset, under the lowest tap.
    datasheet-plots``.
 
 The run that drew this plot (``signoff sim signoff/ocadet.toml wake
---corner tt --out build/sheet_wake``, 2026-12-25, extracted core) gives a
-valid flag 553.25 ns after ``en`` and no false assert, the same as the CI
-run. In its waveforms ``ready`` rises about 365 ns after each rise of
+--corner tt --out build/sheet_wake``, 2026-12-25, extracted core, at the
+bench's earlier maximum step of 0.2 ns) gives a valid flag 553.25 ns after
+``en`` and no false assert; at its present 1 ns step the CI run at 51a036b
+gives 552.4 ns. In its waveforms ``ready`` rises about 365 ns after each rise of
 ``en``. While the tree starts, the sink comes up before the conveyors' X
 stages and pulls x to ground for about 80 ns, so avg, although clamped, falls
-to about 110 mV and then 84 mV below vref through the averager's resistor, and the tap dips
-about 110 mV below vref for a moment. x has recovered before ``ready``
+to about 110 mV and then 84 mV below vref through the averager's
+resistor, and the tap dips about 110 mV below vref for a moment. x has recovered before ``ready``
 rises, and the flag is gated until then, so none of this reaches it (figures
 read from the waveforms of that run and of a copy of the deck that also saved
 x).
@@ -285,8 +286,8 @@ Electrical characteristics
 
 Every row of the specification is listed below with its limit and its
 figure at each corner where it runs. Unless a row says otherwise, the figures
-come from the CI run of 2026-12-25 (``signoff run`` of both configurations
-on a clean clone). "Extracted" means the rectifier core from its extracted
+come from the CI run at 51a036b of 2026-12-25 (``signoff run`` of both
+configurations on a clean clone). "Extracted" means the rectifier core from its extracted
 layout with every other block as its schematic. Every bench drives the whole
 macro, except dc and pm, which drive the loaded core (bias tree, rectifier
 core and averager). The threshold and release rows are the
@@ -332,9 +333,9 @@ Rectifier
      - met
    * - rectifier_100m (stretch): as rectifier_50m at 100 MHz
      - 0.9 to 1.1
-     - 0.553
+     - 0.551
      - 0.390
-     - 0.808
+     - 0.806
      - extracted
      - not met
    * - handover_time (stretch): time for x to follow \|vd\| again after a
@@ -392,14 +393,14 @@ Detection
      - 37.5 to 62.5 mV
      - 43.4 to 56.0 mV
      - 48.9 to 62.1 mV
-     - 38.0 to 49.8 mV
+     - 38.1 to 49.8 mV
      - extracted
      - met
    * - hysteresis at code 4
      - 1.5 to 4 dB
      - 2.27 dB
      - 2.14 dB
-     - 2.37 dB
+     - 2.38 dB
      - extracted
      - met
    * - hysteresis at code 7
@@ -413,7 +414,7 @@ Detection
      - 1.5 to 4 dB
      - no assert
      - no assert
-     - 0.80 dB
+     - 0.79 dB
      - extracted
      - not met
    * - assert_code0 to assert_code7 and hysteresis_other_codes
@@ -449,30 +450,30 @@ Timing
    * - burst_assert: flag rise after the start of a 100 mV peak burst at
        50 MHz, code 4
      - at most 250 ns
-     - 67.0 ns
+     - 66.9 ns
      - 80.3 ns
-     - 57.5 ns
+     - 57.3 ns
      - extracted
      - met
    * - burst_deassert: flag fall after the end of that burst, code 4
      - at most 500 ns
-     - 110.5 ns
+     - 110.7 ns
      - 111.7 ns
-     - 108.7 ns
+     - 108.9 ns
      - extracted
      - met
    * - burst_deassert_code0: the same at code 0
      - at most 500 ns
-     - 152.1 ns
-     - 155.6 ns
-     - 149.8 ns
+     - 152.2 ns
+     - 155.7 ns
+     - 149.9 ns
      - extracted
      - met
    * - wakeup_valid: en to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 553.2 ns
-     - 661.9 ns
-     - 491.0 ns
+     - 552.4 ns
+     - 661.7 ns
+     - 490.6 ns
      - extracted
      - met
    * - wakeup_no_input: flag rises within 3 us of en with no input, code 0
@@ -613,30 +614,63 @@ with OpenRCX parasitics (``make flow``, 2026-12-25).
 Model
 ~~~~~
 
-The rows below come from the Python model of the macro. The model's figures
-are not in this edition yet.
+The rows below come from the Python model of the macro (its own page gives
+the equations and the block runs that feed it). The model bench builds the
+model at each corner from short block runs on the extracted core and the
+schematic blocks, and runs the transistor mean at 100 mV and 50 MHz beside
+it (CI run at 51a036b). The noise figures come from ``.noise`` at a static
+operating point and the false-detect odds carry that noise with the
+measured offset sigmas, so both are estimates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 14 12 12 12 16
 
    * - Row
      - Limit
-     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
    * - model_agreement: the model's mean at 100 mV peak and 50 MHz against
-       the transistors, every corner
+       the transistors
      - within 5%
-     - not in this edition yet
+     - 2.03%
+     - 1.43%
+     - 1.58%
+     - met
    * - model_transfer (stretch): the model's transfer from the ideal 2A/pi,
        worst over 10 to 200 mV peak at 50 MHz
      - within 1 dB
-     - not in this edition yet
-   * - Odds of a false detect
+     - 26.4 dB
+     - 60 dB (no output)
+     - 17.0 dB
+     - not met (stretch)
+   * - Model's assert and deassert at code 4, no mismatch
      -
-     - not in this edition yet
-   * - Noise, an estimate from ``.noise`` at a static operating point
+     - 47.9, 39.9 mV
+     - 51.5, 42.6 mV
+     - 44.0, 37.0 mV
      -
-     - not in this edition yet
+   * - Noise estimate at avg, from x and from the comparator (rms)
+     -
+     - 27, 84 uV
+     - 27, 74 uV
+     - 32, 90 uV
+     -
+   * - False-detect odds estimate with no input, code 0, a part
+     -
+     - 2.7e-5
+     - 3.8e-6
+     - 1.8e-4
+     -
+
+The transfer misses its stretch row because below about 25 mV peak at
+50 MHz the conveyors do not hand x over at all, on transistors as in the
+model (mean 0.074 of 2A/pi at 20 mV on the rect bench). At 100 MHz the model
+is optimistic: it gives 0.90 of 2A/pi at 100 mV where the transistors give
+0.551 (rect bench, tt, CI run at 51a036b), so its 100 MHz curve below is the
+model's alone, with the transistor point marked.
 
 .. figure:: transfer.png
 
@@ -663,35 +697,25 @@ losctl control block page.
 Open items
 ----------
 
-The items below are not met or not built yet. Each figure names its run.
+The items below are not met. Each figure names its run.
 
 * Codes 0 and 1 miss their assert windows at tt. Code 0 gives no assert on
   its ramp, and code 1 asserts at 34.8 mV against 18.75 to 31.25 mV (CI run
-  of 2026-12-25, extracted core). The rectifier does not rectify below about
+  at 51a036b, extracted core). The rectifier does not rectify below about
   30 mV peak at 50 MHz, so these taps sit on the no-input floor.
 * The hysteresis row misses at code 0, with no assert at tt and ss_cold and
-  0.80 dB at ff_hot. Codes 1 and 2 give 1.06 and 1.41 dB at tt against
+  0.79 dB at ff_hot. Codes 1 and 2 give 1.06 and 1.41 dB at tt against
   1.5 dB, because the rectifier's gain climbs steeply between 25 and 40 mV
   and the legs sized for a linear transfer span too small a ratio of
-  amplitudes (CI run of 2026-12-25, extracted core).
-* The Python model is not built yet, and with it model_agreement, the
-  model_transfer stretch row, the odds of a false detect, the noise
-  estimate, and the planted circuit fault that must move one of the
-  model's figures.
+  amplitudes (CI run at 51a036b, extracted core).
 * At slow process, 3.0 V and 85 C with high R and C, the mean at 100 mV and
   50 MHz is 0.878 of 2A/pi against 0.9 (``make crossings`` of 2026-12-25,
   extracted core). The four other crossings give 0.982 to 1.031.
-* CI takes 11,610 s of CPU (3.2 hours) against the cap of 3 hours and the
-  aim of 2.5, and 30.3 minutes of wall time against the aim of 30 minutes,
-  on 8 cores (CI run of 2026-12-25).
 * The LU.b and wide-metal rows are met by ``make rules`` but stay open as
   sign-off rows, because the sign-off tool drops figures of a bench that
   reads the GDS alone.
 * The stretch rows and aims listed as not met above stay open. In addition
   the conveyor's unity gain is 119 to 157 MHz against an aim of 300 MHz (CI
-  run of 2026-12-25, extracted core), and the sigma of the two conveyors'
+  run at 51a036b, extracted core), and the sigma of the two conveyors'
   mean offset is 2.05 mV against the threshold error budget's 1.0 mV
   (``make sigma``, tt, extracted core).
-* The planted logic fault (valid 64 cycles after ``en``) gives 319 failures
-  of the logic bench on a patched copy (``python3 -m ocadet.rtl``,
-  2026-12-25), but it has not been through a CI run yet.

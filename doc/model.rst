@@ -148,11 +148,11 @@ schematic of the other blocks, 2026-12-25):
 
 The model's transfer misses the stretch row's 1 dB by far, because below
 about 25 mV at 50 MHz there is no handover and the mean is only the offset.
-A mean at or below 0.001 of 2A/pi counts as 60 dB. The ss_cold run printed
-an infinite figure, which signoff rejects, before that floor was added; its
-60 dB comes from that run's saved parameters (model_parameters.json).
-doc/transfer.png and doc/codes.png are drawn from the tt run
-(``make model-plots``).
+A mean at or below 0.001 of 2A/pi counts as 60 dB. The CI run at 51a036b
+printed the figures of this table at every corner, the same as the runs
+above. doc/codes.png is drawn from the tt run of the model bench, and
+doc/transfer.png from the model bench and the rect bench at tt of the CI run
+at 51a036b (``make model-plots`` draws both again).
 
 At tt the model's mean against amplitude lands close to the rect bench's
 recorded figures (README, results) below 100 mV: 0.073 at 20 mV (0.074),
@@ -160,9 +160,9 @@ recorded figures (README, results) below 100 mV: 0.073 at 20 mV (0.074),
 100 mV the transistors gain a few percent more than the model (1.035
 against 0.976 at 160 mV), which is why the model's assert at code 7 is
 166 mV against the hyst bench's 162.6 mV. At 100 MHz the model is
-optimistic: it gives 0.90 at 100 mV where the rect bench gives 0.553 (tt,
-CI run of 2026-12-25), so the 100 MHz curve of doc/transfer.png is the
-model's alone. The model's assert amplitudes of codes 2 to 7 at tt lie
+optimistic: it gives 0.90 at 100 mV where the rect bench gives 0.551 (tt,
+CI run at 51a036b), so the 100 MHz curve of doc/transfer.png is the
+model's alone, and the plot marks the transistor point beside it. The model's assert amplitudes of codes 2 to 7 at tt lie
 within 3.6 mV of the hyst bench's, and codes 0 and 1 assert near 30 mV in
 the model where the hyst bench finds no assert or 34.8 mV.
 

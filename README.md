@@ -47,7 +47,7 @@ takes it through the stock OpenROAD flow.
 The rectifier core is drawn (layout/rectifier.py) and both configurations
 simulate it from its extracted layout; every other block is its schematic
 with estimated wire loads on the top-level routes. The figures below come
-from the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs
+from the CI run at 51a036b of 2026-12-25 (`.ci/run` on a clean clone, which runs
 `signoff run` on both configurations; its times are in doc/verification.rst),
 except where another run is named. The threshold and release rows are the
 worst of 20 fixed-seed mismatch samples at each corner. Rows that are not
@@ -58,12 +58,12 @@ met stand in `signoff/pending` with their reason.
 | rectifier_50m, mean ratio at 100 mV, 50 MHz, extracted core | 0.9 to 1.1 | 0.984, 0.909, 1.049 | met |
 | core_rectifier_50m, the same in the core's own configuration | 0.9 to 1.1 | 0.984, 0.909, 1.049 | met |
 | dc_transfer, worst error of \|vd\| (tt) | at most 4 mV | 1.30 mV | met |
-| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 43.4 to 56.0, 48.9 to 62.1, 38.0 to 49.8 | met |
-| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 4: 2.27, 2.14, 2.37; code 7: 2.79, 2.70, 3.02; code 0: no assert, no assert, 0.80 | not met (code 0) |
-| burst_assert, code 4 | at most 250 ns | 67.0, 80.3, 57.5 | met |
-| burst_deassert, code 4 | at most 500 ns | 110.5, 111.7, 108.7 | met |
-| burst_deassert_code0 | at most 500 ns | 152.1, 155.6, 149.8 | met |
-| wakeup_valid | at most 1000 ns | 553.2, 661.9, 491.0 | met |
+| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 43.4 to 56.0, 48.9 to 62.1, 38.1 to 49.8 | met |
+| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 4: 2.27, 2.14, 2.38; code 7: 2.79, 2.70, 3.02; code 0: no assert, no assert, 0.79 | not met (code 0) |
+| burst_assert, code 4 | at most 250 ns | 66.9, 80.3, 57.3 | met |
+| burst_deassert, code 4 | at most 500 ns | 110.7, 111.7, 108.9 | met |
+| burst_deassert_code0 | at most 500 ns | 152.2, 155.7, 149.9 | met |
+| wakeup_valid | at most 1000 ns | 552.4, 661.7, 490.6 | met |
 | wakeup_no_input, false asserts | 0 | 0, 0, 0 | met |
 | idd_active (tt) | at most 2.5 mA | 2.485 mA | met |
 | idd_powerdown, entered from a running state (ff_hot) | at most 2000 nA | 103 nA | met |
@@ -81,8 +81,8 @@ met stand in `signoff/pending` with their reason.
 
 Stretch rows and aims, printed and not gating: the model's transfer deviates
 from 2A/pi by up to 26.4 dB at tt over 10 to 200 mV (model_transfer, limit
-1 dB; doc/model.rst); rectifier_100m gives 0.553,
-0.390 and 0.808; the handover reads the bench's 5 ns ceiling at every
+1 dB; doc/model.rst); rectifier_100m gives 0.551,
+0.390 and 0.806; the handover reads the bench's 5 ns ceiling at every
 corner; the mean at 20 mV peak is 0.074 and at 50 mV 0.873 of 2A/pi (tt).
 Below about 30 mV peak the rectifier does not rectify at 50 MHz, which is
 why codes 0 and 1 miss; the design note doc/notes/conveyor-at-speed.md gives
