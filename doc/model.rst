@@ -23,12 +23,12 @@ outputs less vref are
 
 x follows the larger of the two, with the handover as a dead time: the
 conveyor that holds x keeps it until the other leads by more than twice the
-handover width w, that is until G|H|·|vd| exceeds w. For a sine this puts
+handover width w, that is until ``G |H| |vd|`` exceeds w. For a sine this puts
 the handover t_d = asin(w/A')/ω after each crossing (A' = G|H|A), during which
 x still follows the old holder below vref, and it costs 1 - cos(ω t_d),
 about 2π²f²t_d², of the mean. Below A' = w there is no handover at all, and
 the mean is only the offset. The width falls as the loop gain rises, so it
-is scaled from the frequency where it was set as w(f) = w_0 |T(f_0)| / |T(f)|,
+is scaled from the frequency where it was set as ``w(f) = w_0 |T(f_0)| / |T(f)|``,
 with T = H/(1 - H) for a unity follower (the design note on the conveyor at
 speed gives the mechanism).
 
