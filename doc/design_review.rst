@@ -36,12 +36,12 @@ Findings on the plan
        Vh_n/2.
      - The hysteresis row (hyst bench at codes 0, 4 and 7, every corner), the
        project rows for the other codes, and burst_deassert_code0 (a burst at
-       code 0, then no input). In the signoff run of 2026-12-25
-       (extracted core), code 4 gives 2.27, 2.13 and 2.38 dB and code 7
-       gives 2.79, 2.69 and 3.02 dB at tt, ss_cold and ff_hot. Code 0 gives
-       no assert at tt and ss_cold and 0.82 dB at ff_hot, because its tap
+       code 0, then no input). In the CI run at 51a036b (extracted core),
+       code 4 gives 2.27, 2.14 and 2.38 dB and code 7 gives 2.79, 2.70 and
+       3.02 dB at tt, ss_cold and ff_hot. Code 0 gives no assert at tt and
+       ss_cold and 0.79 dB at ff_hot, because its tap
        sits on the no-input floor, so the row is open. After a burst at
-       code 0 the flag falls 152.1, 155.6 and 149.8 ns after the input
+       code 0 the flag falls 152.2, 155.7 and 149.9 ns after the input
        stops (same run), so the deassert case is met.
    * - 2
      - The losing conveyor must integrate its error up to the full sink
@@ -56,8 +56,8 @@ Findings on the plan
        ss_cold. The handover still reads the bench's 5 ns ceiling at
        every corner, but with the keep-alive sensed as a current (finding
        12) the mean at 100 mV is 0.984, 0.909 and 1.049 at tt, ss_cold and
-       ff_hot, so rectifier_50m is met (signoff run of 2026-12-25,
-       extracted core). rectifier_100m stays a missed stretch row.
+       ff_hot, so rectifier_50m is met (CI run at 51a036b, extracted
+       core). rectifier_100m stays a missed stretch row.
    * - 3
      - In power-down the X-stage gates keep their running charge, so at
        ff_hot the holding X stage drives tens of uA from x through the
@@ -66,8 +66,8 @@ Findings on the plan
      - Each X-stage gate and the keep-alive clamp get a switch to vdd, and the
        sink gates go to vss.
      - idd_powerdown row, with the ipd bench entering power-down from a
-       running state with the input present. Met with 92.0 nA at ff_hot
-       (CI run of 2026-12-25, schematic).
+       running state with the input present. Met with 103 nA at ff_hot
+       (CI run at 51a036b, extracted core).
    * - 4
      - A threshold ramp that returns only to 35 mV never deasserts at the fast
        corner or in a quarter of the mismatch samples, so both detection rows
@@ -79,7 +79,7 @@ Findings on the plan
      - threshold_code4 and hysteresis rows, and the measurement tests with a
        missing crossing (tests/test_measure.py). In place. At code 0 the hyst ramp
        ends without an assert at tt and ss_cold, and only those figures
-       fail (signoff run of 2026-12-25).
+       fail (CI run at 51a036b).
    * - 5
      - losctl raised valid 160 cycles after en, which is 1.029 us, after the
        1 us limit.
@@ -87,7 +87,7 @@ Findings on the plan
      - valid rises 128 cycles (823 ns) after en.
      - losctl counts 128 cycles, and the logic bench's valid_timing check
        fails on any other count or a valid later than 1 us. Met, with no
-       failure (rtl bench, signoff sim of 2026-12-25, RTL in Icarus).
+       failure (rtl bench, CI run at 51a036b, RTL in Icarus).
    * - 6
      - The threshold budget did not add up, the ripple line was missing, and
        the per-instance length mismatch raises the conveyor sigma.
@@ -99,9 +99,8 @@ Findings on the plan
        with the sigmas of ``make sigma``. With the new conveyor, the sigma of
        the conveyors' mean offset is 2.05 mV (make sigma, extracted core)
        against the budget's 1.0 mV, and the comparator's 0.588 mV. The
-       samples still land inside the window: 43.5 to 56.3, 49.0 to 62.3 and
-       38.1 to 50.0 mV at tt, ss_cold and ff_hot (signoff run of
-       2026-12-25), so the row is met with little margin at ss_cold and
+       samples still land inside the window: 43.4 to 56.0, 48.9 to 62.1 and
+       38.1 to 49.8 mV at tt, ss_cold and ff_hot (CI run at 51a036b), so the row is met with little margin at ss_cold and
        ff_hot.
    * - 7
      - Changing code 3 to 4 while running can pass the tree through code 0
@@ -111,7 +110,7 @@ Findings on the plan
        low for at least 200 ns.
      - The logic bench changes the code through losctl and fails if en is low
        for fewer than 32 cycles or code_out moves with en high. Met, with no
-       failure (rtl bench, signoff sim of 2026-12-25, RTL in Icarus).
+       failure (rtl bench, CI run at 51a036b, RTL in Icarus).
    * - 8
      - The CI estimate counted only the sampled threshold runs and came to
        about 40 minutes with everything else.
@@ -140,13 +139,13 @@ Cases on the code pins
        each code's assert amplitude within 25% of its nominal and its
        hysteresis within 1.5 to 4 dB.
      - Rows assert_code0 to assert_code7 and hysteresis_other_codes.
-       Run at tt (signoff run of 2026-12-25, extracted core).
-       Codes 2 to 7 assert at 36.2, 40.8, 50.6, 76.0, 111.7 and 162.7 mV, so
+       Run at tt (CI run at 51a036b, extracted core).
+       Codes 2 to 7 assert at 36.1, 40.6, 50.3, 75.9, 111.7 and 162.6 mV, so
        their assert rows are met. Code 1 asserts at 34.8 mV and code 0 not
-       at all, and codes 1 and 2 give 1.07 and 1.42 dB, which keeps those
+       at all, and codes 1 and 2 give 1.06 and 1.41 dB, which keeps those
        rows open (the taps of codes 0 and 1 sit on the no-input floor). From
        these figures, a swap of code[0] and code[1] would put code 5 at
-       111.7 mV and code 6 at 76.0 mV, both outside their windows. No patch
+       111.7 mV and code 6 at 75.9 mV, both outside their windows. No patch
        of that swap has been run.
    * - 10
      - A code change through losctl drops en for 200 ns. If valid follows the
@@ -159,7 +158,7 @@ Cases on the code pins
      - The logic bench changes the code under 100 mV with the input above
        both codes (sd must stay high while valid is high) and across the
        input level in both directions (sd must take the new value as valid
-       rises). Met, with no failure (rtl bench, signoff sim of 2026-12-25,
+       rises). Met, with no failure (rtl bench, CI run at 51a036b,
        RTL in Icarus).
 
 Findings on the first cut, the corners and the drawn core
@@ -192,9 +191,9 @@ conveyor at speed.
        speed), a plain diode mirror of 12u/2u devices, a 0.8 pF Miller pair
        with 2.4 kohm of rppd, and narrower sink cascodes on x.
      - pm_conveyor (plus and minus 100 mV) and pm_conveyor_small (plus and
-       minus 20 mV) at every corner. Extracted: 74.3, 78.6 and 67.2 deg at
+       minus 20 mV) at every corner. Extracted: 74.3, 78.5 and 67.2 deg at
        tt, ss_cold and ff_hot at 100 mV, and 71.0, 77.8 and 62.7 deg at
-       20 mV (signoff sim ... pm, out build/pm_x and build/pm20_x). The
+       20 mV (CI run at 51a036b). The
        unity gain is 119 to 157 MHz, short of the plan's 300 MHz aim.
    * - 12
      - The keep-alive fixed the loser's gate voltage, so the loser's X stage
@@ -253,7 +252,8 @@ conveyor at speed.
        sink's power-down switch driven by en instead of enb
        (tests/faults/sink_switch_en.patch). The layout fault rebuilds the
        GDS in its build key.
-     - Both [[fault]] entries in the CI run. By hand, the patched copy gave
+     - Both [[fault]] entries, caught in the CI run at 51a036b (dc_transfer
+       1650 mV, and LVS). By hand, the patched copy gave
        a DC error of 1650 mV against 4 mV (signoff sim ... dc at tt,
        schematic bias, 2026-12-25).
    * - 18
@@ -262,8 +262,9 @@ conveyor at speed.
      - serious
      - The sink stays near 0.63 mA and the tops and tails are unchanged; the
        keep-alive costs 60 uA. The design note shows the trade.
-     - idd_active: 2.43 mA at tt (signoff sim ... idd, schematic core, run
-       of 2026-12-25); the CI figure is in the README.
+     - idd_active: 2.485 mA at tt against 2.5 mA (CI run at 51a036b,
+       extracted core), and 2.43 mA with the schematic core (signoff sim of
+       the idd bench, 2026-12-25).
    * - 19
      - The no-input floor used the sigma of the two conveyors' mean, while
        with no input x rests on the larger of the two offsets.
