@@ -96,8 +96,8 @@ the input has been above the code's assert level for its assert delay, and
 deasserts once the input has been below the release level, 2.75 dB lower,
 for its deassert delay. Two copies of the testbench run side by side, one
 with the macro's fast flag and one with a flag slower than the slow corner's
-measured wake-up (661.9 ns in the wakeup_valid row at ss_cold, CI run of
-2026-12-25, extracted core).
+measured wake-up (661.9 ns in the wakeup_valid row at ss_cold in the CI run
+at 131b50a, and 661.7 ns in the CI run at 51a036b, extracted core).
 
 =========== ========== ============ ============== ===============
 Setting     Wake (ns)  Assert (ns)  Deassert (ns)  Flag low after

@@ -18,6 +18,12 @@ sequences en and code and debounces the flag in the 1.2 V domain. Its
 Icarus testbench and reset test run as the rtl bench, and the flow bench
 takes it through the stock OpenROAD flow.
 
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions,
+code table and every row of the specification at each corner with its run.
+A Python model (ocadet/model.py, doc/model.rst), fed by block runs at each
+corner, gives the transfer, the levels of every code and the odds of a
+false detect.
+
 ```
  inp ──┬──► Y1  DDCC A  X ─┐
  inn ──│─┬─► Y2            │
@@ -74,38 +80,36 @@ met stand in `signoff/pending` with their reason.
 | assert_code0, assert_code1 (tt) | within 25% of 20, 25 mV | no assert; 34.8 mV | not met |
 | hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 1.06, 1.41, 1.95, 2.37, 2.83 dB | not met (codes 1, 2) |
 | lu_b and wide_metal_spacing, drawn core | at most 20 um; at least 0 um | 10.55 um; 0.06 um (`make rules`, which stands in) | met by the own check; open as tool rows |
-| logic_bench and logic_reset, failures and unknown outputs of losctl in Icarus (`signoff sim` of the rtl bench, 2026-12-25) | 0 each | 0 and 0, at no corner | met |
-| flow_slack_slow, flow_slack_fast, flow_violations, routed losctl (`make flow`, 2026-12-25) | at least 0 ns; at least 0 ns; 0 | 0.321 ns, 0.137 ns, 0 | met |
-| model_agreement, model's mean against transistors at 100 mV, 50 MHz | at most 5% | 2.03, 1.43, 1.58 % (model bench, signoff sim of 2026-12-25) | met |
-| tap_code4, tap above vref at code 4 | 22.72 to 25.12 mV | 23.73, 23.70, 23.78 mV (tap bench, signoff sim of 2026-12-25) | met |
+| logic_bench and logic_reset, failures and unknown outputs of losctl in Icarus (rtl bench) | 0 each | 0 and 0, at no corner | met |
+| flow_slack_slow, flow_slack_fast, flow_violations, routed losctl (flow bench) | at least 0 ns; at least 0 ns; 0 | 0.321 ns, 0.137 ns, 0 | met |
+| model_agreement, model's mean against transistors at 100 mV, 50 MHz | at most 5% | 2.03, 1.43, 1.58 % (model bench; model from block runs, transistors extracted) | met |
+| tap_code4, tap above vref at code 4 | 22.72 to 25.12 mV | 23.73, 23.70, 23.78 mV (tap bench, schematic) | met |
 
 Stretch rows and aims, printed and not gating: the model's transfer deviates
-from 2A/pi by up to 26.4 dB at tt over 10 to 200 mV (model_transfer, limit
-1 dB; doc/model.rst); rectifier_100m gives 0.551,
+from 2A/pi by up to 26.4, 60 (no output) and 17.0 dB over 10 to 200 mV
+(model_transfer, limit 1 dB; doc/model.rst); rectifier_100m gives 0.551,
 0.390 and 0.806; the handover reads the bench's 5 ns ceiling at every
 corner; the mean at 20 mV peak is 0.074 and at 50 mV 0.873 of 2A/pi (tt).
 Below about 30 mV peak the rectifier does not rectify at 50 MHz, which is
 why codes 0 and 1 miss; the design note doc/notes/conveyor-at-speed.md gives
 the pole list, the handover analysis and the attempts.
 
-Both planted faults were caught in the same run: tests/faults/sink_switch_en.patch
-(the sink's power-down switch driven by en) by dc_transfer, and
-tests/faults/layout_pair2_drain.patch (a pair's drains on the wrong fold
-node in the layout script) by LVS. The third, tests/faults/string_mirror_ratio.patch
-(three string mirror units instead of four), is aimed at tap_code4 and moves
-the model's assert levels; it was run on a patched copy with signoff sim, not
-yet in a CI run (doc/verification.rst). The drawn core has zero DRC errors and
-matches its schematic in LVS, and the project's own LU.b and wide-metal
-checks (`make rules`) find no violation. The logic fault,
-tests/faults/losctl_valid_64.patch (valid 64 cycles after en), gives 319
-failures of the logic bench on a patched copy (`python3 -m ocadet.rtl`,
-2026-12-25); it has not been through a CI run yet.
+The four planted faults were caught in the CI run at 51a036b:
+tests/faults/sink_switch_en.patch (the sink's power-down switch driven by
+en) by dc_transfer, tests/faults/string_mirror_ratio.patch (three string
+mirror units instead of four, which also moves the model's assert levels)
+by tap_code4, tests/faults/losctl_valid_64.patch (valid 64 cycles after en)
+by logic_bench, and tests/faults/layout_pair2_drain.patch (a pair's drains
+on the wrong fold node in the layout script) by LVS. The drawn core has
+zero DRC errors and matches its schematic in LVS, and the project's own
+LU.b and wide-metal checks (`make rules`) find no violation.
 
 ## Set-up and use
 
-The project needs ngspice, Icarus Verilog 13 (`iverilog` on PATH), the
-IHP SG13G2 PDK under `PDK_ROOT`, and the
-sign-off tool `signoff`, which judges every figure against the
+The project needs ngspice, KLayout, Icarus Verilog 13 (`iverilog` on PATH),
+OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME` (for
+losctl's flow), the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off tool
+`signoff`, which judges every figure against the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which lists what is not met or not built yet with its
@@ -118,8 +122,9 @@ make burst    # the main job: a 50 MHz burst at typical, plotted to doc/burst.pn
 make test     # the layout, the measurement tests, then signoff run on every configuration
 ```
 
-`make model-plots` runs the model bench at typical and draws doc/transfer.png
-and doc/codes.png from it (doc/model.rst). `make layout` draws the rectifier core's GDS into build/gds/ from
+`make model-plots` runs the model bench and the rect bench at typical and
+draws doc/transfer.png and doc/codes.png from them (doc/model.rst).
+`make layout` draws the rectifier core's GDS into build/gds/ from
 layout/rectifier.py, and `make layout-picture` draws doc/rectifier_layout.png
 from it (design note doc/notes/rectifier-layout.md).
 

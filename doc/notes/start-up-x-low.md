@@ -10,4 +10,4 @@ The sink's mirror comes up with the tree, and for a while it draws more than the
 
 ## Effect and fix
 
-None of this reaches the flag, which is gated until ready rises, and ready comes after x has recovered. The flag is valid 553 ns after en at tt, 662 ns at ss_cold and 491 ns at ff_hot (CI run of 2026-12-25), against 1 us, and wakeup_no_input gives no false assert. The clamp was therefore left as it is. If a later change moves ready earlier, the sink's start must be delayed behind the first stages (its power-down switch released from ready rather than en), or the clamp made stronger, so that avg starts from vref.
+None of this reaches the flag, which is gated until ready rises, and ready comes after x has recovered. The flag is valid 552 ns after en at tt, 662 ns at ss_cold and 491 ns at ff_hot (CI run at 51a036b), against 1 us, and wakeup_no_input gives no false assert. The clamp was therefore left as it is. If a later change moves ready earlier, the sink's start must be delayed behind the first stages (its power-down switch released from ready rather than en), or the clamp made stronger, so that avg starts from vref.

@@ -16,7 +16,7 @@ The price is sensitivity: codes 0 to 3 assert well above their programmed amplit
 
 The first cut of the floor took the no-input output from the dc bench's offset at vd = 0 (2.64 mV, then 2.76 mV once the taps had moved). That figure is read on a ramp, shortly after the comparator's deassert flip near vd = -6 mV, and it moved by 0.12 mV when only the taps had changed, so it is not the level at rest. The level that the floor needs is avg at rest with no input, which the burst bench holds before the burst (2.49 mV at tt).
 
-With mismatch, code 4 leaves its window. In the CI run of 2026-12-25 (thresh bench, 20 fixed-seed samples a corner, schematic), 7 of the 60 samples assert above 62.5 mV and 8 give no assert before the ramp ends at 65 mV, 2 at tt and 6 at ff_hot. ss_cold stays inside at 49.9 to 62.0 mV. Without mismatch the code-4 assert is already 62.9 mV at ff_hot (hyst bench, same run), because the floor adds its whole step of Vh to a tap that the gain at ff_hot does not reach. The fix is the one above, more gain at low amplitude, after which code 4 leaves the floor and its tap takes back the margin. Until then threshold_code4 stays in signoff/pending.
+With mismatch, code 4 leaves its window. In a CI run of the first conveyor on 2026-12-25 (thresh bench, 20 fixed-seed samples a corner, schematic), 7 of the 60 samples assert above 62.5 mV and 8 give no assert before the ramp ends at 65 mV, 2 at tt and 6 at ff_hot. ss_cold stays inside at 49.9 to 62.0 mV. Without mismatch the code-4 assert is already 62.9 mV at ff_hot (hyst bench, same run), because the floor adds its whole step of Vh to a tap that the gain at ff_hot does not reach. The fix is the one above, more gain at low amplitude, after which code 4 leaves the floor and its tap takes back the margin. Until then threshold_code4 stays in signoff/pending.
 
 ## With the faster conveyor
 
