@@ -43,13 +43,16 @@ datasheet-plots: setup cells layout
 	$(SIM) wake --corner tt --out build/sheet_wake
 	$(PYTHON) -m ocadet.plot dc_transfer build/sheet_dc/spec/dc/tt/dc.dat doc/dc_transfer.png
 	$(PYTHON) -m ocadet.plot wakeup build/sheet_wake/spec/wake/tt/wake.dat doc/wakeup.png
-# the model at typical, with its transfer and code plots; the transfer plot also marks the
-# rect bench's transistor runs at typical
+
+# the model at typical, with its transfer and code plots; they also mark the transistor runs
+# at typical of the rect bench over these amplitudes at 50 and 100 MHz, and of the hyst bench
+TRANSFER_AMPLITUDES := 0.02,0.025,0.03,0.04,0.05,0.075,0.1,0.15,0.2
 model-plots: setup cells layout
 	$(SIM) model --corner tt --out build/modelsim
-	$(SIM) rect --corner tt --out build/modelsim_rect
+	$(SIM) rect --corner tt --at apk=$(TRANSFER_AMPLITUDES) --at fin=50e6,100e6 -j 4 --out build/modelsim_rect
 	$(PYTHON) -m ocadet.plot transfer build/modelsim/spec/model/tt/model.json doc/transfer.png build/modelsim_rect/spec/rect/tt*
-	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png
+	$(SIM) hyst --corner tt --at code=0,1,2,3,4,5,6,7 -j 4 --out build/modelsim_hyst
+	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png build/modelsim_hyst/spec/hyst/tt*
 
 # the test command: measurement tests, then every configuration whole
 test: setup cells layout

@@ -667,18 +667,26 @@ measured offset sigmas, so both are estimates.
 
 The transfer misses its stretch row because below about 25 mV peak at
 50 MHz the conveyors do not hand x over at all, on transistors as in the
-model (mean 0.074 of 2A/pi at 20 mV on the rect bench). At 100 MHz the model
-is optimistic: it gives 0.90 of 2A/pi at 100 mV where the transistors give
-0.551 (rect bench, tt, CI run at 51a036b), so its 100 MHz curve below is the
-model's alone, with the transistor point marked.
+model (mean 0.074 of 2A/pi at 20 mV on the rect bench). At 100 MHz the
+transistors hand over only from about 100 mV peak: 0.024 of 2A/pi at 75 mV,
+0.55 at 100 mV, 0.89 at 150 mV and 0.98 at 200 mV (rect bench sweep at tt,
+``make model-plots``, 2026-12-25, extracted core). The model puts that edge
+near 45 mV, so its 100 MHz curve below is optimistic, and the transistor
+points are marked beside it.
 
 .. figure:: transfer.png
 
-   The model's mean output against input amplitude at 50 and 100 MHz.
+   The mean of x - vref against input amplitude at 50 and 100 MHz, tt: the
+   model's curves (model bench, CI run at 51a036b) and the rect bench's
+   transistor runs (extracted core, ``make model-plots`` sweep of
+   2026-12-25, and the model bench's own run at 100 mV, 50 MHz).
 
 .. figure:: codes.png
 
-   Assert and deassert amplitude of every code with its window.
+   Assert and deassert amplitude of every code with its window at 50 MHz,
+   tt: the model's (model bench, CI run at 51a036b) and the hyst bench's on
+   transistors (extracted core, CI run at 51a036b; code 0 gives no assert
+   there).
 
 losctl control block
 --------------------

@@ -161,8 +161,14 @@ recorded figures (README, results) below 100 mV: 0.073 at 20 mV (0.074),
 against 0.976 at 160 mV), which is why the model's assert at code 7 is
 166 mV against the hyst bench's 162.6 mV. At 100 MHz the model is
 optimistic: it gives 0.90 at 100 mV where the rect bench gives 0.551 (tt,
-CI run at 51a036b), so the 100 MHz curve of doc/transfer.png is the
-model's alone, and the plot marks the transistor point beside it. The model's assert amplitudes of codes 2 to 7 at tt lie
+CI run at 51a036b). A sweep of the rect bench at tt (``make model-plots``,
+2026-12-25, extracted core) shows why. At 100 MHz the transistors do not
+hand over at all up to 75 mV (0.030 at 50 mV, 0.024 at 75 mV), and give
+0.55 at 100 mV, 0.89 at 150 mV and 0.98 at 200 mV, while the handover width
+scaled from 25 MHz by the loop gain puts the model's edge near 45 mV. The
+width grows faster with frequency than the loop gain falls, so the model is
+good at 50 MHz, where it is compared, and its 100 MHz curve in
+doc/transfer.png stands only beside the transistor points. The model's assert amplitudes of codes 2 to 7 at tt lie
 within 3.6 mV of the hyst bench's, and codes 0 and 1 assert near 30 mV in
 the model where the hyst bench finds no assert or 34.8 mV.
 

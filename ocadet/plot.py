@@ -136,7 +136,25 @@ def plot_transfer(source, target, *rect_folders):
     figure.savefig(target, dpi=80)
 
 
-def plot_codes(source, target):
+def hyst_points(folders, nominals):
+    """(code, assert, deassert) of each hyst bench run folder; the code is found from the run's
+    nominal amplitude, and a missing crossing is None."""
+    points = []
+    for folder in folders:
+        data = measure.read_table(os.path.join(folder, "hyst.dat"),
+                                  ["time", "amp", "flag", "vddl", "avg", "x", "nominal"])
+        nominal = measure.constant(data["nominal"], "nominal")
+        matches = [code for code, value in enumerate(nominals) if math.isclose(value, nominal, rel_tol=1e-3)]
+        if len(matches) != 1:
+            raise measure.MeasureError(f"{folder}: nominal amplitude {nominal} is no code's")
+        figures = measure.bench_hyst(folder)
+        points.append((matches[0], figures.get("assert_mv"), figures.get("deassert_mv")))
+    return points
+
+
+def plot_codes(source, target, *hyst_folders):
+    """The model's assert and deassert of every code in its window, with the hyst bench's
+    transistor runs of any folders given."""
     data = read_model(source)
     figure, axes = plt.subplots(figsize=(6, 4))
     labelled = set()
@@ -154,15 +172,24 @@ def plot_codes(source, target):
                   label=label("window"))
         axes.plot(code, nominal, "_", color="grey", markersize=14, label=label("nominal"))
         if row["assert"] is not None:
-            axes.plot(code, row["assert"] * 1e3, "^", color="tab:red", label=label("assert"))
+            axes.plot(code, row["assert"] * 1e3, "^", color="tab:red", label=label("assert, model"))
         if row["deassert"] is not None:
-            axes.plot(code, row["deassert"] * 1e3, "v", color="tab:blue", label=label("deassert"))
+            axes.plot(code, row["deassert"] * 1e3, "v", color="tab:blue", label=label("deassert, model"))
+
+    nominals = [row["nominal"] for row in sorted(data["codes"], key=lambda row: row["code"])]
+    for code, rise, fall in hyst_points(hyst_folders, nominals):
+        if rise is not None:
+            axes.plot(code + 0.25, rise, "^", markerfacecolor="none", color="tab:red",
+                      label=label("assert, transistors"))
+        if fall is not None:
+            axes.plot(code + 0.25, fall, "v", markerfacecolor="none", color="tab:blue",
+                      label=label("deassert, transistors"))
     axes.set_yscale("log")
     axes.set_xlabel("code")
     axes.set_ylabel("input amplitude (mV peak)")
-    axes.legend(fontsize=8, loc="upper left")
+    axes.legend(fontsize=7, loc="upper left")
     axes.grid(True, alpha=0.3)
-    axes.set_title(f"Assert and deassert by code, model at 50 MHz, {data['corner']}", fontsize=10)
+    axes.set_title(f"Assert and deassert by code at 50 MHz, {data['corner']}", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
@@ -176,6 +203,6 @@ PLOTS = {
 }
 
 if __name__ == "__main__":
-    if len(sys.argv) < 4 or sys.argv[1] not in PLOTS or (len(sys.argv) > 4 and sys.argv[1] != "transfer"):
-        sys.exit(f"usage: python3 -m ocadet.plot {{{'|'.join(PLOTS)}}} SOURCE TARGET [RECT_FOLDER...]")
+    if len(sys.argv) < 4 or sys.argv[1] not in PLOTS or (len(sys.argv) > 4 and sys.argv[1] not in ("transfer", "codes")):
+        sys.exit(f"usage: python3 -m ocadet.plot {{{'|'.join(PLOTS)}}} SOURCE TARGET [RUN_FOLDER...]")
     PLOTS[sys.argv[1]](*sys.argv[2:])

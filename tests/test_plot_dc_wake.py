@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ocadet import plot
+from ocadet import measure, plot
 from ocadet.measure import MeasureError
 
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
@@ -126,3 +126,20 @@ def test_transfer_points_come_from_the_rect_folders(tmp_path):
 def test_transfer_points_refuse_a_missing_folder(tmp_path):
     with pytest.raises((OSError, MeasureError)):
         plot.rect_points([tmp_path / "none"])
+
+
+def test_code_points_come_from_the_hyst_folders(tmp_path):
+    from test_measure import ramp_case, ramp_table
+
+    nominal = 10e-3 / 1e-6 / measure.REFERENCE_RATE["hyst"]
+    t, amplitude, flag = ramp_case(fall_at=1.0)
+    (tmp_path / "run").mkdir()
+    ramp_table(tmp_path / "run" / "hyst.dat", t, amplitude, flag, nominal=nominal)
+    [(code, rise, fall)] = plot.hyst_points([tmp_path / "run"], [20e-3, nominal, 50e-3])
+    assert code == 1
+    assert rise == pytest.approx(49.3, abs=0.05)
+    assert fall is None
+    with pytest.raises(MeasureError):
+        plot.hyst_points([tmp_path / "run"], [20e-3, 50e-3])
+    with pytest.raises((OSError, MeasureError)):
+        plot.hyst_points([tmp_path / "none"], [20e-3, nominal])
