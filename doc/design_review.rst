@@ -118,7 +118,8 @@ Findings on the plan
      - Short split ramps stopped after their crossing, faults aimed at the
        short dc bench, and one ss_cold threshold run timed.
      - The timing in the verification notes, where both figures are
-       recorded. The CI wall time misses the 30 minute aim.
+       recorded. The CI run at 51a036b took 19.1 minutes on 8 cores, inside
+       the 30-minute aim.
 
 Cases on the code pins
 ----------------------
@@ -238,12 +239,17 @@ conveyor at speed.
        comparator's lag; the burst's quiet spans are shorter; the DC
        transfer is a DC sweep of the loaded core.
      - The CPU and wall time of .ci/run, with a line a bench, in the
-       verification notes.
+       verification notes. The CI run at 51a036b took 6733 s of CPU
+       (1.87 hours, about 56 minutes on 2 cores) and 19.1 minutes of wall
+       time on 8 cores, with the model, the flow and four faults.
    * - 16
      - The 3-hour cap could not be met with the ramp benches as they were.
      - serious
-     - As finding 15, with no row, corner or sample dropped.
-     - As finding 15.
+     - As finding 15, with no row, corner or sample dropped, and coarser
+       maximum steps where the figures have room (rect, wake, release, burst
+       and ipd), each checked against its marginal figures.
+     - As finding 15: 1.87 CPU hours against the 2.5-hour aim and the
+       3-hour cap.
    * - 17
      - Once the core is drawn, a fault patched into cells/rectifier.spice or
        cells/ddcc.spice no longer reaches a run.
