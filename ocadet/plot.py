@@ -14,16 +14,20 @@ from ocadet import measure
 from ocadet.measure import read_table
 
 
+def levels_panel(axis, time_us, data):
+    axis.plot(time_us, data["amp"] * 1e3, label="input amplitude (peak)")
+    axis.plot(time_us, data["avg"] * 1e3, label="avg - vref")
+    axis.plot(time_us, data["tap"] * 1e3, label="tap - vref")
+    axis.set_ylabel("mV")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.grid(True, alpha=0.3)
+
+
 def plot_burst(source, target):
     data = read_table(source, ["time", "amp", "flag", "avg", "tap"])
     time_us = data["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
-    top.plot(time_us, data["amp"] * 1e3, label="input amplitude (peak)")
-    top.plot(time_us, data["avg"] * 1e3, label="avg - vref")
-    top.plot(time_us, data["tap"] * 1e3, label="tap - vref")
-    top.set_ylabel("mV")
-    top.legend(loc="upper right", fontsize=8)
-    top.grid(True, alpha=0.3)
+    levels_panel(top, time_us, data)
     bottom.plot(time_us, data["flag"], color="black")
     bottom.set_ylabel("flag (V)")
     bottom.set_xlabel("time (us)")
@@ -67,12 +71,7 @@ def plot_wakeup(source, target):
     time_us = data["time"] * 1e6
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
-    top.plot(time_us, data["amp"] * 1e3, label="input amplitude (peak)")
-    top.plot(time_us, data["avg"] * 1e3, label="avg - vref")
-    top.plot(time_us, data["tap"] * 1e3, label="tap - vref")
-    top.set_ylabel("mV")
-    top.legend(loc="upper right", fontsize=8)
-    top.grid(True, alpha=0.3)
+    levels_panel(top, time_us, data)
     bottom.plot(time_us, data["en"], label="en")
     bottom.plot(time_us, data["ready"], label="ready (vdd domain)")
     bottom.plot(time_us, data["flag"], color="black", label="flag")

@@ -4,15 +4,7 @@ import numpy as np
 import pytest
 
 from ocadet import measure
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+from tables import write_table
 
 
 # crossings

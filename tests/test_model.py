@@ -6,6 +6,7 @@ import pytest
 from scipy import stats
 
 from ocadet import model
+from tables import write_table
 
 
 def ideal(**changes):
@@ -18,15 +19,6 @@ def ideal(**changes):
     )
     values.update(changes)
     return model.Parameters(**values)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 # rectifier

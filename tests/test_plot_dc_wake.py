@@ -5,17 +5,9 @@ import pytest
 
 from ocadet import measure, plot
 from ocadet.measure import MeasureError
+from tables import write_table
 
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def dc_columns(points=401):
