@@ -112,7 +112,7 @@ losctl's flow), the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off tool
 `signoff`, which judges every figure against the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending`, which lists what is not met or not built yet with its
+`signoff/pending`, which lists every row that is not met with its
 reason.
 
 Two commands do all of the set-up on a fresh machine:
