@@ -97,6 +97,26 @@ At tt the mean is 0.074 at 20 mV, 0.060 at 25 mV, 0.59 at 32 mV, 0.79 at 40 mV a
 50 mV (signoff sim ... rect --at apk, extracted core), and avg rests 0.95 mV above vref with
 no input (release bench, no mismatch). The taps are set from these figures.
 
+## Why nothing is handed over below about 30 mV
+
+A hand run of the schematic loaded core at tt (benches/core.inc, 50 MHz, 20 ps step, outside
+the project, 2026-12-25) shows what happens below the dead zone. At 20 mV peak x stays within
+about 3.6 mV of vref over the whole period (mean 0.026 of 2A/pi), while the two X-stage gates
+swing in antiphase by about 55 mV each and lag vd by about a quarter period. Both X stages
+conduct throughout. Their sum is fixed by the sink, so moving current from one to the other
+does not move x, and nothing in that differential mode feeds back: the gates simply integrate
+vd. Only once the loser falls to its keep-alive share does its clamp hold it, and only then does
+x follow the winner. At 20 to 30 mV peak the integral over a half period does not get there, so
+x never leaves vref. At 100 mV the handover happens, but x overshoots to about 150 mV above
+vref after each crossing, and that overshoot lifts the mean (0.90 of 2A/pi in this run).
+
+This points at the keep-alive share as the lever for small inputs. A loser held closer to half
+of the sink leaves less current to move before the winner takes x, but it leaves the winner less
+current and gain, and with mismatch the two clamps must never both hold more than half of the
+sink. The variant with a 60 uA keep-alive above lowered the mean at 100 mV, and its small-signal
+figures were not run. Any such change also moves the drawn core, its taps and the threshold
+rows, so it was not tried once the core was drawn.
+
 ## What stays open
 
 The handover is far above 0.6 ns, and the rectifier does not rectify below about 30 mV peak at
