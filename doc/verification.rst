@@ -511,6 +511,17 @@ The rest is pytest, ``make rules`` (about 2.6 minutes on one core), the
 layout, DRC, LVS and extraction. The figures of every row are those of the
 run at 131b50a to within the changes recorded above (the README's results).
 
+The HOME of that run was a folder left from earlier runs, which held
+KLayout's and pip's settings and caches. The commits after it change only
+documents, plots, the plot code and the tests, so ``.ci/run`` ran once more
+on a clean clone at commit 14873bf, on 2026-12-25, with HOME a new empty
+folder (``mktemp -d``) and nothing else on the machine: exit 0, both
+configurations SIGNOFF OPEN, pytest 187 passed, 18.2 minutes of wall time
+(1087 s for ``make test``) and 6258 s of CPU (6214 s user, 45 s system),
+1.74 CPU hours, about 52 minutes on 2 cores. Every figure of both
+configurations was the same as in the run at 51a036b, and all four faults
+were caught again.
+
 Crossings
 ---------
 
