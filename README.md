@@ -54,7 +54,8 @@ The rectifier core is drawn (layout/rectifier.py) and both configurations
 simulate it from its extracted layout; every other block is its schematic
 with estimated wire loads on the top-level routes. The figures below come
 from the CI run at 51a036b of 2026-12-25 (`.ci/run` on a clean clone, which runs
-`signoff run` on both configurations; its times are in doc/verification.rst),
+`signoff run` on both configurations; the run at 14873bf gave the same
+figures, and the times of both are in doc/verification.rst),
 except where another run is named. The threshold and release rows are the
 worst of 20 fixed-seed mismatch samples at each corner. Rows that are not
 met stand in `signoff/pending` with their reason.
