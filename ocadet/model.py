@@ -333,6 +333,16 @@ wrdata {name}.dat vd x vref
 """
 
 
+# code bits b0 to b2 through the 1.2 V drive and the level shifters, as in the macro
+CODE_INPUTS = """Xc0 b0 code0 vddl logic_drive
+Xc1 b1 code1 vddl logic_drive
+Xc2 b2 code2 vddl logic_drive
+Xlc0 code0 c0 c0b vddl vdd 0 levelup
+Xlc1 code1 c1 c1b vddl vdd 0 levelup
+Xlc2 code2 c2 c2b vddl vdd 0 levelup
+"""
+
+
 def string_deck(head):
     """Bias tree and string once a code, as an operating point: the tap of every code."""
     lines = [head, """.subckt string_slice tap b0 b1 b2 vref vdd vddl vsup
@@ -394,13 +404,7 @@ def comparator_deck(head, taps, codes, noise=False):
     run of the comparator and averager at avg and the comparator's gain.
     """
     lines = [head, """.subckt comparator_slice s x avg tap out b0 b1 b2 vref vdd vddl level=0 span=1
-Xc0 b0 code0 vddl logic_drive
-Xc1 b1 code1 vddl logic_drive
-Xc2 b2 code2 vddl logic_drive
-Xlc0 code0 c0 c0b vddl vdd 0 levelup
-Xlc1 code1 c1 c1b vddl vdd 0 levelup
-Xlc2 code2 c2 c2b vddl vdd 0 levelup
-Ibias vdd ib 10u
+""" + CODE_INPUTS + """Ibias vdd ib 10u
 Vtap tapsrc vref {level}
 Rtap tapsrc tap 30k
 Ctap tap 0 2p
