@@ -333,45 +333,13 @@ wrdata {name}.dat vd x vref
 """
 
 
-# code bits b0 to b2 through the 1.2 V drive and the level shifters, as in the macro
-CODE_INPUTS = """Xc0 b0 code0 vddl logic_drive
-Xc1 b1 code1 vddl logic_drive
-Xc2 b2 code2 vddl logic_drive
-Xlc0 code0 c0 c0b vddl vdd 0 levelup
-Xlc1 code1 c1 c1b vddl vdd 0 levelup
-Xlc2 code2 c2 c2b vddl vdd 0 levelup
-"""
-
-
-def string_deck(head):
+def string_deck(head, root):
     """Bias tree and string once a code, as an operating point: the tap of every code."""
-    lines = [head, """.subckt string_slice tap b0 b1 b2 vref vdd vddl vsup
-Xiref iref vsup iref_source
-Xbias iref vdd 0 ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb gka gkb gsink vdd 0 bias
-Xc0 b0 code0 vddl logic_drive
-Xc1 b1 code1 vddl logic_drive
-Xc2 b2 code2 vddl logic_drive
-Xlc0 code0 c0 c0b vddl vdd 0 levelup
-Xlc1 code1 c1 c1b vddl vdd 0 levelup
-Xlc2 code2 c2 c2b vddl vdd 0 levelup
-Xlad ib_str vref tap c0 c0b c1 c1b c2 c2b vdd 0 ladder
-* loads that the other blocks would give the tree
-Ria ib_a vdd 100k
-Rib ib_b vdd 100k
-Ris ib_sink 0 100k
-Ric ib_cmp 0 100k
-Riw ib_wake 0 100k
-Rga gxa vdd 1g
-Rgb gxb vdd 1g
-Rka gka vdd 1g
-Rkb gkb vdd 1g
-Rgs gsink 0 1g
-.ends string_slice
-
-Vref vref 0 1.65
-"""]
+    lines = [head, f".include {root}/benches/string.inc", "Vref vref 0 1.65", ""]
     for code in CODES:
-        lines.append(code_bits(code) + f"X{code} tap{code} b{code}0 b{code}1 b{code}2 vref vdd vddl vsup string_slice")
+        lines.append(code_bits(code)
+                     + "".join(f"Xc{code}{bit} b{code}{bit} code{code}{bit} vddl logic_drive\n" for bit in range(3))
+                     + f"X{code} tap{code} code{code}0 code{code}1 code{code}2 vref vdd vddl vsup string_slice")
     lets = "\n".join(f"let tap{code} = v(tap{code}) - v(vref)" for code in CODES)
     names = " ".join(f"tap{code}" for code in CODES)
     lines.append(f""".option num_threads=1
@@ -404,7 +372,13 @@ def comparator_deck(head, taps, codes, noise=False):
     run of the comparator and averager at avg and the comparator's gain.
     """
     lines = [head, """.subckt comparator_slice s x avg tap out b0 b1 b2 vref vdd vddl level=0 span=1
-""" + CODE_INPUTS + """Ibias vdd ib 10u
+Xc0 b0 code0 vddl logic_drive
+Xc1 b1 code1 vddl logic_drive
+Xc2 b2 code2 vddl logic_drive
+Xlc0 code0 c0 c0b vddl vdd 0 levelup
+Xlc1 code1 c1 c1b vddl vdd 0 levelup
+Xlc2 code2 c2 c2b vddl vdd 0 levelup
+Ibias vdd ib 10u
 Vtap tapsrc vref {level}
 Rtap tapsrc tap 30k
 Ctap tap 0 2p
@@ -618,7 +592,7 @@ def characterise(folder, header, netlist, root):
                          root, run["frequency"], run["amplitude"], run["stop"], run["step"], run["name"])
 
     simulate(folder, "core", core_deck(head("loaded core"), root))
-    simulate(folder, "string", string_deck(head("bias tree and string by code")))
+    simulate(folder, "string", string_deck(head("bias tree and string by code"), root))
     taps = string_taps(folder)
     for code in CODES:
         simulate(folder, f"code{code}", comparator_deck(head(f"averager and comparator at code {code}"), taps, [code]))
