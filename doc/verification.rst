@@ -568,3 +568,9 @@ order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc, ff_high_rc:
 Slow and hot at 3.0 V is, as expected, the worst case for the conveyor's
 speed: its unity gain falls to 96 MHz and the mean to 0.878, against 0.909
 at ss_cold. The other blocks work at every crossing.
+
+The rect bench was run again at the five crossings once its step had become
+50 ps (``signoff sim crossings/ocadet.toml rect --at fin=50e6 --at apk=0.1``,
+2026-12-25, extracted core), and gave 0.8779, 0.9987, 1.0308, 0.9816 and
+0.9860, the same figures to three places. The other benches of the crossings
+were not run again.
