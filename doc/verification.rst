@@ -522,6 +522,15 @@ configurations SIGNOFF OPEN, pytest 187 passed, 18.2 minutes of wall time
 configurations was the same as in the run at 51a036b, and all four faults
 were caught again.
 
+A last run on a clean clone at commit ed67463 (the tap bench and the model's
+string deck now share benches/string.inc, and the pending list holds only
+its open rows), on 2026-12-25, with HOME a new empty folder and nothing else
+on the machine: exit 0, both configurations SIGNOFF OPEN, pytest 187
+passed, 19.7 minutes of wall time (1180 s for ``make test``) and 7006 s of
+CPU (6956 s user, 50 s system), 1.95 CPU hours, about 58 minutes on 2
+cores. Every figure of the macro's configuration was the same as in the run
+at 14873bf, and all four faults were caught.
+
 Crossings
 ---------
 
