@@ -10,10 +10,14 @@ Xin amp inp inn input_drive fin={fin}
 * parameters as constant columns for the measurement
 Vpf pfin 0 {fin}
 
+* 80 ns to settle, then 120 ns or two periods, whichever is longer
+.param tstop={80n + max(120n, 2/fin)}
+.tran 50p {tstop} 0 50p
+
 .option num_threads=1 method=gear reltol=1e-4
 .control
 save v(inp) v(inn) v(xdut.x) v(vref) v(pfin) v(amp)
-tran 50p 200n 0 50p
+run
 set wr_singlescale
 set wr_vecnames
 let vd = v(inp) - v(inn)

@@ -12,11 +12,16 @@ Vddl vddl 0 {vddl}
 Vsup vsup 0 {vdd}
 Vref vref 0 1.65
 Xstring tap code0 code1 code2 vref vdd vddl vsup string_slice
+Vpc pcode 0 {code}
 
 .option num_threads=1
 .control
 op
 let tap_mv = (v(tap) - v(vref))*1e3
 echo "tap_mv = $&tap_mv"
+set wr_singlescale
+set wr_vecnames
+let code = v(pcode)
+wrdata tap.dat tap_mv code
 .endc
 .end

@@ -1,5 +1,6 @@
 """Figures that ngspice's meas cannot make, read from the testbenches' wrdata files."""
 
+import importlib.util
 import math
 import os
 import sys
@@ -165,6 +166,20 @@ def mean_ratio(t, x, vref, amplitude, start, stop):
     return float(mean / (2 * amplitude / math.pi))
 
 
+def peak_ratio(t, vd, x, vref, start, stop):
+    """Highest x - vref over [start, stop], as a share of the input's own peak |vd| there."""
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("too few points in the window")
+    input_peak = np.max(np.abs(vd[window]))
+    if input_peak <= 0:
+        raise MeasureError("no input in the window")
+    output_peak = np.max(x[window] - vref[window])
+    if output_peak <= 0:
+        raise MeasureError("x never rises above vref in the window")
+    return float(output_peak / input_peak)
+
+
 def handover_time(t, vd, x, vref, start, stop, tolerance=0.02, max_delay=2e-9):
     """Mean time, after each zero crossing of vd, before x again follows |vd|.
 
@@ -259,9 +274,10 @@ DECISION_SLOPE = 20e3
 REFERENCE_RATE = {"thresh": 0.15e6, "hyst": 0.3e6}
 SETTLING_GUARD = 200e-9
 
-# The rect bench's mean is taken over whole periods in its last 120 ns; x has settled 40 ns after
-# the start, and the first 80 ns are left out.
+# The rect bench's mean is taken over whole periods in its last 120 ns, or its last two periods
+# below 16.7 MHz; x has settled 40 ns after the start, and the first 80 ns are left out.
 RECT_WINDOW = 120e-9
+RECT_MIN_PERIODS = 2
 
 
 def bench_dc(folder):
@@ -281,12 +297,36 @@ def bench_rect(folder):
     t = data["time"]
     fin = constant(data["fin"], "fin")
     amplitude = constant(data["amplitude"], "amplitude")
-    periods = math.floor(RECT_WINDOW * fin)
+    periods = max(math.floor(RECT_WINDOW * fin + 1e-6), RECT_MIN_PERIODS)
     stop = t[-1]
     start = stop - periods / fin
+    if start < t[0]:
+        raise MeasureError(f"the run holds fewer than {periods} periods")
     ratio = mean_ratio(t, data["x"], data["vref"], amplitude, start, stop)
+    peak = peak_ratio(t, data["vd"], data["x"], data["vref"], start, stop)
     handover, delay = handover_time(t, data["vd"], data["x"], data["vref"], start, stop)
-    return {"mean_ratio": ratio, "handover_ns": handover * 1e9, "delay_ns": delay * 1e9}
+    return {"mean_ratio": ratio, "peak_ratio": peak, "handover_ns": handover * 1e9, "delay_ns": delay * 1e9}
+
+
+def designed_taps_mv():
+    """Tap heights that cells/ladder.py designs, which also writes the string's netlist."""
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "ladder.py")
+    spec = importlib.util.spec_from_file_location("ladder", path)
+    ladder = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ladder)
+    return ladder.tap_heights_mv()
+
+
+def bench_tap(folder, designed=None):
+    """The tap's error from the height that the string was designed for, in percent."""
+    data = read_table(os.path.join(folder, "tap.dat"), ["tap_mv", "code"])
+    tap = constant(data["tap_mv"], "tap_mv")
+    code = constant(data["code"], "code")
+    designed = designed_taps_mv() if designed is None else designed
+    if code != round(code) or not 0 <= code < len(designed):
+        raise MeasureError(f"no designed tap for code {code:g}")
+    target = designed[int(round(code))]
+    return {"tap_err_pct": 100 * (tap - target) / target, "designed_mv": target}
 
 
 def ramp_figures(folder, name):
@@ -412,6 +452,7 @@ BENCHES = {
     "wake": bench_wake,
     "pm": bench_pm,
     "release": bench_release,
+    "tap": bench_tap,
 }
 
 

@@ -264,6 +264,91 @@ def test_rect_bench_fails_on_a_missing_or_garbled_file(tmp_path):
     assert measure.main(["measure", "rect", str(tmp_path)]) == 1
 
 
+def test_peak_ratio_of_a_clean_and_an_overshooting_rectifier():
+    t, vd, vref = sine_case()
+    clean = vref + np.abs(vd)
+    assert measure.peak_ratio(t, vd, clean, vref, 200e-9, 400e-9) == pytest.approx(1.0, abs=1e-3)
+    # x runs 48% high on the rising half of each half period and meets |vd| on the way down
+    phase = (t * 2 * 50e6) % 1.0
+    overshoot = vref + np.abs(vd) * np.where(phase < 0.5, 1.48, 1.0)
+    assert measure.peak_ratio(t, vd, overshoot, vref, 200e-9, 400e-9) == pytest.approx(1.48, abs=0.01)
+
+
+def test_peak_ratio_is_taken_over_the_input_seen_in_the_window():
+    t, vd, vref = sine_case(amplitude=0.02)
+    assert measure.peak_ratio(t, vd, vref + 2 * np.abs(vd), vref, 200e-9, 400e-9) == pytest.approx(2.0, abs=2e-3)
+
+
+def test_peak_ratio_refuses_a_swapped_sign_and_no_input():
+    t, vd, vref = sine_case()
+    with pytest.raises(measure.MeasureError):
+        measure.peak_ratio(t, vd, vref - np.abs(vd), vref, 200e-9, 400e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_ratio(t, np.zeros_like(vd), vref + 1e-3, vref, 200e-9, 400e-9)
+
+
+def test_rect_bench_prints_the_peak(tmp_path):
+    t, vd, vref = sine_case()
+    write_rect(tmp_path / "rect.dat", t, vd, vref + 1.15 * np.abs(vd), vref)
+    figures = measure.bench_rect(str(tmp_path))
+    assert figures["peak_ratio"] == pytest.approx(1.15, abs=2e-3)
+    assert figures["mean_ratio"] == pytest.approx(1.15, abs=2e-3)
+
+
+def test_rect_bench_at_a_low_frequency_averages_two_whole_periods(tmp_path):
+    # 5 MHz in a 480 ns run: the window is the last 400 ns, so a half-wave output reads 0.5
+    t, vd, vref = sine_case(fin=5e6, points=48001, stop=480e-9)
+    write_rect(tmp_path / "rect.dat", t, vd, vref + np.maximum(vd, 0), vref, fin=5e6)
+    assert measure.bench_rect(str(tmp_path))["mean_ratio"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_rect_bench_without_two_periods_fails(tmp_path):
+    t, vd, vref = sine_case(fin=5e6, points=20001, stop=200e-9)
+    write_rect(tmp_path / "rect.dat", t, vd, vref + np.abs(vd), vref, fin=5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_rect(str(tmp_path))
+
+
+def test_rect_bench_without_the_x_column_fails(tmp_path):
+    t, vd, vref = sine_case()
+    write_table(tmp_path / "rect.dat", {"time": t, "vd": vd, "vref": vref,
+                                        "fin": np.full_like(t, 50e6), "amplitude": np.full_like(t, 0.1)})
+    assert measure.main(["measure", "rect", str(tmp_path)]) == 1
+
+
+# tap
+
+def write_tap(path, tap_mv, code):
+    write_table(path, {"tap_mv": np.array([tap_mv]), "code": np.array([code])})
+
+
+def test_tap_error_is_relative_to_its_own_code(tmp_path):
+    designed = [5.0, 6.0, 7.0, 8.0, 20.0, 30.0, 40.0, 50.0]
+    write_tap(tmp_path / "tap.dat", 21.0, 4)
+    assert measure.bench_tap(str(tmp_path), designed)["tap_err_pct"] == pytest.approx(5.0)
+    write_tap(tmp_path / "tap.dat", 10.0, 4)
+    assert measure.bench_tap(str(tmp_path), designed)["tap_err_pct"] == pytest.approx(-50.0)
+    write_tap(tmp_path / "tap.dat", 21.0, 5)
+    assert measure.bench_tap(str(tmp_path), designed)["tap_err_pct"] == pytest.approx(-30.0)
+
+
+def test_tap_bench_reads_the_ladder_script(tmp_path):
+    designed = measure.designed_taps_mv()
+    assert len(designed) == 8 and all(b > a > 0 for a, b in zip(designed, designed[1:]))
+    write_tap(tmp_path / "tap.dat", designed[4], 4)
+    assert measure.bench_tap(str(tmp_path))["tap_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tap_bench_refuses_an_unknown_code_or_a_missing_file(tmp_path):
+    assert measure.main(["measure", "tap", str(tmp_path)]) == 1
+    write_tap(tmp_path / "tap.dat", 21.0, 8)
+    assert measure.main(["measure", "tap", str(tmp_path)]) == 1
+    write_tap(tmp_path / "tap.dat", 21.0, 2.5)
+    assert measure.main(["measure", "tap", str(tmp_path)]) == 1
+    (tmp_path / "tap.dat").write_text(" tap_mv code\n 21.0\n")
+    assert measure.main(["measure", "tap", str(tmp_path)]) == 1
+
+
 # loop gain
 
 def two_pole(frequency, gain=1000, first=1e5, second=1e8):
