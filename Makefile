@@ -7,7 +7,7 @@ SIM := signoff sim signoff/ocadet.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells layout layout-picture rules burst model-plots test signoff lock sigma crossings flow datasheet-plots
+.PHONY: setup cells layout layout-picture rules burst model-plots bandwidth offset-groups test signoff lock sigma crossings flow datasheet-plots
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -54,6 +54,13 @@ model-plots: setup cells layout
 	$(SIM) hyst --corner tt --at code=0,1,2,3,4,5,6,7 -j 4 --out build/modelsim_hyst
 	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png build/modelsim_hyst/spec/hyst/tt*
 
+# the rect bench at 20, 50 and 100 mV from 5 to 100 MHz at typical on the extracted core, with
+# the mean against frequency in doc/bandwidth.png and the handover ratio r fitted at each amplitude
+BANDWIDTH_FREQUENCIES := 5e6,10e6,20e6,30e6,50e6,70e6,100e6
+bandwidth: setup cells layout
+	$(SIM) rect --corner tt --at apk=0.02,0.05,0.1 --at fin=$(BANDWIDTH_FREQUENCIES) -j 4 --out build/bandwidth
+	$(PYTHON) -m ocadet.plot bandwidth doc/bandwidth.png build/bandwidth/spec/rect/tt* | tee build/bandwidth/fit.txt
+
 # the test command: measurement tests, then every configuration whole
 test: setup cells layout
 	$(PYTHON) -m pytest -q tests
@@ -86,6 +93,10 @@ CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_low_rc,ff_high_rc
 crossings: setup cells layout
 	-signoff sim crossings/ocadet.toml rect --at fin=50e6 --at apk=0.1 --corner $(CROSSINGS) -j 4 --out build/crossings/rect
 	-signoff sim crossings/ocadet.toml pm dc burst wake ipd --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
+
+# one conveyor's offset with mismatch on one device group at a time, 20 fixed-seed samples a group
+offset-groups: setup cells
+	$(PYTHON) -m ocadet.offset_groups 2 | tee build/offset_groups.txt
 
 # random offsets at typical, 20 fixed-seed samples each (recorded in the error budget)
 sigma:

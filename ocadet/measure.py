@@ -234,6 +234,30 @@ def handover_time(t, vd, x, vref, start, stop, tolerance=0.02, max_delay=2e-9):
     return float(np.mean(durations)), best_lag * step
 
 
+# handover charge
+
+def handover_ratio(mean):
+    """r = Q_h omega / (gm1 A) from a mean ratio, while the handover ends before the input's peak.
+
+    x stays at vref until the phase phi at which 1 - cos(phi) = r, so the mean of a half period
+    is (1 + cos(phi)) / 2 of the ideal, which is 1 - r/2.
+    """
+    return 2 * (1 - mean)
+
+
+def fit_handover_slope(frequencies, means, cliff=0.5):
+    """r per hertz, fitted through the origin to the points above the cliff (mean at least `cliff`)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if frequencies.shape != means.shape or np.any(frequencies <= 0):
+        raise MeasureError("frequencies must be positive, one for each mean")
+    kept = means >= cliff
+    if np.count_nonzero(kept) < 2:
+        raise MeasureError("fewer than two points above the cliff")
+    ratios = handover_ratio(means[kept])
+    return float(np.sum(frequencies[kept] * ratios) / np.sum(frequencies[kept] ** 2))
+
+
 # loop gain
 
 def phase_margin(frequency, gain_real, gain_imag):

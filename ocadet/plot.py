@@ -193,15 +193,52 @@ def plot_codes(source, target, *hyst_folders):
     figure.savefig(target, dpi=80)
 
 
+
+def plot_bandwidth(target, *rect_folders):
+    """Mean ratio against frequency for each amplitude, with the handover ratio r fitted to each."""
+    curves = {}
+    for folder in rect_folders:
+        data = measure.read_table(os.path.join(folder, "rect.dat"), ["time", "fin", "amplitude"])
+        amplitude = measure.constant(data["amplitude"], "amplitude")
+        frequency = measure.constant(data["fin"], "fin")
+        curves.setdefault(amplitude, []).append((frequency, measure.bench_rect(folder)["mean_ratio"]))
+    if not curves:
+        raise SystemExit("bandwidth: no rect runs given")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for amplitude, points in sorted(curves.items()):
+        points.sort()
+        frequencies = [point[0] for point in points]
+        means = [point[1] for point in points]
+        axes.plot([value / 1e6 for value in frequencies], means, "o-", label=f"{amplitude * 1e3:g} mV peak")
+        for frequency, mean in points:
+            print(f"bandwidth {amplitude * 1e3:g} mV {frequency / 1e6:g} MHz: mean_ratio = {mean:.4g}")
+        try:
+            slope = measure.fit_handover_slope(frequencies, means)
+            print(f"bandwidth {amplitude * 1e3:g} mV: r at 50 MHz = {slope * 50e6:.3g}")
+        except measure.MeasureError as error:
+            print(f"bandwidth {amplitude * 1e3:g} mV: no fit of r ({error})")
+    axes.axhline(1.0, color="grey", linestyle=":")
+    axes.axhline(0.8, color="tab:red", linestyle=":", label="aim at 20 mV (0.8)")
+    axes.set_xscale("log")
+    axes.set_xlabel("input frequency (MHz)")
+    axes.set_ylabel("mean of x - vref over 2A/pi")
+    axes.set_title("Rectifier mean against frequency, tt (extracted core)", fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 PLOTS = {
     "burst": plot_burst,
     "dc_transfer": plot_dc_transfer,
     "wakeup": plot_wakeup,
     "transfer": plot_transfer,
     "codes": plot_codes,
+    "bandwidth": plot_bandwidth,
 }
 
 if __name__ == "__main__":
-    if len(sys.argv) < 4 or sys.argv[1] not in PLOTS or (len(sys.argv) > 4 and sys.argv[1] not in ("transfer", "codes")):
+    if len(sys.argv) < 4 or sys.argv[1] not in PLOTS or (len(sys.argv) > 4 and sys.argv[1] not in ("transfer", "codes", "bandwidth")):
         sys.exit(f"usage: python3 -m ocadet.plot {{{'|'.join(PLOTS)}}} SOURCE TARGET [RUN_FOLDER...]")
     PLOTS[sys.argv[1]](*sys.argv[2:])

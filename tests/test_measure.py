@@ -349,6 +349,34 @@ def test_tap_bench_refuses_an_unknown_code_or_a_missing_file(tmp_path):
     assert measure.main(["measure", "tap", str(tmp_path)]) == 1
 
 
+# handover charge
+
+def test_handover_ratio_from_the_mean():
+    # the architecture's sweep at 20 mV: 0.918, 0.821 and 0.635 give r of 0.16, 0.36 and 0.73
+    assert [round(measure.handover_ratio(mean), 2) for mean in (0.918, 0.821, 0.635)] == [0.16, 0.36, 0.73]
+    assert measure.handover_ratio(1.0) == 0.0
+
+
+def test_handover_slope_fits_through_the_origin_and_skips_the_cliff():
+    slope = 1.8 / 50e6
+    frequencies = [5e6, 10e6, 20e6, 50e6]
+    means = [1 - slope * f / 2 for f in frequencies[:3]] + [0.03]
+    assert measure.fit_handover_slope(frequencies, means) == pytest.approx(slope, rel=1e-9)
+    assert measure.fit_handover_slope(frequencies[::-1], means[::-1]) == pytest.approx(slope, rel=1e-9)
+    # twice the slope is read as twice
+    doubled = [1 - slope * f for f in frequencies[:3]] + [0.03]
+    assert measure.fit_handover_slope(frequencies, doubled) == pytest.approx(2 * slope, rel=1e-9)
+
+
+def test_handover_slope_refuses_too_few_points_or_bad_frequencies():
+    with pytest.raises(measure.MeasureError):
+        measure.fit_handover_slope([5e6, 50e6], [0.9, 0.1])
+    with pytest.raises(measure.MeasureError):
+        measure.fit_handover_slope([0, 5e6], [0.9, 0.9])
+    with pytest.raises(measure.MeasureError):
+        measure.fit_handover_slope([5e6, 10e6], [0.9])
+
+
 # loop gain
 
 def two_pole(frequency, gain=1000, first=1e5, second=1e8):
