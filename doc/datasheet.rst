@@ -346,11 +346,19 @@ Rectifier
      - 5 ns (the bench's ceiling)
      - extracted
      - not met
-   * - rectifier_gain_20mv (aim): as rectifier_50m at 20 mV peak
+   * - rectifier_20mv: as rectifier_50m at 20 mV peak
      - at least 0.8
      - 0.074
-     - not run
-     - not run
+     - -0.012
+     - 0.176
+     - extracted
+     - not met
+   * - rectifier_peak_100mv: highest x - vref over the input's peak,
+       100 mV peak at 50 MHz
+     - at most 1.15
+     - 1.477
+     - 1.481
+     - 1.482
      - extracted
      - not met
    * - rectifier_gain_50mv (aim): as rectifier_50m at 50 mV peak
@@ -680,6 +688,17 @@ points are marked beside it.
    model's curves (model bench, CI run at 51a036b) and the rect bench's
    transistor runs (extracted core, ``make model-plots`` sweep of
    2026-12-25, and the model bench's own run at 100 mV, 50 MHz).
+
+The mean also falls with frequency at a fixed amplitude, and at 20 mV it
+falls off a cliff between 30 and 50 MHz, where the conveyors' handover can
+no longer end before the input's peak. The design note on the handover
+charge fits that loss.
+
+.. figure:: bandwidth.png
+
+   The mean of x - vref over 2A/pi against frequency at 20, 50 and 100 mV
+   peak, tt, on transistors (rect bench, extracted core, ``make bandwidth``
+   sweep of 2026-12-25).
 
 .. figure:: codes.png
 

@@ -229,7 +229,7 @@ conveyor at speed.
        codes 0 and 1, and code 2 under the floor, still sit on it.
      - assert_code0 to assert_code7 and the hysteresis rows at tt; see the
        results table in the README for the CI figures. The 0.8 aim at
-       20 mV is missed and printed as the stretch row rectifier_gain_20mv.
+       20 mV is missed and stands as the row rectifier_20mv in the pending list.
    * - 15
      - CI took 38 minutes on 8 cores; on a 2-core machine the same CPU would
        run past the 120-minute limit.
@@ -287,3 +287,125 @@ conveyor at speed.
      - The crossings run includes ss at 3.0 V and 85 C with high R and C,
        and the rect and pm benches run there.
      - make crossings, recorded in the verification notes.
+
+Findings on the second design point
+-----------------------------------
+
+The landed second design point was run again on a clean clone, its rect
+bench swept in amplitude and frequency with x plotted against \|vd\|, and the
+plan's section on the handover charge read against the landed cells.
+Findings 21 to 25 come from those runs, 26 to 30 from the reading. The
+third design point is not built yet, so several fixes below are attempts,
+recorded in the design note on the handover charge, and the rows that guard
+them stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 21
+     - At 20 mV the mean falls from about 1.0 at 5 MHz to 0.77 at 30 MHz
+       and 0.074 at 50 MHz, because the handover charge on the X-stage
+       gates cannot be delivered before the input's peak, so codes 0 and 1
+       never assert at 50 MHz.
+     - serious
+     - Not fixed yet. The charge (about 100 fC a gate, 65 fC of it in the
+       Miller pair) and pair 1's gm (0.70 mS) are listed in the design note,
+       and four conveyors on the third design point were run on the
+       schematic. Setting the keep-alive share near 0.45 by ratio finishes
+       the handover at 20 mV (0.84 to 0.92 at tt), but with a lag and an
+       overshoot behind the mean.
+     - rectifier_20mv at every corner (0.074, -0.012, 0.176, extracted;
+       pending) and ``make bandwidth`` (doc/bandwidth.png, fitted r 0.72 at
+       20 mV, 50 MHz).
+   * - 22
+     - At 100 mV x lags \|vd\| by about 3 ns and then overshoots to 1.48 times
+       the peak, so the rectifier row is met by an overshoot returning a
+       lag, and it moves with every change of damping.
+     - serious
+     - Not fixed yet. The rect bench prints peak_ratio, the highest x - vref
+       over the input's peak, with tests of a clean sine (1.0), a 48%
+       overshoot (1.48) and a swapped sign (fails). The attempts gave 1.12
+       to 1.41 at tt.
+     - rectifier_peak_100mv at every corner (1.477, 1.481, 1.482,
+       extracted; pending).
+   * - 23
+     - The keep-alive compared a replica with a current from an NMOS stack
+       unrelated to the sink, so the loser's share moved from 28% to 37%
+       over corners, and a share raised towards one half passed it at one
+       corner and locked x high.
+     - serious
+     - Shown on the schematic and not yet in the cells: a scaled copy of
+       the sink's own stack as the reference held the share to 0.43 to 0.45
+       at tt, ss_cold and ff_hot in every attempt, with or without the
+       replica's drain held at x.
+     - The design note's attempts (operating points at plus and minus
+       100 mV). The printed share and the sampled row on the sum of the
+       two shares come with the conveyor that carries the new reference.
+   * - 24
+     - One conveyor's offset sigma is 2.79 mV against a budget of 1.4 mV,
+       which puts the no-input floor at 10.1 mV and leaves code 4 with 0.4
+       and 0.6 mV of its window.
+     - serious
+     - ``make offset-groups`` shows that the NMOS mirror gives 2.54 of the
+       2.73 mV. A wide rppd under each mirror instance, with vcn lifted by
+       the same drop, brings one conveyor to 1.29 mV on the schematic. Not
+       in the cells yet, because it comes with the new conveyor and its
+       layout.
+     - ``make offset-groups`` and ``make sigma``; threshold_code4 with its
+       samples (met, worst 62.1 and 38.1 mV in the CI run at 51a036b).
+   * - 25
+     - The handover figure reads its 5 ns ceiling at every corner and
+       amplitude, so it tells nothing of the distance to the aim.
+     - minor
+     - The handover ratio r, fitted to the mean at several frequencies, is
+       the figure that the design note tracks. handover_time stays a
+       printed stretch row.
+     - ``make bandwidth`` (fit_handover_slope in ocadet/measure.py, with
+       tests).
+   * - 26
+     - Raising only pair 2's gm changes the conveyor's gain to gm1 / gm2,
+       and pair 2 does not drive the handover at all.
+     - serious
+     - The lever was not used. No attempt changed one pair alone.
+     - dc_transfer (1.30 mV, CI run at 51a036b), rectifier_50m.
+   * - 27
+     - A sixth of the handover charge gives exactly 0.80 at tt by the plan's
+       own loss model, and less at the slow-hot crossing.
+     - serious
+     - The aim is an eighth, sized for r at most 0.3 at the slow-hot
+       crossing. The fit at 50 mV (0.24 at 50 MHz) matches the measured
+       point (0.25), and r at 20 mV is 3.0 times r at 50 mV against 2.5
+       from 1/A.
+     - ``make bandwidth``; the slow-hot crossing's rect figure in the
+       crossings run (0.878 at 100 mV).
+   * - 28
+     - Even at a gain of 0.8 at 20 mV, code 0's gain-set tap (6.8 mV) sits
+       under the 10.1 mV floor, so code 0 asserts near 25.2 mV, outside its
+       window.
+     - serious
+     - The offset fix of finding 24, which brings the floor to about 5.5 mV.
+       Not in the cells yet.
+     - assert_code0 and the hysteresis row at code 0 (pending).
+   * - 29
+     - Both planted circuit faults patch cells/bias.spice, so once the bias
+       tree is drawn neither patch reaches a run.
+     - serious
+     - The bias tree is not drawn yet. When it is, each fault in a drawn
+       block patches its layout script and rebuilds the GDS in its entry.
+     - The faults of the landing that draws the bias tree.
+   * - 30
+     - tap_code4 held the tap within 5% of 23.92 mV, a value set from the
+       gain at 50 mV, so taps set again from a new transfer would fail the
+       met row, and keeping the old tap would move code 4's assert.
+     - serious
+     - The tap bench's post script compares the tap with the height that
+       cells/ladder.py designs for the code from the same typical transfer,
+       as a relative error within the same plus and minus 5%.
+     - tap_code4 (-0.79% at tt, tap bench, signoff sim of 2026-12-25); the
+       string mirror fault still moves it by -25.6%.

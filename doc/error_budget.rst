@@ -108,6 +108,14 @@ recorded in the design note on the conveyor at speed and not taken. The
 spread of the gain over corners at 50 mV is the other large term; see the
 threshold row in the README's results.
 
+``make offset-groups`` splits one conveyor's offset by device group (20
+fixed-seed samples each, schematic, tt, 2026-12-25): the NMOS mirror gives
+2.54 mV, the input pairs 1.04 mV, the fold tops 0.70 mV and every other
+group under 0.15 mV, against 2.73 mV with all at once. A wide rppd under
+each mirror instance brings the mirror to 0.73 mV and the conveyor to
+1.29 mV in the same run, which is not in the cells yet (design note on the
+handover charge).
+
 Where a line misses
 -------------------
 

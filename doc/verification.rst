@@ -32,9 +32,11 @@ Testbenches
        points
      - max_err_mv, offset_mv
    * - rect
-     - a sine of peak ``apk`` (100 mV unless set) at ``fin``, 300 ns, the
-       last 200 ns measured
-     - mean_ratio, handover_ns, delay_ns
+     - a sine of peak ``apk`` (100 mV unless set) at ``fin``, 80 ns to settle
+       and then whole periods over the last 120 ns, or the last two periods
+       below 16.7 MHz, where the run grows to hold them
+     - mean_ratio, peak_ratio (highest x - vref over the input's own peak),
+       handover_ns, delay_ns
    * - thresh
      - 50 MHz at the code's amplitude, ramped at one nominal amplitude a
        microsecond, through 0.75 of nominal at 0.3 us and up to 1.5,
@@ -68,7 +70,8 @@ Testbenches
    * - tap
      - the bias tree and string alone at ``code`` (4 for its row), as an
        operating point
-     - tap_mv
+     - tap_mv, tap_err_pct (against the height that cells/ladder.py designs
+       for the code), designed_mv
    * - model
      - a command (``python3 -m ocadet.model bench``) that runs its own block
        decks and the loaded core at 100 mV peak, 50 MHz (doc/model.rst)
@@ -88,7 +91,16 @@ Testbenches
 
 The two offset benches carry no rows. ``make sigma`` runs each of them over
 20 fixed-seed mismatch samples at typical, and the error budget records the
-result.
+result. ``make offset-groups`` runs offset_rect the same way once for each
+device group of the conveyor, with the kit's mismatch switched off
+(``mm_ok=0``) on every other MOS and rppd, and prints each group's sigma
+(ocadet/offset_groups.py, tests/test_offset_groups.py).
+
+``make bandwidth`` runs the rect bench at 20, 50 and 100 mV from 5 to
+100 MHz at typical on the extracted core, draws doc/bandwidth.png and fits
+the handover ratio r = 2 (1 - mean) of the architecture's charge model
+through the origin over the points whose mean is at least 0.5
+(``fit_handover_slope`` in ocadet/measure.py). Neither target runs in CI.
 
 Ramp figures
 ------------
@@ -183,8 +195,12 @@ tests/faults/string_mirror_ratio.patch leaves the string branch of the bias
 tree with three mirror units and cascodes instead of four, so ib_str falls to
 about 3.75 uA and every tap a quarter. It is aimed at tap_code4, whose bench
 is one operating point. On a patched copy (signoff sim, 2026-12-25) the tap
-at code 4 gave 17.80, 17.77 and 17.83 mV at tt, ss_cold and ff_hot against
-22.72 to 25.12 mV (23.73, 23.70 and 23.78 mV clean), and the model bench at
+at code 4 gave 17.80, 17.77 and 17.83 mV at tt, ss_cold and ff_hot, 25.6%
+below the 23.92 mV that cells/ladder.py designs, against the row's band of
+plus and minus 5% (23.73, 23.70 and 23.78 mV clean, -0.8%). The row held the
+tap within 22.72 to 25.12 mV until the run recorded below, and compares it
+with the designed height since then, so that it still holds after the taps
+are set again. The model bench at
 tt put the code-4 assert at 40.0 mV against 47.9 mV clean (and code 7 at 130.9
 against 166.2 mV), with the taps read a quarter low.
 

@@ -1,7 +1,7 @@
 """One conveyor's offset with mismatch on one device group at a time (make offset-groups).
 
 Each group runs the offset_rect bench with 20 fixed-seed samples on a copy of the project whose
-cells carry the kit's mm_ok=0 on every MOS outside the group, so the group's share of the
+cells carry the kit's mm_ok=0 on every MOS and rppd outside the group, so the group's share of the
 offset is its sigma alone. Schematic only: the drawn core carries the same devices.
 """
 
@@ -20,19 +20,20 @@ GROUPS = {
     "fold tops": r"XMP[AB][A-D]|XMPV",
     "cascodes": r"XMC[AB]?[A-D]|XMV[12]",
     "X stage and keep-alive": r"XMX[A-D]|XMK.*",
+    "resistors": r"XR.*",
     "all": r".*",
 }
-MOS = re.compile(r"^(X\S+)\s.*\bsg13_hv_[np]mos\b")
+MATCHED = re.compile(r"^(X\S+)\s.*\b(sg13_hv_[np]mos|rppd)\b")
 FIGURE = re.compile(r"^offset_([ab])_mv = (\S+)$", re.MULTILINE)
 COPIED = ["cells", "benches", "signoff", "ocadet"]
 SAMPLES = 20
 
 
 def silence(text, keep, conveyor):
-    """The netlist with mm_ok=0 on every MOS that is not a conveyor device matching `keep`."""
+    """The netlist with mm_ok=0 on every MOS and rppd that is not a conveyor device matching `keep`."""
     lines = []
     for line in text.splitlines():
-        match = MOS.match(line)
+        match = MATCHED.match(line)
         if match and not (conveyor and re.fullmatch(keep, match.group(1))):
             body, bar, comment = line.partition("$")
             line = body.rstrip() + " mm_ok=0" + (" " + bar + comment if bar else "")

@@ -15,17 +15,19 @@ def test_silence_keeps_only_the_group_matched():
     assert "mm_ok" not in lines[1] and lines[1].endswith("$ pair")
     assert lines[2].endswith("pd=76u mm_ok=0")
     assert lines[3].endswith("pd=25u mm_ok=0 $ mirror")
-    assert "mm_ok" not in lines[4]
+    assert lines[4].endswith("b=0 mm_ok=0 $ zero")
+    kept = offset_groups.silence(NETLIST, offset_groups.GROUPS["resistors"], conveyor=True).splitlines()
+    assert "mm_ok" not in kept[4] and kept[1].endswith("mm_ok=0 $ pair")
 
 
-def test_silence_outside_the_conveyor_matches_every_mos():
+def test_silence_outside_the_conveyor_matches_every_device():
     text = offset_groups.silence(NETLIST, offset_groups.GROUPS["all"], conveyor=False)
-    assert text.count("mm_ok=0") == 3
+    assert text.count("mm_ok=0") == 4
 
 
 def test_groups_do_not_overlap_on_the_conveyor():
     names = ["XM1A", "XM4D", "XMT1A", "XMB", "XMNAA", "XMNBD", "XMPAA", "XMPBD", "XMPV",
-             "XMCBA", "XMV1", "XMV2", "XMXA", "XMKR", "XMKS", "XMKC"]
+             "XMCBA", "XMV1", "XMV2", "XMXA", "XMKR", "XMKS", "XMKC", "XRZ"]
     for name in names:
         owners = [group for group, keep in offset_groups.GROUPS.items()
                   if group != "all" and offset_groups.re.fullmatch(keep, name)]

@@ -84,16 +84,21 @@ met stand in `signoff/pending` with their reason.
 | logic_bench and logic_reset, failures and unknown outputs of losctl in Icarus (rtl bench) | 0 each | 0 and 0, at no corner | met |
 | flow_slack_slow, flow_slack_fast, flow_violations, routed losctl (flow bench) | at least 0 ns; at least 0 ns; 0 | 0.321 ns, 0.137 ns, 0 | met |
 | model_agreement, model's mean against transistors at 100 mV, 50 MHz | at most 5% | 2.03, 1.43, 1.58 % (model bench; model from block runs, transistors extracted) | met |
-| tap_code4, tap above vref at code 4 | 22.72 to 25.12 mV | 23.73, 23.70, 23.78 mV (tap bench, schematic) | met |
+| tap_code4, tap at code 4 against the height that cells/ladder.py designs (23.92 mV) | within 5% | -0.79, -0.91, -0.57 % (23.73, 23.70, 23.78 mV; tap bench, schematic) | met |
+| rectifier_20mv, mean ratio at 20 mV, 50 MHz, extracted core | at least 0.8 | 0.074, -0.012, 0.176 (rect bench, signoff sim of 2026-12-25) | not met |
+| rectifier_peak_100mv, highest x - vref over the input's peak at 100 mV, 50 MHz, extracted core | at most 1.15 | 1.477, 1.481, 1.482 (same run) | not met |
 
 Stretch rows and aims, printed and not gating: the model's transfer deviates
 from 2A/pi by up to 26.4, 60 (no output) and 17.0 dB over 10 to 200 mV
 (model_transfer, limit 1 dB; doc/model.rst); rectifier_100m gives 0.551,
 0.390 and 0.806; the handover reads the bench's 5 ns ceiling at every
-corner; the mean at 20 mV peak is 0.074 and at 50 mV 0.873 of 2A/pi (tt).
+corner; the mean at 50 mV peak is 0.873 of 2A/pi (tt).
 Below about 30 mV peak the rectifier does not rectify at 50 MHz, which is
 why codes 0 and 1 miss; the design note doc/notes/conveyor-at-speed.md gives
-the pole list, the handover analysis and the attempts.
+the pole list and the second design point's attempts, and
+doc/notes/handover-charge.md the handover charge, the fit of `make
+bandwidth` (doc/bandwidth.png), each device group's share of the offset and
+the attempts on the third design point, none of which is taken yet.
 
 The four planted faults were caught in the CI run at 51a036b:
 tests/faults/sink_switch_en.patch (the sink's power-down switch driven by
@@ -128,6 +133,11 @@ draws doc/transfer.png and doc/codes.png from them (doc/model.rst).
 `make layout` draws the rectifier core's GDS into build/gds/ from
 layout/rectifier.py, and `make layout-picture` draws doc/rectifier_layout.png
 from it (design note doc/notes/rectifier-layout.md).
+
+`make bandwidth` runs the rect bench at 20, 50 and 100 mV from 5 to 100 MHz
+at typical on the extracted core, draws doc/bandwidth.png and prints the
+handover ratio r fitted at each amplitude. `make offset-groups` prints one
+conveyor's offset sigma with mismatch on one device group at a time.
 
 `make datasheet-plots` runs the dc and wake benches at tt and draws
 doc/dc_transfer.png and doc/wakeup.png for the datasheet.

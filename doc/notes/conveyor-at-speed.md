@@ -119,6 +119,11 @@ rows, so it was not tried once the core was drawn.
 
 ## What stays open
 
+The design note on the handover charge takes this further: it fits the charge model to a
+bandwidth sweep, splits the offset by device group and records the attempts on the third
+design point.
+
+
 The handover is far above 0.6 ns, and the rectifier does not rectify below about 30 mV peak at
 50 MHz, so the taps of codes 0 and 1 sit on the no-input floor. The offset of one conveyor grew from 1.46 to 2.72 mV sigma with the shorter mirror.
 A conveyor that meets the design point needs either much more transconductance per unit of

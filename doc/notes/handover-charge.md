@@ -1,0 +1,149 @@
+# Handover charge: the conveyor at small signals
+
+At 50 MHz the landed conveyor rectifies 100 mV well and 20 mV not at all. This note works out
+why from the operating point, fits the charge model of the architecture (Handover charge) to a
+sweep, lists where one conveyor's offset comes from, and records the candidates and the
+attempts on the third design point.
+
+## The landed conveyor at a handover
+
+Operating point of the loaded core (benches/core.inc, schematic, tt), from a hand deck of `op`
+runs at vd = +100 mV and +20 mV (build/op/op.sp, outside the project). Conveyor A holds x and B
+is the loser. Figures are per conveyor, summed over the four instances of each group.
+
+| Figure | vd = +100 mV | vd = +20 mV |
+|---|---|---|
+| x - vref | 100.3 mV | 20.2 mV |
+| winner's gate gxa | 2.442 V | 2.445 V |
+| loser's gate gxb | 2.523 V | 2.519 V |
+| gate swing dV_h between the two | 81 mV | 74 mV |
+| winner's X stage | 414 uA | 405 uA |
+| loser's X stage (its keep-alive share) | 213 uA (0.34) | 221 uA (0.35) |
+| pair 1, gm of one side (the handover's drive, gm1) | 0.54 and 0.83 mS | 0.67 and 0.73 mS |
+
+Both gates must move by dV_h at every zero crossing. While both X stages conduct, their sum is
+held by the sink, so x stays near vref and pair 2 sees almost nothing, and the charge comes from
+pair 1 alone, at gm1 |vd|. The charge on one gate:
+
+| Part of C_g | Capacitance | Charge at 81 mV |
+|---|---|---|
+| X-stage gates, 4 x 50u/0.5u (Cgg) | 289 fF | 23 fC |
+| replica gate (Cgg) and clamp source | 40 fF + 13 fF | 4 fC |
+| top and cascode drains, X-stage Cgd | about 25 fF | 2 fC |
+| wiring, extracted gx (52 fF) and its route to the bias switch (15 fF) | 67 fF | 5 fC |
+| Miller pair, 0.8 pF cmim behind 2.4 kohm | 800 fF | 65 fC |
+| total | about 1.23 pF | about 100 fC |
+
+With gm1 = 0.70 mS at balance, r = Q_h omega / (gm1 A) is 2.2 at 20 mV and 50 MHz, and 0.9 at
+50 mV. The Miller pair holds two thirds of the charge, the gate swing sets the rest.
+
+## The sweep and the fitted r
+
+`make bandwidth` runs the rect bench at 20, 50 and 100 mV from 5 to 100 MHz (tt, extracted core)
+and fits r = 2 (1 - mean) through the origin over the points above the cliff (mean at least 0.5).
+On the landed design (run of 2026-12-25, build/bandwidth_landed):
+
+| Peak | 5 MHz | 10 | 20 | 30 | 50 | 70 | 100 | r at 50 MHz (fit) |
+|---|---|---|---|---|---|---|---|---|
+| 20 mV | 1.010 | 0.957 | 0.853 | 0.771 | 0.074 | 0.074 | 0.074 | 0.72 |
+| 50 mV | 1.006 | 0.988 | 0.959 | 0.934 | 0.873 | 0.370 | 0.030 | 0.24 |
+| 100 mV | 1.005 | 0.998 | 0.990 | 0.989 | 0.984 | 0.961 | 0.551 | 0.26 |
+
+The bench starts from held levels of x and the gates (benches/start.inc) and averages the last
+120 ns, or the last two periods below 16.7 MHz, so its low-frequency figures sit above the
+architecture's sweep of the schematic macro after a 1 us settle. The fit at 20 mV gives 0.72 at
+50 MHz against 2.2 by hand, and r grows faster than in proportion to frequency near the cliff
+(0.09, 0.29 and 0.46 at 10, 20 and 30 MHz), so the fit through the origin reads low there. At
+50 mV the fit (0.24) matches the measured point (0.25), and r at 20 mV is 3.0 times r at 50 mV
+against 2.5 from 1/A. The cliff at 20 mV lies between 30 and 50 MHz, at r between 0.5 and
+about 1.
+
+## Where one conveyor's offset comes from
+
+`make offset-groups` runs the offset bench (20 fixed-seed samples, both conveyors, schematic,
+tt) with the kit's mismatch switched off (mm_ok=0) on every device outside one group.
+
+| Group | Landed conveyor | With the mirror degenerated |
+|---|---|---|
+| input pairs | 1.04 mV | 1.06 mV |
+| NMOS mirror | 2.54 mV | 0.73 mV |
+| fold tops | 0.70 mV | 0.65 mV |
+| tails | 0.07 mV | 0.07 mV |
+| cascodes and their bias | 0.14 mV | 0.07 mV |
+| X stage and keep-alive | 0.01 mV | 0.01 mV |
+| rppd (nulling and degeneration resistors) | not run | 0.26 mV |
+| all at once | 2.73 mV | 1.29 mV |
+
+The mirror carries the pair and top currents, 400 uA a side, at a gm/Id of 3.7 /V, so its
+threshold mismatch appears at the input multiplied by gm_mirror / gm1, about 2. Making it larger
+would put its gate capacitance back on folda, inside the loop. A source resistor of about
+5.2 kohm under each 100 uA instance (gm R near 1.9) divides the threshold term by about 3, and
+the gate capacitance is bootstrapped by the same factor as the node impedance rises, so the
+folda pole hardly moves. The resistor must be wide, because the kit's rppd has an absolute width
+error of 0.01 um: at w = 1 um the resistors alone gave about 1.1 mV, at w = 4 um (l = 80 um)
+0.26 mV. The cascode bias vcn rises by the same IR drop through ten such resistors at a tenth of
+the current, so that foldb keeps the diode's own drain voltage (without it the systematic
+offset was -5.9 mV, with it -1.6 mV).
+
+## Attempts on the third design point
+
+The design point (architecture, Handover charge) asks for r at most 0.3 at the slow-hot
+crossing, x - vref within 15% of the input's peak at 100 mV, one conveyor's offset sigma at
+most 1.5 mV, a keep-alive share set by device ratios, and at most 2.5 mA. Each attempt below was
+a copy of the project outside it, run with `signoff sim signoff/ocadet.toml ... --schematic`
+(rect at 50 MHz, pm at +-20 and +-100 mV, offset_rect with 20 fixed samples, idd, dc and ipd)
+on 2026-12-25. The charge each predicts is written before its first rect run. Every figure
+is from the schematic, so the rect means run below the extracted core's (the landed core gives
+0.026 at 20 mV and 0.90 at 100 mV on the schematic against 0.074 and 0.984 extracted).
+
+| # | Change | Predicted | Mean at 20 / 50 / 100 mV (tt) | Peak at 100 mV | Phase margin +-20 / +-100 mV (tt) | Share tt / ss_cold / ff_hot | Offset sigma | idd |
+|---|---|---|---|---|---|---|---|---|
+| 1 | keep-alive reference from a copy of the sink's stack (1/25), replica 1/10 of the X stage with its drain held at x by a cascode, a weak gk limiter; Miller pair kept | Q_h 40 fC, r 0.7 to 0.95 | 0.92 / 1.06 / 1.105 | 1.25 | 56.7 / 65.6 deg | 0.436 / 0.450 / 0.433 | 2.0 and 2.8 mV | 2.455 mA |
+| 2 | compensation off the gate: 1.6 pF from x into foldb behind 1 kohm; share by a 3/70 copy of the sink; clamp in its own well on gx; gk limiter gated by x | Q_h 11 to 16 fC, r 0.25 to 0.4 | 1.35 / 1.14 / 1.09 | 1.41 | 59.0 / 81.8 deg | 0.452 / 0.454 / 0.441 | 2.9 mV | 2.443 mA |
+| 3 | share by a 0.43/5 copy of the sink against a 1/5 replica, clamp in its own well, gk limiter biased from the tops' gate, Rz 3.1 kohm, sink 600 uA | Q_h 40 fC, r 0.95 | 0.84 / 1.01 / 1.07 | 1.12 | 59.6 / 64.7 deg | 0.440 / 0.433 / 0.445 | 2.9 mV | 2.477 mA |
+| 3b | attempt 3 with the mirror degenerated (as in the offset table) | | 0.64 / - / 1.009 | 1.15 | 56.7 / 63.1 deg | | 1.29 mV | |
+| 4 | attempt 3b with a current-mode keep-alive: the replica's deficit against 0.47/5 of the sink meets a diode and is mirrored with a gain of 20 (or 5) into gx | Q_h 35 fC, r 0.8 | gain 20: oscillates at 330 MHz; gain 5: 1.13 / - / 0.97 | 3.1; 1.21 | not run | gain 5: 0.25 at 100 mV | not run | not run |
+
+Every attempt with the share set by ratio finishes the handover at 20 mV and keeps the share
+within 0.43 to 0.45 at all three corners, so finding 23 is fixed by the reference alone: a
+copy of the sink's own stack held the share to 0.437 to 0.454 with or without the replica's
+drain held at x. The DC error stays near 0.5 mV and the power-down current under 50 nA.
+
+None follows |vd|. In each run x lags |vd| by 2 to 4 ns after a crossing and then overshoots,
+so the means above are partly an overshoot's area returning a lag's (peaks of 1.29 to 2.0 at
+20 mV). Attempt 3 at the other corners gave 0.67 at 20 mV and a peak of 1.32 at ss_cold, and a
+mean of 1.14 at 100 mV at ff_hot, which would break the locked rectifier row. Attempt 3b at
+the three corners gave 0.64, 0.50 and 0.93 at 20 mV and 1.009, 0.973 and 1.080 at 100 mV.
+
+## What limits the attempts
+
+The first stage no longer limits the handover once the share is near 0.45. The keep-alive's
+own comparison node gk does. It is a high-impedance node between the replica and the
+reference, and between winner and loser it must swing 0.6 to 2 V on a few microamperes of
+replica-minus-reference current, so the clamp catches the loser 1.5 to 2 ns late. Meanwhile
+the winner's gate winds up, and x overshoots once the clamp acts. A limiter on gk cut the swing
+to 0.6 to 1.1 V but did not remove it, because its level comes from a fixed bias while the
+clamp's turn-on follows gx.
+
+A proportional current-mode keep-alive (attempt 4) cannot replace the integrating node. With a
+current gain N the loser settles at a deficit of I_up / N, where I_up is the fold imbalance that
+the clamp must sink (136 uA at 100 mV, 28 uA at 20 mV, op of attempt 3). The share therefore
+falls by Delta I_up k_r / (N I_sink) between 20 and 100 mV (k_r the replica ratio), while the
+local loop gain is about gm_r N Z_gx, and above 64 MHz Z_gx is mostly Rz into a held x. In the
+product N and k_r cancel:
+
+    share drop x loop gain = Delta I_up gm_X Rz / I_sink = 108 uA x 2 mS x 3.1 kohm / 603 uA = 1.1
+
+A share drop under 0.03 needs a local gain near 40 at 100 MHz with two mirror poles in the
+loop, which oscillates (gain 20 rang at 330 MHz; gain 5 was stable with a share of 0.25).
+
+The charge is still too large as well. The gates of winner and loser sit 29 mV apart at
+100 mV with a share of 0.44 (op of attempt 3), so with the Miller pair kept Q_h is about 35 fC
+and r about 0.8 at 20 mV even with an instant catch. Reaching r = 0.3 needs the compensation
+off the gate as in attempt 2, and attempt 2's margin at +-20 mV (59 deg) sits at the edge.
+
+The next attempt should keep the ratio reference and the degenerated mirror, and bound gk
+between levels that follow gx (a limiter whose level is gx less one PMOS threshold, taken
+through a small follower from gx), so that gk never swings more than about 200 mV, with the
+compensation into foldb of attempt 2. Its figures must be read from the waveform, at all three
+corners, before any mean is trusted.
