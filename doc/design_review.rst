@@ -316,10 +316,12 @@ them stand in signoff/pending.
      - serious
      - Not fixed yet. The charge (about 100 fC a gate, 65 fC of it in the
        Miller pair) and pair 1's gm (0.70 mS) are listed in the design note,
-       and four conveyors on the third design point were run on the
+       and seven conveyors on the third design point were run on the
        schematic. Setting the keep-alive share near 0.45 by ratio finishes
-       the handover at 20 mV (0.84 to 0.92 at tt), but with a lag and an
-       overshoot behind the mean.
+       the handover at 20 mV, and with the winner's gk limited to a level
+       that follows the clamp (attempt 5a) the mean at 20 mV is 0.80, 0.81
+       and 0.86 at the three corners, but the overshoot at 100 mV then
+       lifts the ff_hot mean to 1.129.
      - rectifier_20mv at every corner (0.074, -0.012, 0.176, extracted;
        pending) and ``make bandwidth`` (doc/bandwidth.png, fitted r 0.72 at
        20 mV, 50 MHz).
@@ -331,7 +333,7 @@ them stand in signoff/pending.
      - Not fixed yet. The rect bench prints peak_ratio, the highest x - vref
        over the input's peak, with tests of a clean sine (1.0), a 48%
        overshoot (1.48) and a swapped sign (fails). The attempts gave 1.12
-       to 1.41 at tt.
+       to 1.41 at tt, attempt 5a 1.18 to 1.21 at the three corners.
      - rectifier_peak_100mv at every corner (1.477, 1.481, 1.482,
        extracted; pending).
    * - 23

@@ -92,7 +92,8 @@ crossing, x - vref within 15% of the input's peak at 100 mV, one conveyor's offs
 most 1.5 mV, a keep-alive share set by device ratios, and at most 2.5 mA. Each attempt below was
 a copy of the project outside it, run with `signoff sim signoff/ocadet.toml ... --schematic`
 (rect at 50 MHz, pm at +-20 and +-100 mV, offset_rect with 20 fixed samples, idd, dc and ipd)
-on 2026-12-25. The charge each predicts is written before its first rect run. Every figure
+on 2026-12-25. The charge each predicts was written before its first rect run, except in attempts 3, 5a and 5b,
+where it was worked out from the operating point afterwards. Every figure
 is from the schematic, so the rect means run below the extracted core's (the landed core gives
 0.026 at 20 mV and 0.90 at 100 mV on the schematic against 0.074 and 0.984 extracted).
 
@@ -103,6 +104,8 @@ is from the schematic, so the rect means run below the extracted core's (the lan
 | 3 | share by a 0.43/5 copy of the sink against a 1/5 replica, clamp in its own well, gk limiter biased from the tops' gate, Rz 3.1 kohm, sink 600 uA | Q_h 40 fC, r 0.95 | 0.84 / 1.01 / 1.07 | 1.12 | 59.6 / 64.7 deg | 0.440 / 0.433 / 0.445 | 2.9 mV | 2.477 mA |
 | 3b | attempt 3 with the mirror degenerated (as in the offset table) | | 0.64 / - / 1.009 | 1.15 | 56.7 / 63.1 deg | | 1.29 mV | |
 | 4 | attempt 3b with a current-mode keep-alive: the replica's deficit against 0.47/5 of the sink meets a diode and is mirrored with a gain of 20 (or 5) into gx | Q_h 35 fC, r 0.8 | gain 20: oscillates at 330 MHz; gain 5: 1.13 / - / 0.97 | 3.1; 1.21 | not run | gain 5: 0.25 at 100 mV | not run | not run |
+| 5a | attempt 3b with the winner's gk limited to a level from a 2 uA stack of replicas under vdd (the X stage at the loser's share, the clamp at its turn-on, the limiter), so that the rest level follows the gx at which a handover starts; Rz 3.6 kohm | Q_h 37 fC, r 0.88 (worked out after the first run) | 0.80 / 1.03 / 1.10 | 1.19 | 59.7 / 60.8 deg | 0.440 / 0.433 / 0.445 | 1.0 and 1.07 mV | 2.481 mA |
+| 5b | attempt 5a's aim with the compensation of attempt 2 (1.6 pF from x into foldb behind 2 kohm), a 40u clamp, and the limiter's level from four PMOS diodes under vdd held by 0.3 pF | Q_h 13 fC, r 0.31 (worked out after the first run) | 0.71 / 0.81 / 0.84 | 1.16 | 65.2 / 68.4 deg | 0.442 / 0.436 / 0.447 | 1.08 and 1.40 mV | 2.474 mA |
 
 Every attempt with the share set by ratio finishes the handover at 20 mV and keeps the share
 within 0.43 to 0.45 at all three corners, so finding 23 is fixed by the reference alone: a
@@ -114,6 +117,20 @@ so the means above are partly an overshoot's area returning a lag's (peaks of 1.
 20 mV). Attempt 3 at the other corners gave 0.67 at 20 mV and a peak of 1.32 at ss_cold, and a
 mean of 1.14 at 100 mV at ff_hot, which would break the locked rectifier row. Attempt 3b at
 the three corners gave 0.64, 0.50 and 0.93 at 20 mV and 1.009, 0.973 and 1.080 at 100 mV.
+
+Attempt 5a is the first to meet the 20 mV aim at every corner: 0.80, 0.81 and 0.86 at tt,
+ss_cold and ff_hot, with x following |vd| 2 to 3 ns late and no overshoot at 20 mV (peak 0.99,
+0.90 and 1.05). At 100 mV it still fails. x falls slowly after each peak, reaches only about
+27 mV at the crossing and then overshoots to 1.18 to 1.21 of the peak, and the mean at ff_hot
+is 1.129, above the locked row's 1.1. The margin at ff_hot is 55.2 and 57.5 deg. Its winner's
+gk still rises about 0.4 V at the input's peak, because the limiter (a PMOS from source to gate)
+is not stiff against the transient excess, and the loser's end of the swing is the clamp's
+overdrive at the fold imbalance (about 140 uA at 100 mV), which only a wider clamp reduces.
+Attempt 5b keeps the margin with the compensation in foldb (55.6 to 86.5 deg over the corners)
+but its limiter level, referred to vdd through PMOS diodes, sits 0.12 to 0.25 V below the
+clamp's turn-on, and that was too far at tt and ss_cold (0.71 and 0.57 at 20 mV). An earlier
+trial of it with the level from an NMOS follower of gx gave 0.85 at 20 mV at tt but turned
+the winner's clamp on at ff_hot (46 uA), where x then sat 76 mV above vref.
 
 ## What limits the attempts
 
@@ -142,8 +159,13 @@ The charge is still too large as well. The gates of winner and loser sit 29 mV a
 and r about 0.8 at 20 mV even with an instant catch. Reaching r = 0.3 needs the compensation
 off the gate as in attempt 2, and attempt 2's margin at +-20 mV (59 deg) sits at the edge.
 
-The next attempt should keep the ratio reference and the degenerated mirror, and bound gk
-between levels that follow gx (a limiter whose level is gx less one PMOS threshold, taken
-through a small follower from gx), so that gk never swings more than about 200 mV, with the
-compensation into foldb of attempt 2. Its figures must be read from the waveform, at all three
-corners, before any mean is trusted.
+Attempt 5a is the base for the next one. It keeps the ratio reference, the degenerated mirror
+and the replica-stack limiter, and what is left is the winner's overshoot at 100 mV, which
+lifts the ff_hot mean past the locked row. Two levers remain untried: a limiter with gain in
+front of it, so that the winner's gk cannot rise at the input's peak, and the compensation
+into foldb of attempt 5b, whose charge (13 fC) is a third of 5a's, with 5a's stack setting the
+limiter's level in place of 5b's diodes. The clamp's own overdrive at the fold imbalance sets
+0.3 V of gk swing at 100 mV even at 40u, so a clamp near 80 to 100u would be needed for the
+200 mV aim. Any candidate's figures must be read from the waveform, at all three corners,
+before a mean is trusted, and the chosen conveyor then needs its layout, the share rows on the
+extracted core and the taps set again from its transfer.
