@@ -361,21 +361,6 @@ Rectifier
      - 1.482
      - extracted
      - not met
-   * - shares_sum: the two conveyors' keep-alive shares of the sink added,
-       worst of 20 mismatch samples
-     - at most 0.95
-     - 0.836
-     - 0.791
-     - 0.857
-     - extracted
-     - met
-   * - keepalive_share (aim): the smaller keep-alive share
-     - 0.40 to 0.47
-     - 0.382
-     - 0.356
-     - 0.396
-     - extracted
-     - not met
    * - rectifier_gain_50mv (aim): as rectifier_50m at 50 mV peak
      - at least 0.8
      - 0.873

@@ -346,10 +346,9 @@ them stand in signoff/pending.
        the sink's own stack as the reference held the share to 0.43 to 0.45
        at tt, ss_cold and ff_hot in every attempt, with or without the
        replica's drain held at x.
-     - The share bench reads each X stage's current through its own supply
-       pin: keepalive_share printed at every corner (0.382, 0.356, 0.396
-       with the landed reference, against the aim of 0.40 to 0.47) and
-       shares_sum over 20 samples at every corner (worst 0.857, limit 0.95).
+     - The design note's attempts (operating points at plus and minus
+       100 mV). The printed share and the sampled row on the sum of the
+       two shares come with the conveyor that carries the new reference.
    * - 24
      - One conveyor's offset sigma is 2.79 mV against a budget of 1.4 mV,
        which puts the no-input floor at 10.1 mV and leaves code 4 with 0.4

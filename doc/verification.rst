@@ -67,15 +67,6 @@ Testbenches
      - code 0 with no input; avg starts 16 mV above vref with the flag set
        and decays to its level at rest, 450 ns
      - margin_mv, trip_mv, rest_mv
-   * - share
-     - the loaded rectifier core swept from vd = -100 to +100 mV in 5 mV
-       steps as operating points; each X stage's supply comes through its
-       own 0 V source (the core's pins vxa and vxb, which the macro joins to
-       vdd)
-     - share_a and share_b (each conveyor's X-stage current over the sink's
-       while it loses), share_min, share_max, shares_sum, sink_ua; a sweep
-       whose two ends disagree on the sink by more than 2% fails, because
-       one of them is not a steady state
    * - tap
      - the bias tree and string alone at ``code`` (4 for its row), as an
        operating point

@@ -87,15 +87,12 @@ met stand in `signoff/pending` with their reason.
 | tap_code4, tap at code 4 against the height that cells/ladder.py designs (23.92 mV) | within 5% | -0.79, -0.91, -0.57 % (23.73, 23.70, 23.78 mV; tap bench, schematic) | met |
 | rectifier_20mv, mean ratio at 20 mV, 50 MHz, extracted core | at least 0.8 | 0.074, -0.012, 0.176 (rect bench, signoff sim of 2026-12-25) | not met |
 | rectifier_peak_100mv, highest x - vref over the input's peak at 100 mV, 50 MHz, extracted core | at most 1.15 | 1.477, 1.481, 1.482 (same run) | not met |
-| shares_sum, the two keep-alive shares of the sink added, with mismatch, extracted core | at most 0.95 | worst 0.836, 0.791, 0.857 (share bench, signoff sim of 2026-12-25) | met |
 
 Stretch rows and aims, printed and not gating: the model's transfer deviates
 from 2A/pi by up to 26.4, 60 (no output) and 17.0 dB over 10 to 200 mV
 (model_transfer, limit 1 dB; doc/model.rst); rectifier_100m gives 0.551,
 0.390 and 0.806; the handover reads the bench's 5 ns ceiling at every
-corner; the mean at 50 mV peak is 0.873 of 2A/pi (tt); the loser's
-keep-alive share (keepalive_share, aim 0.40 to 0.47) is 0.382, 0.356 and
-0.396 (share bench, signoff sim of 2026-12-25).
+corner; the mean at 50 mV peak is 0.873 of 2A/pi (tt).
 Below about 30 mV peak the rectifier does not rectify at 50 MHz, which is
 why codes 0 and 1 miss; the design note doc/notes/conveyor-at-speed.md gives
 the pole list and the second design point's attempts, and

@@ -23,7 +23,7 @@ Every row has its own Metal2 tracks: the source and drain nets in a channel unde
 
 The loop's fast nodes (gx, gk, comp, folda, foldb) get 0.2 um tracks with 0.8 um clear on either side, and 0.3 um spines 1.6 um apart, placed nearest the rings together with x. A capacitor's bottom plate (x) is led out below it and its top plate (comp) above it, each to an M4 jog back to its spine.
 
-The shared nets are joined by Metal4 straps, where they are labelled. The supplies run under the core, with the two X stages' own supplies (vxa, vxb) beside them, the inputs inp, inn and vref over it next to the pairs' gate tracks, and x crosses the sink at the level of the X stage's drains. The other ports are labelled at the foot of their spines. The sense pins xsa and xsb stay ports of their own, because the top level joins them to x.
+The shared nets are joined by Metal4 straps, where they are labelled. The supplies run under the core, the inputs inp, inn and vref over it next to the pairs' gate tracks, and x crosses the sink at the level of the X stage's drains. The other ports are labelled at the foot of their spines. The sense pins xsa and xsb stay ports of their own, because the top level joins them to x.
 
 ## Changing the design
 
@@ -31,13 +31,13 @@ The device tables near the top of the script mirror the schematics, one line a g
 
 ## Results
 
-From `signoff run signoff/rectifier.toml --only drc,lvs,pex` on the extracted layout (run of 2026-12-25, 21 s), and `make rules` on the same GDS. The area and the port count are those of the layout with the X stages' supplies on pins of their own (`signoff run signoff/rectifier.toml --only drc,lvs`, 2026-12-25); the other figures were measured before that change and are checked again by each CI run.
+From `signoff run signoff/rectifier.toml --only drc,lvs,pex` on the extracted layout (run of 2026-12-25, 21 s), and `make rules` on the same GDS:
 
 | Check | Result |
 |---|---|
-| area | 48,698 um2 (257.4 x 189.2 um) |
+| area | 46,916 um2 (253.2 x 185.3 um) |
 | DRC, kit KLayout decks on one thread | no violation |
-| LVS, Magic and netgen | devices and ports match (130 devices and 16 ports before the X stages got their own supply pins) |
+| LVS, Magic and netgen | 130 devices and 16 ports match |
 | wiring capacitance | 1,482 fF in all |
 | junctions in the extracted netlist (`signoff extract signoff/rectifier.toml rectifier`) | largest as or ad 6.4 um2, largest ps or pd 38.2 um, every transistor |
 | LU.b and wide-metal spacing (`make rules`, 3.0 min) | no violation, farthest N+ point 10.55 um from a tie (limit 20 um), smallest wide-metal margin 0.06 um |
