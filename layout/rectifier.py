@@ -22,7 +22,7 @@ XMCB   nmos   20    0.5  2       4      gx vcn foldb vss
 XMPV   pmos   7.5   2    1       1      vcn ib vdd vdd
 XMV1   nmos   1.5   1    1       1      vcn vcn vstack vss
 XMV2   nmos   1.5   1    1       1      vstack vstack vss vss
-XMX    pmos   50    0.5  4       4      x gx vx vdd
+XMX    pmos   50    0.5  4       4      x gx vdd vdd
 XMKR   pmos   22.5  0.5  2       1      gk gx vdd vdd
 XMKS   nmos   4.5   1    3       1      gk vstack vss vss
 XMKC   pmos   10    0.5  1       1      vss gk gx vdd
@@ -54,19 +54,19 @@ SINK_GROUPS = [
     ("ptap", "vss", ["chain XMSS", "chain XMDC XMDS | chain XMSC"]),
 ]
 
-DDCC_PORTS = "y1 y2 y3 x xs gx gk ib vx vdd vss"
+DDCC_PORTS = "y1 y2 y3 x xs gx gk ib vdd vss"
 SINK_PORTS = "x gsink ib_sink vss"
-CONVEYORS = [("XA", "inp inn vref x xsa gxa gka ib_a vxa vdd vss"),
-             ("XB", "inn inp vref x xsb gxb gkb ib_b vxb vdd vss")]
+CONVEYORS = [("XA", "inp inn vref x xsa gxa gka ib_a vdd vss"),
+             ("XB", "inn inp vref x xsb gxb gkb ib_b vdd vss")]
 # shared nets: supplies strapped below the core, inputs above it, x level with the X stage's drains
-BELOW = "vss vdd vxa vxb"
+BELOW = "vss vdd"
 ABOVE = "inp inn vref"
 LEVEL = "x"
 OUTPUT = "build/gds/rectifier.gds"
 
 # nets drawn wide, then the loop's fast nodes, which get narrow wires kept apart from their neighbours
 # and the spines nearest the rings; then pitches in um
-WIDE = {"vdd", "vss", "x", "sink", "vx"}
+WIDE = {"vdd", "vss", "x", "sink"}
 FAST = {"gx", "gk", "comp", "folda", "foldb"}
 NEAR_SPINES = ["gx", "comp", "x", "gk", "folda", "foldb"]
 DEVICE_GAP = 1.0
