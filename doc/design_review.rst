@@ -316,12 +316,12 @@ them stand in signoff/pending.
      - serious
      - Not fixed yet. The charge (about 100 fC a gate, 65 fC of it in the
        Miller pair) and pair 1's gm (0.70 mS) are listed in the design note,
-       and seven conveyors on the third design point were run on the
+       and nine conveyors on the third design point were run on the
        schematic. Setting the keep-alive share near 0.45 by ratio finishes
-       the handover at 20 mV, and with the winner's gk limited to a level
-       that follows the clamp (attempt 5a) the mean at 20 mV is 0.80, 0.81
-       and 0.86 at the three corners, but the overshoot at 100 mV then
-       lifts the ff_hot mean to 1.129.
+       the handover at 20 mV, and with the winner's gk held to a level that
+       follows the clamp (attempt 6) the mean at 20 mV is 0.815, 0.832 and
+       0.878 at the three corners with the 100 mV mean inside its row. It
+       is not drawn yet.
      - rectifier_20mv at every corner (0.074, -0.012, 0.176, extracted;
        pending) and ``make bandwidth`` (doc/bandwidth.png, fitted r 0.72 at
        20 mV, 50 MHz).
@@ -333,7 +333,8 @@ them stand in signoff/pending.
      - Not fixed yet. The rect bench prints peak_ratio, the highest x - vref
        over the input's peak, with tests of a clean sine (1.0), a 48%
        overshoot (1.48) and a swapped sign (fails). The attempts gave 1.12
-       to 1.41 at tt, attempt 5a 1.18 to 1.21 at the three corners.
+       to 1.41 at tt, attempt 6 1.148, 1.116 and 1.186 at the three
+       corners (schematic).
      - rectifier_peak_100mv at every corner (1.477, 1.481, 1.482,
        extracted; pending).
    * - 23
@@ -356,11 +357,15 @@ them stand in signoff/pending.
      - serious
      - ``make offset-groups`` shows that the NMOS mirror gives 2.54 of the
        2.73 mV. A wide rppd under each mirror instance, with vcn lifted by
-       the same drop, brings one conveyor to 1.29 mV on the schematic. Not
-       in the cells yet, because it comes with the new conveyor and its
-       layout.
+       the same drop, brings one conveyor to 1.29 mV on the schematic. Drawn on the
+       landed conveyor it gave 1.63 and 1.26 mV extracted, but the
+       rectifier row fell to 0.709 at ss_cold, so it waits for the faster
+       conveyor. A redraw of the samples showed that threshold_code4 holds
+       on the present draw only (3 of 20 ff_hot samples at 35.9 to
+       36.9 mV).
      - ``make offset-groups`` and ``make sigma``; threshold_code4 with its
-       samples (met, worst 62.1 and 38.1 mV in the CI run at 51a036b).
+       samples (met on the present draw, worst 62.1 and 38.1 mV); the
+       pending row redraw-threshold-code4.
    * - 25
      - The handover figure reads its 5 ns ceiling at every corner and
        amplitude, so it tells nothing of the distance to the aim.

@@ -92,8 +92,8 @@ crossing, x - vref within 15% of the input's peak at 100 mV, one conveyor's offs
 most 1.5 mV, a keep-alive share set by device ratios, and at most 2.5 mA. Each attempt below was
 a copy of the project outside it, run with `signoff sim signoff/ocadet.toml ... --schematic`
 (rect at 50 MHz, pm at +-20 and +-100 mV, offset_rect with 20 fixed samples, idd, dc and ipd)
-on 2026-12-25. The charge each predicts was written before its first rect run, except in attempts 3, 5a and 5b,
-where it was worked out from the operating point afterwards. Every figure
+on 2026-12-25. The charge each predicts was written before its first rect run, except in attempts 3, 5a, 5b
+and 7, where it was worked out afterwards. Every figure
 is from the schematic, so the rect means run below the extracted core's (the landed core gives
 0.026 at 20 mV and 0.90 at 100 mV on the schematic against 0.074 and 0.984 extracted).
 
@@ -106,6 +106,8 @@ is from the schematic, so the rect means run below the extracted core's (the lan
 | 4 | attempt 3b with a current-mode keep-alive: the replica's deficit against 0.47/5 of the sink meets a diode and is mirrored with a gain of 20 (or 5) into gx | Q_h 35 fC, r 0.8 | gain 20: oscillates at 330 MHz; gain 5: 1.13 / - / 0.97 | 3.1; 1.21 | not run | gain 5: 0.25 at 100 mV | not run | not run |
 | 5a | attempt 3b with the winner's gk limited to a level from a 2 uA stack of replicas under vdd (the X stage at the loser's share, the clamp at its turn-on, the limiter), so that the rest level follows the gx at which a handover starts; Rz 3.6 kohm | Q_h 37 fC, r 0.88 (worked out after the first run) | 0.80 / 1.03 / 1.10 | 1.19 | 59.7 / 60.8 deg | 0.440 / 0.433 / 0.445 | 1.0 and 1.07 mV | 2.481 mA |
 | 5b | attempt 5a's aim with the compensation of attempt 2 (1.6 pF from x into foldb behind 2 kohm), a 40u clamp, and the limiter's level from four PMOS diodes under vdd held by 0.3 pF | Q_h 13 fC, r 0.31 (worked out after the first run) | 0.71 / 0.81 / 0.84 | 1.16 | 65.2 / 68.4 deg | 0.442 / 0.436 / 0.447 | 1.08 and 1.40 mV | 2.474 mA |
+| 6 | attempt 5a with 0.5 pF of cmim holding the limiter's level kg, which the limiter's own gate had lifted by 0.3 V at each input peak | Q_h 37 fC, r 0.9 | 0.82 / 0.99 / 1.05 | 1.15 | 61.6 / 62.0 deg | 0.440 / 0.433 / 0.445 | 1.09 and 1.40 mV | 2.480 mA |
+| 7 | attempt 5a with 1.3 pF from x into foldb behind 1.7 kohm in place of the Miller pair, and 0.3 pF on kg | Q_h 11 fC, r 0.26 | 0.82 / 0.89 / 0.91 | 1.20 | 63.0 / 71.4 deg | 0.440 / 0.433 / 0.445 | 1.09 and 1.40 mV | 2.479 mA |
 
 Every attempt with the share set by ratio finishes the handover at 20 mV and keeps the share
 within 0.43 to 0.45 at all three corners, so finding 23 is fixed by the reference alone: a
@@ -131,6 +133,49 @@ but its limiter level, referred to vdd through PMOS diodes, sits 0.12 to 0.25 V 
 clamp's turn-on, and that was too far at tt and ss_cold (0.71 and 0.57 at 20 mV). An earlier
 trial of it with the level from an NMOS follower of gx gave 0.85 at 20 mV at tt but turned
 the winner's clamp on at ff_hot (46 uA), where x then sat 76 mV above vref.
+
+Attempt 6 is the best so far and meets every aim on the schematic but one. The mean at 20 mV is
+0.815, 0.832 and 0.878 and at 100 mV 1.048, 1.039 and 1.079 at tt, ss_cold and ff_hot, the peak
+at 100 mV 1.148, 1.116 and 1.186, the margin 61.6 / 62.0, 67.1 / 63.7 and 57.4 / 59.4 deg, the
+power-down current 125 nA at ff_hot and the wake 446 ns at tt. Only the peak at ff_hot misses.
+Every further trial on it (a larger reference, a share of 0.46, Rz from 3.0 to 5 kohm, a lower
+kg, a cascoded replica) traded mean against peak along one line, with their sum near 2.27 at
+ff_hot, so the overshoot left is the fight itself: the new loser's gk must fall about 0.45 V to
+sink the fold's 130 to 150 uA on a few microamperes of replica deficit, the new winner takes x
+2.3 ns after the crossing, and it is released with 47 to 70 mV of error. A two-pole model of
+the measured loop tracking |vd| peaks at 1.06 at most, so the linear loop is not the cause.
+Attempt 7 showed why x falls too slowly after each peak with the compensation in foldb: only
+(1 - 2k) I_sink, about 72 uA, is free to discharge x and both Cc, and the loser's own Cc path
+turns its X stage on harder as x falls (225 to 290 uA), leaving about 20 uA. Its mean at
+100 mV at ss_cold was 0.892, below the locked row.
+
+## The mirror degeneration on the drawn core
+
+The degenerated mirror was tried alone on the landed conveyor, drawn and extracted (2026-12-25,
+`signoff run` of both configurations, not landed). Each side's four mirror devices shared one
+source over a mesh of sixteen 4u x 20u rppd (1.3 kohm a side), and vcn was lifted by sixteen
+1u x 20u pieces, the count at which the dc bench's offset returned to the plain mirror's (0.28
+against 0.33 mV, schematic; ten gave -1.69 mV, fourteen -0.37 mV). On the schematic one
+conveyor's sigma was 1.07 and 1.11 mV and the margin 65.1 / 60.0 deg; extracted, the offset
+bench gave 1.63 and 1.26 mV (20 samples). The drawn core grew from 48,698 to 102,070 um2, DRC
+and LVS passed, and the mean at 100 mV, 50 MHz fell to 0.999, 0.709 and 1.084 at tt, ss_cold
+and ff_hot, so core_rectifier_50m failed at ss_cold (0.909 before), and the 100 MHz mean fell
+from 0.55 to 0.015 at tt. The degeneration lowers the loop's unity gain (122 to 100 MHz on the
+schematic) and its layout lengthens the loop's wiring, and the landed conveyor had no speed to
+give. It belongs with the faster conveyor of attempt 6, whose schematic already carries it.
+
+## The threshold row on another draw
+
+The mismatch samples are drawn device by device in netlist order, so any change to the drawn
+core draws every sample anew. Bringing each X stage's supply out on a pin of its own (for a
+share bench that reads each X stage's current on the extracted core) changed only the wiring
+of the core, and on the new draw threshold_code4 gave 35.9, 36.2 and 36.9 mV in 3 of its 20
+ff_hot samples, below the 37.5 mV window (clean-clone CI run of 2026-12-25 at 54a5220, exit 2),
+while the landed draw gives 38.1 mV at worst. The row therefore holds on the landed draw only,
+as finding 24's margins of 0.4 and 0.6 mV suggested, and the offset fix is what makes it hold
+on any draw. The share bench and the pins were taken out again for that reason. On that run
+the keep-alive share was 0.382, 0.356 and 0.396 at tt, ss_cold and ff_hot and the sum of the
+two shares at most 0.857 over 20 samples at each corner (share bench, extracted core).
 
 ## What limits the attempts
 
@@ -159,7 +204,8 @@ The charge is still too large as well. The gates of winner and loser sit 29 mV a
 and r about 0.8 at 20 mV even with an instant catch. Reaching r = 0.3 needs the compensation
 off the gate as in attempt 2, and attempt 2's margin at +-20 mV (59 deg) sits at the edge.
 
-Attempt 5a is the base for the next one. It keeps the ratio reference, the degenerated mirror
+Attempt 6 followed from the reasoning below and is now the base for the next attempt.
+Attempt 5a was the base then. It keeps the ratio reference, the degenerated mirror
 and the replica-stack limiter, and what is left is the winner's overshoot at 100 mV, which
 lifts the ff_hot mean past the locked row. Two levers remain untried: a limiter with gain in
 front of it, so that the winner's gk cannot rise at the input's peak, and the compensation
