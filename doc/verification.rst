@@ -547,6 +547,45 @@ CPU (6956 s user, 50 s system), 1.95 CPU hours, about 58 minutes on 2
 cores. Every figure of the macro's configuration was the same as in the run
 at 14873bf, and all four faults were caught.
 
+The runs towards the third design point
+---------------------------------------
+
+Three runs of ``.ci/run`` on clean clones with HOME a new empty folder, on
+2026-12-25, on the 8-core machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 14 14 18
+
+   * - Commit
+     - What changed
+     - Wall time
+     - CPU (user + system)
+     - Result
+   * - 7fd48b2
+     - tap_code4 against the designed tap, the rect bench's peak figure, the
+       rows rectifier_20mv and rectifier_peak_100mv (pending)
+     - 20.8 min, with two design runs sharing the cores
+     - 6905 s (6854 + 51), 1.92 h
+     - exit 0, both configurations SIGNOFF OPEN, pytest 205 passed, four
+       faults caught
+   * - 54a5220
+     - each X stage's supply on a pin of its own and the share bench
+     - 21.1 min, shared as above
+     - 7098 s (7039 + 59), 1.97 h
+     - exit 2: threshold_code4 failed on the new mismatch draw (3 of 20
+       ff_hot samples at 35.9 to 36.9 mV); taken out again
+   * - 25d8081
+     - documents only against 7fd48b2
+     - 18.3 min (1098 s for ``make test``), nothing else running
+     - 6809 s (6756 + 53), 1.89 h
+     - exit 0, both configurations SIGNOFF OPEN, pytest 205 passed, four
+       faults caught
+
+On 2 cores the last run's CPU would take about 57 minutes. Its 186 figures
+are the same as those of the run at 7fd48b2 to the printed digit, and the
+README's results table was checked against it row by row.
+
 Crossings
 ---------
 

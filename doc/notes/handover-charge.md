@@ -149,6 +149,30 @@ Attempt 7 showed why x falls too slowly after each peak with the compensation in
 turns its X stage on harder as x falls (225 to 290 uA), leaving about 20 uA. Its mean at
 100 mV at ss_cold was 0.892, below the locked row.
 
+Attempt 6's conveyor differs from the landed one as follows (schematic; the ddcc gains the
+ports gsink and ib_sink, which the rectifier joins to the sink's bias). Every NMOS mirror device
+gets its own 4u x 80u rppd to vss, vcn is lifted through ten 1u x 20u rppd above XMV1, the
+sink's seven mirror units shrink from 50u to 48u (about 600 uA, paying for the references), and
+the keep-alive and compensation become:
+
+```
+XMKR gk gx vdd vdd sg13_hv_pmos w=40u l=0.5u      replica, 1/5 of the X stage
+XMKN gk ib_sink kn vss sg13_hv_nmos w=7.2u l=0.5u 0.43/5 of the sink cascodes
+XMKS kn gsink vss vss sg13_hv_nmos w=29u l=1u     0.43/5 of the sink mirror
+XMKC vss gk gx gx sg13_hv_pmos w=20u l=0.5u       clamp in its own well on gx
+XMKA ka ka vdd vdd sg13_hv_pmos w=1.5u l=0.5u     X stage at 2 uA (the loser's share density)
+XMKE kb kb ka ka sg13_hv_pmos w=20u l=0.5u        clamp at its turn-on, own well
+XMKG kg kg kb kb sg13_hv_pmos w=32u l=0.5u        limiter replica at a lower density, own well
+XCKG kg vss cap_cmim w=18.3u l=18.3u              0.5 pF holding kg
+XMKB kg gsink vss vss sg13_hv_nmos w=1.1u l=1u    2 uA from the sink mirror
+XMKL kd kg gk gk sg13_hv_pmos w=16u l=0.5u        limiter, own well on gk
+XMKD kd ib_sink vss vss sg13_hv_nmos w=8u l=0.5u  limiter return, off in power-down
+XRZ gx comp vss rppd w=1u l=12.8u                 3.6 kohm
+XCC comp x cap_cmim w=23.1u l=23.1u               0.8 pF, as landed
+```
+
+with as, ad, ps and pd on every MOS, as in the landed cells.
+
 ## The mirror degeneration on the drawn core
 
 The degenerated mirror was tried alone on the landed conveyor, drawn and extracted (2026-12-25,
