@@ -193,15 +193,11 @@ def plot_codes(source, target, *hyst_folders):
     figure.savefig(target, dpi=80)
 
 
-
 def plot_bandwidth(target, *rect_folders):
     """Mean ratio against frequency for each amplitude, with the handover ratio r fitted to each."""
     curves = {}
-    for folder in rect_folders:
-        data = measure.read_table(os.path.join(folder, "rect.dat"), ["time", "fin", "amplitude"])
-        amplitude = measure.constant(data["amplitude"], "amplitude")
-        frequency = measure.constant(data["fin"], "fin")
-        curves.setdefault(amplitude, []).append((frequency, measure.bench_rect(folder)["mean_ratio"]))
+    for frequency, amplitude, mean in rect_points(rect_folders):
+        curves.setdefault(amplitude, []).append((frequency, mean / (2 * amplitude / math.pi)))
     if not curves:
         raise SystemExit("bandwidth: no rect runs given")
     figure, axes = plt.subplots(figsize=(6, 4))
@@ -240,5 +236,6 @@ PLOTS = {
 
 if __name__ == "__main__":
     if len(sys.argv) < 4 or sys.argv[1] not in PLOTS or (len(sys.argv) > 4 and sys.argv[1] not in ("transfer", "codes", "bandwidth")):
-        sys.exit(f"usage: python3 -m ocadet.plot {{{'|'.join(PLOTS)}}} SOURCE TARGET [RUN_FOLDER...]")
+        sys.exit(f"usage: python3 -m ocadet.plot {{{'|'.join(PLOTS)}}} SOURCE TARGET [RUN_FOLDER...], "
+                 "or python3 -m ocadet.plot bandwidth TARGET RUN_FOLDER...")
     PLOTS[sys.argv[1]](*sys.argv[2:])
