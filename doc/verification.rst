@@ -582,9 +582,14 @@ Three runs of ``.ci/run`` on clean clones with HOME a new empty folder, on
      - exit 0, both configurations SIGNOFF OPEN, pytest 205 passed, four
        faults caught
 
-On 2 cores the last run's CPU would take about 57 minutes. Its 186 figures
-are the same as those of the run at 7fd48b2 to the printed digit, and the
-README's results table was checked against it row by row.
+On 2 cores that run's CPU would take about 57 minutes. Its 186 figures are
+the same as those of the run at 7fd48b2 to the printed digit, and the
+README's results table was checked against it row by row. A last run at
+ad934df (the bandwidth plot reads its runs through the transfer plot's
+reader, and documents) gave exit 0, the same 186 figures, pytest 205 passed
+and all four faults caught, in 16.7 minutes of wall time (998 s for
+``make test``) and 6340 s of CPU (6295 s user, 45 s system), 1.76 CPU hours,
+about 53 minutes on 2 cores.
 
 Crossings
 ---------
