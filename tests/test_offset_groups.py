@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from ocadet import offset_groups
@@ -30,7 +32,7 @@ def test_groups_do_not_overlap_on_the_conveyor():
              "XMCBA", "XMV1", "XMV2", "XMXA", "XMKR", "XMKS", "XMKC", "XRZ"]
     for name in names:
         owners = [group for group, keep in offset_groups.GROUPS.items()
-                  if group != "all" and offset_groups.re.fullmatch(keep, name)]
+                  if group != "all" and re.fullmatch(keep, name)]
         assert len(owners) == 1, (name, owners)
 
 
