@@ -1,6 +1,6 @@
 * Differential difference current conveyor, Vx = Vy1 - Vy2 + Vy3 while the X stage conducts
 
-.subckt ddcc y1 y2 y3 x xs gx gk ib vdd vss
+.subckt ddcc y1 y2 y3 x xs gx gk gsink ib ib_sink vdd vss
 
 * bias diode, 10 uA drawn out of ib
 XMB ib ib vdd vdd sg13_hv_pmos w=7.5u l=2u as=3p ad=3p ps=16u pd=16u $ one unit, long so the 200 uA tops track it
@@ -53,15 +53,27 @@ XMPBD gx ib vdd vdd sg13_hv_pmos w=37.5u l=2u ng=2 as=15p ad=7.5p ps=76u pd=38u 
 
 * NMOS mirror load, 400 uA a side at balance
 * The diode side is a plain diode at folda, because a cascoded diode rings inside the loop.
-* vcn puts foldb at the diode's own drain voltage, so the two sides see the same Vds.
-XMNAA folda folda vss vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ 24 um2, pole near 400 MHz
-XMNAB folda folda vss vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
-XMNAC folda folda vss vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
-XMNAD folda folda vss vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
-XMNBA foldb folda vss vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ matches diode side
-XMNBB foldb folda vss vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
-XMNBC foldb folda vss vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
-XMNBD foldb folda vss vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
+* Each device sits on its own 5.2 kohm (gm R near 1.9), which divides its threshold
+* mismatch by about 3 while bootstrapping its gate capacitance by the same factor.
+XMNAA folda folda sna1 vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ 24 um2, pole near 400 MHz
+XMNAB folda folda sna2 vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
+XMNAC folda folda sna3 vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
+XMNAD folda folda sna4 vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
+XMNBA foldb folda snb1 vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ matches diode side
+XMNBB foldb folda snb2 vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
+XMNBC foldb folda snb3 vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
+XMNBD foldb folda snb4 vss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=25u pd=25u $ same
+
+* mirror degeneration
+* Wide because the rppd's absolute width error sets its matching: 1 um wide gave 1.1 mV.
+XRNA1 sna1 vss vss rppd w=4u l=80u b=0 $ 5.2 kohm
+XRNA2 sna2 vss vss rppd w=4u l=80u b=0 $ same
+XRNA3 sna3 vss vss rppd w=4u l=80u b=0 $ same
+XRNA4 sna4 vss vss rppd w=4u l=80u b=0 $ same
+XRNB1 snb1 vss vss rppd w=4u l=80u b=0 $ same
+XRNB2 snb2 vss vss rppd w=4u l=80u b=0 $ same
+XRNB3 snb3 vss vss rppd w=4u l=80u b=0 $ same
+XRNB4 snb4 vss vss rppd w=4u l=80u b=0 $ same
 
 * output cascode
 XMCBA gx vcn foldb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41u pd=21u $ wide, low Vgs at 200 uA
@@ -70,8 +82,20 @@ XMCBC gx vcn foldb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41u pd=21u 
 XMCBD gx vcn foldb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41u pd=21u $ same
 
 * cascode bias, 10 uA
+* vcn rises by the mirror's own IR drop through ten resistors at a tenth of its current, so
+* foldb keeps the diode's drain voltage.
 XMPV vcn ib vdd vdd sg13_hv_pmos w=7.5u l=2u as=3p ad=3p ps=16u pd=16u $ one unit
-XMV1 vcn vcn vstack vss sg13_hv_nmos w=1.5u l=1u as=0.6p ad=0.6p ps=4u pd=4u $ narrow stacked diodes put vcn near 2.1 V
+XRV1 vcn vl1 vss rppd w=1u l=20u b=0 $ ten pieces, 5.2 kohm each
+XRV2 vl1 vl2 vss rppd w=1u l=20u b=0 $ same
+XRV3 vl2 vl3 vss rppd w=1u l=20u b=0 $ same
+XRV4 vl3 vl4 vss rppd w=1u l=20u b=0 $ same
+XRV5 vl4 vl5 vss rppd w=1u l=20u b=0 $ same
+XRV6 vl5 vl6 vss rppd w=1u l=20u b=0 $ same
+XRV7 vl6 vl7 vss rppd w=1u l=20u b=0 $ same
+XRV8 vl7 vl8 vss rppd w=1u l=20u b=0 $ same
+XRV9 vl8 vl9 vss rppd w=1u l=20u b=0 $ same
+XRV10 vl9 vlift vss rppd w=1u l=20u b=0 $ same
+XMV1 vlift vlift vstack vss sg13_hv_nmos w=1.5u l=1u as=0.6p ad=0.6p ps=4u pd=4u $ narrow stacked diodes
 XMV2 vstack vstack vss vss sg13_hv_nmos w=1.5u l=1u as=0.6p ad=0.6p ps=4u pd=4u $ same
 
 * X stage, sources only
@@ -81,14 +105,27 @@ XMXC x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
 XMXD x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
 
 * keep-alive, sensed as a current
-* The replica is 1/8.9 of the X stage and is held against 30 uA, so the clamp pulls gx down
-* only once the X stage falls below about 270 uA, a third of the sink.
-XMKR gk gx vdd vdd sg13_hv_pmos w=22.5u l=0.5u as=9p ad=9p ps=46u pd=46u $ replica of the X stage
-XMKS gk vstack vss vss sg13_hv_nmos w=4.5u l=1u as=1.8p ad=1.8p ps=9u pd=9u $ three vstack units, 30 uA
-XMKC vss gk gx vdd sg13_hv_pmos w=10u l=0.5u as=4p ad=4p ps=21u pd=21u $ small gate, so gk slews fast
+* The replica is 1/5 of the X stage and is held against 0.43/5 of the sink, a copy of the
+* sink's own stack, so the loser keeps 0.43 of the sink at every corner.
+XMKR gk gx vdd vdd sg13_hv_pmos w=40u l=0.5u as=16p ad=16p ps=81u pd=81u $ replica of the X stage
+XMKN gk ib_sink kn vss sg13_hv_nmos w=7.2u l=0.5u as=2.9p ad=2.9p ps=15u pd=15u $ 0.43/5 of the sink cascodes
+XMKS kn gsink vss vss sg13_hv_nmos w=29u l=1u as=11.6p ad=11.6p ps=59u pd=59u $ 0.43/5 of the sink mirror
+XMKC vss gk gx gx sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=41u pd=41u $ clamp in its own well on gx
+
+* gk limiter
+* The winner's gk is held near the level at which a clamp turns on, so the new loser's gk
+* has little to swing at the next crossing. The level comes from a 2 uA stack of replicas
+* and follows the corner.
+XMKA ka ka vdd vdd sg13_hv_pmos w=1.5u l=0.5u as=0.6p ad=0.6p ps=4u pd=4u $ X stage at the loser's density
+XMKE kb kb ka ka sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=41u pd=41u $ clamp at its turn-on, own well
+XMKG kg kg kb kb sg13_hv_pmos w=32u l=0.5u as=12.8p ad=12.8p ps=65u pd=65u $ limiter at a lower density, own well
+XCKG kg vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, so the limiter's own gate cannot lift kg at a peak
+XMKB kg gsink vss vss sg13_hv_nmos w=1.1u l=1u as=0.44p ad=0.44p ps=3u pd=3u $ 2 uA from the sink mirror
+XMKL kd kg gk gk sg13_hv_pmos w=16u l=0.5u as=6.4p ad=6.4p ps=33u pd=33u $ limiter, own well on gk
+XMKD kd ib_sink vss vss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=17u pd=17u $ limiter return, off in power-down
 
 * Miller compensation
-XRZ gx comp vss rppd w=1u l=8.5u b=0 $ about 2.4 kohm, zero ahead of the x pole
+XRZ gx comp vss rppd w=1u l=12.8u b=0 $ about 3.6 kohm, zero ahead of the x pole
 XCC comp x cap_cmim w=23.1u l=23.1u $ about 0.8 pF
 
 .ends ddcc

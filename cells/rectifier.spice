@@ -3,14 +3,14 @@
 .subckt rectifier inp inn vref x xsa xsb gxa gxb gka gkb gsink ib_a ib_b ib_sink vdd vss
 
 * conveyors, crosswise inputs
-XA inp inn vref x xsa gxa gka ib_a vdd vss ddcc
-XB inn inp vref x xsb gxb gkb ib_b vdd vss ddcc
+XA inp inn vref x xsa gxa gka gsink ib_a ib_sink vdd vss ddcc
+XB inn inp vref x xsb gxb gkb gsink ib_b ib_sink vdd vss ddcc
 
 * sink bias, stacked diodes fed 10 uA into ib_sink
 XMDC ib_sink ib_sink gsink vss sg13_hv_nmos w=5u l=0.5u as=2p ad=2p ps=11u pd=11u $ cascode diode, one unit
 XMDS gsink gsink vss vss sg13_hv_nmos w=5u l=1u as=2p ad=2p ps=11u pd=11u $ mirror diode, one unit
 
-* shared sink, about 630 uA
+* shared sink, about 600 uA
 XMSCA x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ narrow, for a light load on x
 XMSCB x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ same
 XMSCC x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ same
@@ -18,12 +18,12 @@ XMSCD x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u
 XMSCE x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ same
 XMSCF x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ same
 XMSCG x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ same
-XMSSA sink gsink vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=101u pd=101u $ ten units each, 1:70 in all
-XMSSB sink gsink vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=101u pd=101u $ same
-XMSSC sink gsink vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=101u pd=101u $ same
-XMSSD sink gsink vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=101u pd=101u $ same
-XMSSE sink gsink vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=101u pd=101u $ same
-XMSSF sink gsink vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=101u pd=101u $ same
-XMSSG sink gsink vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=101u pd=101u $ same
+XMSSA sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ 48u, so the keep-alive copies fit the current
+XMSSB sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
+XMSSC sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
+XMSSD sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
+XMSSE sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
+XMSSF sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
+XMSSG sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
 
 .ends rectifier
