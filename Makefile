@@ -7,7 +7,7 @@ SIM := signoff sim signoff/ocadet.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells layout layout-picture rules burst model-plots bandwidth offset-groups test signoff lock sigma crossings flow datasheet-plots
+.PHONY: setup cells layout layout-picture rules burst model-plots bandwidth offset-groups stack test signoff lock sigma crossings flow datasheet-plots
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -97,6 +97,11 @@ crossings: setup cells layout
 # one conveyor's offset with mismatch on one device group at a time, 20 fixed-seed samples a group
 offset-groups: setup cells
 	$(PYTHON) -m ocadet.offset_groups 2 | tee build/offset_groups.txt
+
+# drain headroom of the conveyor's cascode bias stack over the input range at every corner,
+# on the schematic, whose device names the bench reads (recorded in doc/verification.rst)
+stack: setup cells
+	$(SIM) stack --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/stack
 
 # random offsets at typical, 20 fixed-seed samples each (recorded in the error budget)
 sigma:

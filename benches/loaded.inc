@@ -4,7 +4,10 @@
 .subckt loaded_core vd xsa xsb x vdd vsup
 Xiref iref vsup iref_source
 Xbias iref vdd 0 ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb gka gkb gsink vdd 0 bias
-Xrect inp inn vref x xsa xsb gxa gxb gka gkb gsink ib_a ib_b ib_sink vdd 0 rectifier
+Xrect inp inn vref x xsa xsb gxa gxb gka gkb gsink ib_a ib_b ib_sink vxa vxb vdd 0 rectifier
+* each X stage's supply through its own 0 V source, for the share bench
+Vxa vdd vxa 0
+Vxb vdd vxb 0
 Xavg x avg vref vdd 0 vdd 0 averager
 Vref vref 0 1.65
 Bp sp 0 V = 1.65 + v(vd)/2

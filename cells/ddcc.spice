@@ -1,6 +1,6 @@
 * Differential difference current conveyor, Vx = Vy1 - Vy2 + Vy3 while the X stage conducts
 
-.subckt ddcc y1 y2 y3 x xs gx gk gsink ib ib_sink vdd vss
+.subckt ddcc y1 y2 y3 x xs gx gk gsink ib ib_sink vx vdd vss
 
 * bias diode, 10 uA drawn out of ib
 XMB ib ib vdd vdd sg13_hv_pmos w=7.5u l=2u as=3p ad=3p ps=16u pd=16u $ one unit, long so the 200 uA tops track it
@@ -99,10 +99,12 @@ XMV1 vlift vlift vstack vss sg13_hv_nmos w=1.5u l=1u as=0.6p ad=0.6p ps=4u pd=4u
 XMV2 vstack vstack vss vss sg13_hv_nmos w=1.5u l=1u as=0.6p ad=0.6p ps=4u pd=4u $ same
 
 * X stage, sources only
-XMXA x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ wide and short for gm at x
-XMXB x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
-XMXC x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
-XMXD x gx vdd vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
+* Its sources come out on vx, which the macro joins to vdd, so that a bench can read the
+* stage's own current; the wells stay on vdd.
+XMXA x gx vx vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ wide and short for gm at x
+XMXB x gx vx vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
+XMXC x gx vx vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
+XMXD x gx vx vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
 
 * keep-alive, sensed as a current
 * The replica is 1/5 of the X stage and is held against 0.43/5 of the sink, a copy of the

@@ -12,8 +12,8 @@ Xlc2 code2 c2 c2b vddl vdd vss levelup
 Xbias iref en_h enb_h ib_a ib_b ib_sink ib_cmp ib_str ib_wake gxa gxb gka gkb gsink vdd vss bias
 Xwake en_h enb_h ib_wake ready readyb vdd vss wake
 
-* rectifier core, drawn; both sense pins are joined to x here
-Xrect inp inn vref x x x gxa gxb gka gkb gsink ib_a ib_b ib_sink vdd vss rectifier
+* rectifier core, drawn; both sense pins are joined to x and both X-stage supplies to vdd here
+Xrect inp inn vref x x x gxa gxb gka gkb gsink ib_a ib_b ib_sink vdd vdd vdd vss rectifier
 
 * averager, threshold and comparator
 Xavg x avg vref ready readyb vdd vss averager

@@ -1,10 +1,10 @@
 * Full-wave rectifier core, two conveyors with their X terminals joined
 
-.subckt rectifier inp inn vref x xsa xsb gxa gxb gka gkb gsink ib_a ib_b ib_sink vdd vss
+.subckt rectifier inp inn vref x xsa xsb gxa gxb gka gkb gsink ib_a ib_b ib_sink vxa vxb vdd vss
 
 * conveyors, crosswise inputs
-XA inp inn vref x xsa gxa gka gsink ib_a ib_sink vdd vss ddcc
-XB inn inp vref x xsb gxb gkb gsink ib_b ib_sink vdd vss ddcc
+XA inp inn vref x xsa gxa gka gsink ib_a ib_sink vxa vdd vss ddcc
+XB inn inp vref x xsb gxb gkb gsink ib_b ib_sink vxb vdd vss ddcc
 
 * sink bias, stacked diodes fed 10 uA into ib_sink
 XMDC ib_sink ib_sink gsink vss sg13_hv_nmos w=5u l=0.5u as=2p ad=2p ps=11u pd=11u $ cascode diode, one unit

@@ -332,6 +332,30 @@ def bench_rect(folder):
     return {"mean_ratio": ratio, "peak_ratio": peak, "handover_ns": handover * 1e9, "delay_ns": delay * 1e9}
 
 
+# At DC the sink carries both X stages and nothing else, so the two points must agree on it.
+SINK_AGREEMENT = 0.02
+
+
+def bench_share(folder):
+    """Each conveyor's X-stage current over the sink's while it loses, at the ends of a vd sweep."""
+    data = read_table(os.path.join(folder, "share.dat"), ["vd", "ia", "ib"])
+    vd, ia, ib = data["vd"], data["ia"], data["ib"]
+    if len(vd) < 2 or not (vd[0] < 0 < vd[-1]):
+        raise MeasureError("the sweep must run from negative to positive vd")
+    ia, ib = ia[[0, -1]], ib[[0, -1]]
+    if np.any(ia <= 0) or np.any(ib <= 0):
+        raise MeasureError("an X stage carries no current")
+    sink_a_loses, sink_b_loses = ia[0] + ib[0], ia[1] + ib[1]
+    if abs(sink_a_loses - sink_b_loses) > SINK_AGREEMENT * max(sink_a_loses, sink_b_loses):
+        raise MeasureError(f"the X stages sum to {sink_a_loses * 1e6:.1f} and {sink_b_loses * 1e6:.1f} uA "
+                           "at the two points, so one operating point is not a steady state")
+    share_a = ia[0] / sink_a_loses
+    share_b = ib[1] / sink_b_loses
+    return {"share_a": share_a, "share_b": share_b, "share_min": min(share_a, share_b),
+            "share_max": max(share_a, share_b), "shares_sum": share_a + share_b,
+            "sink_ua": sink_b_loses * 1e6}
+
+
 def designed_taps_mv():
     """Tap heights that cells/ladder.py designs, which also writes the string's netlist."""
     path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "ladder.py")
@@ -477,6 +501,7 @@ BENCHES = {
     "pm": bench_pm,
     "release": bench_release,
     "tap": bench_tap,
+    "share": bench_share,
 }
 
 

@@ -316,6 +316,46 @@ def test_rect_bench_without_the_x_column_fails(tmp_path):
     assert measure.main(["measure", "rect", str(tmp_path)]) == 1
 
 
+# keep-alive share
+
+def write_share(path, ia, ib, vd=(-0.1, 0.1)):
+    write_table(path, {"vd": np.array(vd), "ia": np.array(ia), "ib": np.array(ib)})
+
+
+def test_share_of_each_loser_in_either_order(tmp_path):
+    # A loses at -100 mV with 200 of 600 uA, B loses at +100 mV with 240 of 600 uA
+    write_share(tmp_path / "share.dat", [200e-6, 360e-6], [400e-6, 240e-6])
+    figures = measure.bench_share(str(tmp_path))
+    assert figures["share_a"] == pytest.approx(1 / 3)
+    assert figures["share_b"] == pytest.approx(0.4)
+    assert figures["share_min"] == pytest.approx(1 / 3) and figures["share_max"] == pytest.approx(0.4)
+    assert figures["shares_sum"] == pytest.approx(1 / 3 + 0.4)
+    assert figures["sink_ua"] == pytest.approx(600)
+    write_share(tmp_path / "share.dat", [240e-6, 400e-6], [360e-6, 200e-6])
+    swapped = measure.bench_share(str(tmp_path))
+    assert swapped["share_a"] == pytest.approx(0.4) and swapped["share_b"] == pytest.approx(1 / 3)
+    assert swapped["share_min"] == pytest.approx(1 / 3)
+
+
+def test_share_refuses_points_that_disagree_on_the_sink(tmp_path):
+    # the operating point that fell back to a transient op: 2.2 mA against 0.6 mA
+    write_share(tmp_path / "share.dat", [330e-6, 382e-6], [1876e-6, 222e-6])
+    assert measure.main(["measure", "share", str(tmp_path)]) == 1
+
+
+def test_share_reads_the_ends_of_a_sweep(tmp_path):
+    write_share(tmp_path / "share.dat", [200e-6, 300e-6, 360e-6], [400e-6, 300e-6, 240e-6], vd=(-0.1, 0.0, 0.1))
+    assert measure.bench_share(str(tmp_path))["share_b"] == pytest.approx(0.4)
+
+
+def test_share_refuses_swapped_points_or_a_dead_stage(tmp_path):
+    write_share(tmp_path / "share.dat", [200e-6, 360e-6], [400e-6, 240e-6], vd=(0.1, -0.1))
+    assert measure.main(["measure", "share", str(tmp_path)]) == 1
+    write_share(tmp_path / "share.dat", [0.0, 600e-6], [600e-6, 0.0])
+    assert measure.main(["measure", "share", str(tmp_path)]) == 1
+    assert measure.main(["measure", "share", str(tmp_path / "missing")]) == 1
+
+
 # tap
 
 def write_tap(path, tap_mv, code):
