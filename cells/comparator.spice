@@ -71,21 +71,21 @@ XPB3 nb nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ 
 XPB4 nb nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
 
 * cross-coupled base
-XXA1 na nb vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ 1.025 of the diode, sets code 0
-XXA2 na nb vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
-XXA3 na nb vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
-XXA4 na nb vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
-XXB1 nb na vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
-XXB2 nb na vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
-XXB3 nb na vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
-XXB4 nb na vdd vdd sg13_hv_pmos w=1.23u l=1.2u as=0.615p ad=0.615p ps=3.459u pd=3.459u $ same unit
+XXA1 na nb vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ 1.0375 of the diode, sets code 0
+XXA2 na nb vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
+XXA3 na nb vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
+XXA4 na nb vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
+XXB1 nb na vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
+XXB2 nb na vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
+XXB3 nb na vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
+XXB4 nb na vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
 
 * cross-coupled legs, leg k joins while code >= k
 * Legs are minimum width so that each one adds little gate load to na and nb.
-XLA1 na ga1 vdd vdd sg13_hv_pmos w=0.3u l=7.66u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 0 to 1
-XLB1 nb gb1 vdd vdd sg13_hv_pmos w=0.3u l=7.66u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
-XLA2 na ga2 vdd vdd sg13_hv_pmos w=0.3u l=5.36u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 1 to 2
-XLB2 nb gb2 vdd vdd sg13_hv_pmos w=0.3u l=5.36u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA1 na ga1 vdd vdd sg13_hv_pmos w=0.3u l=11.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 0 to 1
+XLB1 nb gb1 vdd vdd sg13_hv_pmos w=0.3u l=11.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
+XLA2 na ga2 vdd vdd sg13_hv_pmos w=0.3u l=7.8u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 1 to 2
+XLB2 nb gb2 vdd vdd sg13_hv_pmos w=0.3u l=7.8u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
 XLA3 na ga3 vdd vdd sg13_hv_pmos w=0.3u l=4.72u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 2 to 3
 XLB3 nb gb3 vdd vdd sg13_hv_pmos w=0.3u l=4.72u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same leg, side b
 XLA4 na ga4 vdd vdd sg13_hv_pmos w=0.3u l=12u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ step from code 3 to 4
