@@ -12,25 +12,40 @@ it. No parameter is fitted on that run, so the agreement is a prediction.
 Equations
 ---------
 
-Each conveyor is a follower of its own input with an offset, a DC gain and
-the closed-loop response H(f) of the loaded core. For a sine of peak A the
-outputs less vref are
+x follows the DC transfer of the loaded core, x_dc(vd), which the model reads
+point by point from a sweep. Away from zero it is two straight lines, one a
+conveyor,
 
 .. math::
 
-   y_A = o_A + G A\,\mathrm{Im}\left(H(f) e^{j\theta}\right), \qquad
-   y_B = o_B - G A\,\mathrm{Im}\left(H(f) e^{j\theta}\right)
+   y_A = o_A + G\,v_d, \qquad y_B = o_B - G\,v_d
 
-x follows the larger of the two, with the handover as a dead time: the
-conveyor that holds x keeps it until the other leads by more than twice the
-handover width w, that is until ``G |H| |vd|`` exceeds w. For a sine this puts
-the handover t_d = asin(w/A')/ω after each crossing (A' = G|H|A), during which
-x still follows the old holder below vref, and it costs 1 - cos(ω t_d),
-about 2π²f²t_d², of the mean. Below A' = w there is no handover at all, and
-the mean is only the offset. The width falls as the loop gain rises, so it
-is scaled from the frequency where it was set as ``w(f) = w_0 |T(f_0)| / |T(f)|``,
-with T = H/(1 - H) for a unity follower (the design note on the conveyor at
-speed gives the mechanism).
+and near zero it is the rounded rest level where both conveyors share x.
+Three terms act on it, in this order.
+
+The handover is set by charge. The conveyor that starts to lead takes x only
+once its first stage has delivered the handover charge Q_h, and it does so at
+gm1 times half its lead, so the model keeps a charge q = Q_h/gm1 in
+volt-seconds. Until then x stays on the old holder's line below vref. For a
+sine of peak A this lasts acos(1 - r)/ω after each crossing and costs r of
+the mean, with
+
+.. math::
+
+   r = \frac{q\,\omega}{G A}
+
+so the cost halves when the amplitude doubles and doubles with the
+frequency. This is the r of the design note on the handover charge.
+
+The result then passes the follower's closed-loop response H(f), harmonic by
+harmonic, normalised to its value at 1 MHz. This delays and smooths x
+without moving its mean.
+
+Last, x may rise as fast as the loop drives it but can fall no faster than
+the fall rate S. Between crossings both X stages sit near their keep-alive
+share, so only what is left of the sink discharges x. A sine demands a fall of
+up to Aω, so the limit lifts the mean once Aω passes S (31 V/us at 100 mV and
+50 MHz).
 
 The averager is a single pole of time constant τ, and avg's ripple is the
 periodic x through that pole. A code asserts once avg's crest reaches the
@@ -55,15 +70,19 @@ Parameters and their runs
 
    * - Parameter
      - Block run (every deck is written by ocadet/model.py into the run folder)
-   * - o_A, o_B, G, rest level
+   * - x_dc, o_A, o_B, G, rest level
      - core.sp: DC sweep of the loaded core (benches/loaded.inc), vd from -200
-       to +200 mV in 2 mV steps; straight lines through \|vd\| of 50 to 200 mV
+       to +200 mV in 2 mV steps; x_dc is the sweep itself, the lines are fitted
+       through \|vd\| of 50 to 200 mV and carry x_dc beyond the sweep
    * - H(f)
      - core.sp: AC of the loaded core at vd of +100 and -100 mV, 1 MHz to 1 GHz
-   * - w_0 at 25 MHz
+   * - q (handover charge)
      - handover.sp: the loaded core at 20 mV peak and 25 MHz, 120 ns at a 40 ps
-       step, mean of the last two periods; w_0 is the width that gives the
-       model that mean
+       step, mean of the last two periods; q is the charge that gives the model
+       that mean with the fall unlimited
+   * - S (fall rate)
+     - fall.sp: the same deck at 160 mV peak and 25 MHz (a demand of 25 V/us);
+       S is the rate that gives the model that mean with q fixed
    * - taps
      - string.sp: operating point of the bias tree and string at every code
    * - τ, rising and falling trips
@@ -90,12 +109,17 @@ the last three periods. On a 300 ns run of the same deck at tt the mean was
 run does not move the figure. It reads the loaded core rather than the whole
 macro, and gives the same 0.984 as the rect bench at tt.
 
+Neither fit uses the comparison point. The handover run sits where the fall
+never limits (3 V/us of demand), and the fall run at a lower demand than the
+comparison point (25 against 31 V/us), so the mean at 100 mV and 50 MHz is a
+prediction of both terms.
+
 Results
 -------
 
-``signoff sim signoff/ocadet.toml model --corner tt`` and ``--corner
-ss_cold,ff_hot`` (model, from block runs on the extracted core and the
-schematic of the other blocks, 2026-12-25):
+``signoff sim signoff/ocadet.toml model --corner tt,ss_cold,ff_hot --schematic
+-j 3 --out build/model_new`` (model, from block runs on the schematic of every
+block, the conveyor of attempt 6):
 
 .. list-table::
    :header-rows: 1
@@ -106,79 +130,67 @@ schematic of the other blocks, 2026-12-25):
      - ss_cold
      - ff_hot
    * - mean over 2A/pi at 100 mV, 50 MHz, model
-     - 0.964
-     - 0.896
-     - 1.033
+     - 1.071
+     - 1.073
+     - 1.112
    * - the same, transistors (compare.sp)
-     - 0.984
-     - 0.909
      - 1.049
+     - 1.039
+     - 1.079
    * - mean_err_pct (limit 5%)
-     - 2.03
-     - 1.43
-     - 1.58
-   * - handover width at 25 MHz, and at 50 MHz
-     - 12.7, 23.4 mV
-     - 12.0, 20.9 mV
-     - 12.3, 23.8 mV
-   * - follower gain G|H| at 50 MHz
-     - 0.981
-     - 0.935
-     - 1.030
+     - 2.12
+     - 3.26
+     - 3.00
+   * - handover charge q, and its cost r at 20 mV, 50 MHz
+     - 6.45 fVs, 0.101
+     - 4.01 fVs, 0.063
+     - 6.33 fVs, 0.100
+   * - fall rate S
+     - 15.5 V/us
+     - 14.4 V/us
+     - 16.4 V/us
+   * - DC gain G, and offsets o_A = o_B
+     - 0.999, -1.11 mV
+     - 1.006, -1.88 mV
+     - 1.000, -0.50 mV
    * - averager τ
      - 57.2 ns
      - 64.8 ns
      - 50.5 ns
    * - assert and deassert at code 4
-     - 47.9, 39.9 mV
-     - 51.5, 42.6 mV
-     - 44.0, 37.0 mV
-   * - noise estimate at avg, x and comparator (rms)
-     - 27, 84 uV
-     - 27, 74 uV
-     - 32, 90 uV
-   * - false-detect odds estimate, code 0
-     - 2.7e-5
-     - 3.8e-6
-     - 1.8e-4
+     - 45.7, 36.0 mV
+     - 45.2, 35.3 mV
+     - 44.4, 35.4 mV
    * - transfer_err_db, 10 to 200 mV at 50 MHz
-     - 26.4 dB
-     - 60 dB (floor)
-     - 17.0 dB
+     - 3.58 dB
+     - 2.29 dB
+     - 2.60 dB
 
-The model's transfer misses the stretch row's 1 dB by far, because below
-about 25 mV at 50 MHz there is no handover and the mean is only the offset.
-A mean at or below 0.001 of 2A/pi counts as 60 dB. The CI run at 51a036b
-printed the figures of this table at every corner, the same as the runs
-above. doc/codes.png is drawn from the tt run of the model bench, and
-doc/transfer.png from the model bench and the rect bench at tt of the CI run
-at 51a036b (``make model-plots`` draws both again).
+The model is high at every corner, by 2 to 3.3%. The fall rate is not a
+fixed slew in the transistors. It grows with the demand, because the loser's
+X stage is pulled on through its compensation as x falls and the holder's
+falls further below its share on a larger error. We ran compare.sp by hand at
+tt on the schematic at other amplitudes, all at 50 MHz. The steepest fall of x
+is 15.3 V/us at 50 mV and 20.3 V/us at 100 mV, and x falls through the middle
+of its swing at 42 V/us at 200 mV. In the same hand runs a fast ramp of vd from 150 mV to zero in 2.5 ns lets x fall at
+60 V/us with about 90 uA free of the sink, which puts roughly 1.5 pF on x. A
+single S, read at 25 V/us of demand, is therefore too slow at the comparison
+point and much too slow above it. The model gives 1.22 at 160 mV and 1.29 at
+200 mV at tt, where the hand runs give 1.080 and 1.061.
 
-At tt the model's mean against amplitude lands close to the rect bench's
-recorded figures (README, results) below 100 mV: 0.073 at 20 mV (0.074),
-0.66 at 32 mV (0.59), 0.80 at 40 mV (0.79), 0.88 at 50 mV (0.87). Above
-100 mV the transistors gain a few percent more than the model (1.035
-against 0.976 at 160 mV), which is why the model's assert at code 7 is
-166 mV against the hyst bench's 162.6 mV. At 100 MHz the model is
-optimistic: it gives 0.90 at 100 mV where the rect bench gives 0.551 (tt,
-CI run at 51a036b). A sweep of the rect bench at tt (``make model-plots``,
-2026-12-25, extracted core) shows why. At 100 MHz the transistors do not
-hand over at all up to 75 mV (0.030 at 50 mV, 0.024 at 75 mV), and give
-0.55 at 100 mV, 0.89 at 150 mV and 0.98 at 200 mV, while the handover width
-scaled from 25 MHz by the loop gain puts the model's edge near 45 mV. The
-width grows faster with frequency than the loop gain falls, so the model is
-good at 50 MHz, where it is compared, and its 100 MHz curve in
-doc/transfer.png stands only beside the transistor points. The model's assert amplitudes of codes 2 to 7 at tt lie
-within 3.6 mV of the hyst bench's, and codes 0 and 1 assert near 30 mV in
-the model where the hyst bench finds no assert or 34.8 mV.
+Below 50 mV the model is high at 10 mV and low above it. At tt it gives 0.66,
+0.78, 0.86 and 0.93 at 10, 16, 25 and 50 mV, where the hand runs give 0.570,
+0.735, 0.875 and 0.986. The miss at 10 mV sets transfer_err_db. The
+transistors themselves miss 2A/pi by 4.9 dB at 10 mV, so the stretch row
+cannot be met by a faithful model.
+
+doc/codes.png and doc/transfer.png still show the landed conveyor's model
+(CI run at 51a036b) and have not been drawn again for this conveyor.
 
 Run time
 --------
 
-The whole bench at tt took 120.6 s of user time and 1.6 s of system time
-(``/usr/bin/time -v signoff sim signoff/ocadet.toml model --corner tt --out
-build/modelsim``, 2:02 of wall time, on the shared 8-core machine), against
-the aim of 300 s a corner. Run by hand on their own, the comparison run took
-37 s and the handover run 20 s, each comparator ramp about 4 s and the
-string's operating point 12 s. The ss_cold and ff_hot runs were made
-together (``-j 2``) and were not timed.
+The three corners took 270 s of user time and 3.5 s of system time together
+(``/usr/bin/time -v`` on the command above, 1:36 of wall time at ``-j 3`` on the
+shared 8-core machine), about 90 s a corner against 68 s before the fall run
+was added.

@@ -27,11 +27,16 @@ WINDOW = 0.25
 SIGMA_CONVEYOR = 2.79e-3
 SIGMA_COMPARATOR = 0.588e-3
 
-# the comparison point, and the point that sets the handover width
+# the comparison point, and the points that set the handover charge and the fall rate
 COMPARE_FREQUENCY = 50e6
 COMPARE_AMPLITUDE = 0.1
 HANDOVER_FREQUENCY = 25e6
 HANDOVER_AMPLITUDE = 0.02
+FALL_FREQUENCY = 25e6
+FALL_AMPLITUDE = 0.16
+
+# a fall rate this high never limits x; it stands for none in tests and fits
+NO_LIMIT = 1e12
 
 POINTS = 4096
 NO_OUTPUT = 1e-3
@@ -58,11 +63,13 @@ class Parameters:
     offset_b: float
     gain: float
     rest: float
+    dc_vd: list
+    dc_x: list
     response_frequency: list
     response_real: list
     response_imag: list
-    handover_width: float
-    handover_frequency: float
+    handover_charge: float
+    fall_rate: float
     tau: float
     taps: list
     trip_rise: list
@@ -77,25 +84,18 @@ class Parameters:
         frequencies = np.asarray(self.response_frequency)
         if not frequencies[0] <= frequency <= frequencies[-1]:
             raise ModelError(f"{frequency:.3g} Hz is outside the follower's measured response")
-        log_f = np.log(frequencies)
-        real = np.interp(math.log(frequency), log_f, self.response_real)
-        imag = np.interp(math.log(frequency), log_f, self.response_imag)
-        return complex(real, imag) / abs(complex(self.response_real[0], self.response_imag[0]))
+        return self.harmonics(np.array([frequency]))[0]
 
-    def loop_gain(self, frequency):
-        """Loop gain of a unity follower whose closed-loop response is H: T = H / (1 - H)."""
-        closed = self.response(frequency)
-        return abs(closed / (1 - closed))
-
-    def width(self, frequency):
-        """Handover width in vd at `frequency`, scaled by the loop gain from where it was set.
-
-        While the loser has not reached its keep-alive share both conveyors drive x, and the
-        span of vd over which that lasts falls as the loop gain rises.
-        """
-        if self.handover_width == 0 or frequency == self.handover_frequency:
-            return self.handover_width
-        return self.handover_width * self.loop_gain(self.handover_frequency) / self.loop_gain(frequency)
+    def harmonics(self, frequencies):
+        """The normalised response at each of `frequencies`; zero above the measured band, one below it."""
+        measured = np.asarray(self.response_frequency)
+        log_f = np.log(measured)
+        clipped = np.log(np.clip(frequencies, measured[0], measured[-1]))
+        closed = np.interp(clipped, log_f, self.response_real) + 1j * np.interp(clipped, log_f, self.response_imag)
+        closed = closed / abs(complex(self.response_real[0], self.response_imag[0]))
+        closed[np.asarray(frequencies) < measured[0]] = 1
+        closed[np.asarray(frequencies) > measured[-1]] = 0
+        return closed
 
 
 def save(parameters, path):
@@ -128,46 +128,80 @@ def load(path):
         raise ModelError(f"{path}: taps and trip points need one value a code")
     if not len(parameters.response_frequency) == len(parameters.response_real) == len(parameters.response_imag) >= 2:
         raise ModelError(f"{path}: the follower's response is incomplete")
-    if parameters.tau <= 0 or parameters.handover_width < 0 or parameters.gain <= 0:
-        raise ModelError(f"{path}: tau and gain must be positive and the handover width not negative")
+    if len(parameters.dc_vd) != len(parameters.dc_x) or len(parameters.dc_vd) < 3 or np.any(np.diff(parameters.dc_vd) <= 0):
+        raise ModelError(f"{path}: the DC transfer needs rising vd and one x a point")
+    if parameters.tau <= 0 or parameters.gain <= 0 or parameters.fall_rate <= 0 or parameters.handover_charge < 0:
+        raise ModelError(f"{path}: tau, gain and fall rate must be positive and the handover charge not negative")
     return parameters
 
 
 # rectifier
 
-def conveyor_outputs(parameters, amplitude, frequency, phase):
-    """Each conveyor's follower output over `phase` (radians of the input sine), less vref."""
-    follow = parameters.gain * parameters.response(frequency) * amplitude
-    swing = np.imag(follow * np.exp(1j * phase))
-    return parameters.offset_a + swing, parameters.offset_b - swing
+def handover(output_a, output_b, charge, step):
+    """Which conveyor holds x at each point: 0 for A, 1 for B.
 
-
-def handover(output_a, output_b, width):
-    """x as the larger of the two outputs, with the handover as a dead time.
-
-    x stays with the conveyor that holds it until the other one leads by more than twice
-    `width` (vd by more than `width`), so for a sine of peak A the handover comes
-    asin(width / A) / omega after each crossing. The waveform is run twice and the second
-    pass kept, so that the state at its start is the settled one.
+    The conveyor that leads takes x only once it has driven `charge` (in volt-seconds of half
+    its lead, the handover charge over the first stage's transconductance) since it began to
+    lead. For a sine of peak A this costs r = charge * omega / A of the mean, as the old holder
+    keeps x below vref for acos(1 - r) / omega. The waveform is run twice and the second pass
+    kept, so that the state at its start is the settled one.
     """
-    lead = np.tile(output_a - output_b, 2)
+    lead = np.tile(output_a - output_b, 2) / 2
     event = np.full(len(lead), -1)
-    event[lead > 2 * width] = 0
-    event[-lead > 2 * width] = 1
+    for holder, drive in ((0, lead), (1, -lead)):
+        ahead = drive > 0
+        gathered = np.cumsum(np.where(ahead, drive, 0.0)) * step
+        reset = np.maximum.accumulate(np.where(ahead, -1, np.arange(len(lead))))
+        gathered = gathered - np.where(reset >= 0, gathered[np.maximum(reset, 0)], 0.0)
+        event[ahead & (gathered >= charge)] = holder
     marked = np.flatnonzero(event >= 0)
     if len(marked) == 0:
-        holder = np.full(len(lead), 0 if output_a[0] >= output_b[0] else 1)
-    else:
-        latest = np.maximum.accumulate(np.where(event >= 0, np.arange(len(lead)), -1))
-        holder = np.where(latest >= 0, event[np.maximum(latest, 0)], event[marked[-1]])
-    holder = holder[len(output_a):]
-    return np.where(holder == 0, output_a, output_b)
+        return np.full(len(output_a), 0 if output_a[0] >= output_b[0] else 1)
+    latest = np.maximum.accumulate(np.where(event >= 0, np.arange(len(lead)), -1))
+    holder = np.where(latest >= 0, event[np.maximum(latest, 0)], event[marked[-1]])
+    return holder[len(output_a):]
+
+
+def static_x(parameters, vd):
+    """x - vref at DC from the swept transfer, and from the fitted lines beyond the sweep."""
+    lines = np.maximum(parameters.offset_a + parameters.gain * vd, parameters.offset_b - parameters.gain * vd)
+    inside = (vd >= parameters.dc_vd[0]) & (vd <= parameters.dc_vd[-1])
+    return np.where(inside, np.interp(vd, parameters.dc_vd, parameters.dc_x), lines)
+
+
+def follow(waveform, parameters, frequency):
+    """A periodic waveform through the follower's closed-loop response, harmonic by harmonic."""
+    spectrum = np.fft.rfft(waveform)
+    spectrum[1:] *= parameters.harmonics(frequency * np.arange(1, len(spectrum)))
+    return np.fft.irfft(spectrum, len(waveform))
+
+
+def limit_fall(waveform, rate, step):
+    """x may rise as fast as the loop drives it but fall no faster than `rate`.
+
+    With u = x + rate * t the limit is a running maximum of u. The period is run twice and
+    the second pass kept, as in handover().
+    """
+    ramp = rate * step * np.arange(2 * len(waveform))
+    limited = np.maximum.accumulate(np.tile(waveform, 2) + ramp) - ramp
+    return limited[len(waveform):]
 
 
 def x_waveform(parameters, amplitude, frequency, points=POINTS):
-    phase = 2 * math.pi * np.arange(points) / points
-    output_a, output_b = conveyor_outputs(parameters, amplitude, frequency, phase)
-    return handover(output_a, output_b, parameters.width(frequency))
+    """x - vref over one period of a sine of peak `amplitude`.
+
+    x follows the DC transfer, except while the old holder keeps it through a handover, then
+    passes the follower's closed-loop response and falls no faster than the fall rate.
+    """
+    step = 1 / (frequency * points)
+    vd = amplitude * np.sin(2 * math.pi * np.arange(points) / points)
+    output_a = parameters.offset_a + parameters.gain * vd
+    output_b = parameters.offset_b - parameters.gain * vd
+    holder = handover(output_a, output_b, parameters.handover_charge, step)
+    leader = np.where(output_a >= output_b, 0, 1)
+    late = np.where(holder == 0, output_a, output_b)
+    target = np.where(holder == leader, static_x(parameters, vd), late)
+    return limit_fall(follow(target, parameters, frequency), parameters.fall_rate, step)
 
 
 def mean_x(parameters, amplitude, frequency):
@@ -423,6 +457,7 @@ wrdata ramp_{code}.dat out avg""")
 # running the decks
 
 HANDOVER_RUN = {"name": "handover", "frequency": HANDOVER_FREQUENCY, "amplitude": HANDOVER_AMPLITUDE, "stop": 120e-9, "step": 40e-12, "settle": 40e-9}
+FALL_RUN = {"name": "fall", "frequency": FALL_FREQUENCY, "amplitude": FALL_AMPLITUDE, "stop": 120e-9, "step": 40e-12, "settle": 40e-9}
 COMPARE_RUN = {"name": "compare", "frequency": COMPARE_FREQUENCY, "amplitude": COMPARE_AMPLITUDE, "stop": 100e-9, "step": 20e-12, "settle": 40e-9}
 FAILURE_WORDS = ("error", "timestep too small", "simulation interrupted", "aborted")
 
@@ -483,6 +518,8 @@ def dc_parameters(folder):
         "offset_b": float(offset_b),
         "gain": float((gain_a + gain_b) / 2),
         "rest": rest,
+        "dc_vd": vd.tolist(),
+        "dc_x": x.tolist(),
         "dead_zone": float(np.max(np.abs(x[near] - straight[near]))),
     }
 
@@ -565,19 +602,34 @@ def rppd_noise_check(folder):
     return ratio
 
 
-def fit_handover(parameters, measured_ratio, run):
-    """Handover width that makes the model's mean meet the handover run's mean."""
-    def miss(width):
-        parameters.handover_width = width
-        ratio = mean_x(parameters, run["amplitude"], run["frequency"]) / (2 * run["amplitude"] / math.pi)
-        return ratio - measured_ratio
+def fit_mean(parameters, name, measured_ratio, run, low, high):
+    """The value of parameter `name` in [low, high] that gives the model the run's mean ratio.
 
-    top = run["amplitude"] * 0.999
-    if miss(0.0) * miss(top) > 0:
-        raise ModelError(f"no handover width gives the handover run's mean ratio {measured_ratio:.4f}")
-    width = optimize.brentq(miss, 0.0, top, xtol=1e-7)
-    parameters.handover_width = width
-    return width
+    The model's mean must fall as the value rises (more handover charge, a faster fall) and
+    bracket the run's mean.
+    """
+    def miss(value):
+        setattr(parameters, name, value)
+        return mean_x(parameters, run["amplitude"], run["frequency"]) / (2 * run["amplitude"] / math.pi) - measured_ratio
+
+    if not miss(low) > 0 > miss(high):
+        raise ModelError(f"{run['name']}: no {name} from {low:.3g} to {high:.3g} gives the run's mean ratio {measured_ratio:.4f}")
+    value = optimize.brentq(miss, low, high, xtol=low * 1e-4 if low else 1e-16, rtol=1e-6)
+    setattr(parameters, name, value)
+    return value
+
+
+def fit_handover(parameters, measured_ratio, run):
+    """Handover charge that gives the handover run's mean, with the fall unlimited."""
+    parameters.fall_rate = NO_LIMIT
+    top = run["amplitude"] / (2 * math.pi * run["frequency"])
+    return fit_mean(parameters, "handover_charge", measured_ratio, run, 0.0, top)
+
+
+def fit_fall(parameters, measured_ratio, run):
+    """Fall rate that gives the fall run's mean, from a tenth of to ten times the sine's own steepest fall."""
+    slope = 2 * math.pi * run["frequency"] * run["amplitude"]
+    return fit_mean(parameters, "fall_rate", measured_ratio, run, 0.1 * slope, 10 * slope)
 
 
 # the bench
@@ -597,8 +649,8 @@ def characterise(folder, header, netlist, root):
     for code in CODES:
         simulate(folder, f"code{code}", comparator_deck(head(f"averager and comparator at code {code}"), taps, [code]))
     simulate(folder, "noise", comparator_deck(head("comparator noise at code 0"), taps, [0], noise=True))
-    simulate(folder, HANDOVER_RUN["name"], sine(HANDOVER_RUN))
-    simulate(folder, COMPARE_RUN["name"], sine(COMPARE_RUN))
+    for run in (HANDOVER_RUN, FALL_RUN, COMPARE_RUN):
+        simulate(folder, run["name"], sine(run))
 
     dc = dc_parameters(folder)
     tau = averager_tau(folder)
@@ -606,13 +658,14 @@ def characterise(folder, header, netlist, root):
     rise, fall = trip_points(folder, taps)
     parameters = Parameters(
         offset_a=dc["offset_a"], offset_b=dc["offset_b"], gain=dc["gain"], rest=dc["rest"],
-        handover_width=0.0, handover_frequency=HANDOVER_FREQUENCY, tau=tau,
+        dc_vd=dc["dc_vd"], dc_x=dc["dc_x"], handover_charge=0.0, fall_rate=NO_LIMIT, tau=tau,
         taps=taps, trip_rise=rise, trip_fall=fall,
         corner=os.environ.get("SIGNOFF_CORNER", ""),
         sources={
-            "offset_a, offset_b, gain, rest": "core.sp, DC sweep of the loaded core",
+            "offset_a, offset_b, gain, rest, dc_vd, dc_x": "core.sp, DC sweep of the loaded core",
             "response": "core.sp, AC of the loaded core at vd = +100 and -100 mV",
-            "handover_width": f"handover.sp, {HANDOVER_FREQUENCY / 1e6:g} MHz at {HANDOVER_AMPLITUDE * 1e3:g} mV peak",
+            "handover_charge": f"handover.sp, {HANDOVER_FREQUENCY / 1e6:g} MHz at {HANDOVER_AMPLITUDE * 1e3:g} mV peak",
+            "fall_rate": f"fall.sp, {FALL_FREQUENCY / 1e6:g} MHz at {FALL_AMPLITUDE * 1e3:g} mV peak",
             "taps": "string.sp, operating point of bias tree and string at every code",
             "tau, trip_rise, trip_fall": "code0.sp to code7.sp, AC (code 4) and a ramp of avg past the tap",
             "noise_x, noise_comparator": "core.sp and noise.sp, .noise at vd = 0 and under the code-0 falling trip",
@@ -620,12 +673,15 @@ def characterise(folder, header, netlist, root):
         **response_parameters(folder),
     )
     handover_ratio = sine_mean(folder, HANDOVER_RUN)
+    fall_ratio = sine_mean(folder, FALL_RUN)
     fit_handover(parameters, handover_ratio, HANDOVER_RUN)
+    fit_fall(parameters, fall_ratio, FALL_RUN)
     parameters.noise_x = integrated_noise(folder / "core_noise.dat", tau=tau)
     parameters.noise_comparator = integrated_noise(folder / "codes_noise.dat", gain=comparator_gain)
     extra = {
         "dc_dead_zone_mv": dc["dead_zone"] * 1e3,
         "handover_run_ratio": handover_ratio,
+        "fall_run_ratio": fall_ratio,
         "rppd_noise_ratio": rppd_noise_check(folder),
     }
     return parameters, sine_mean(folder, COMPARE_RUN), extra
@@ -639,8 +695,9 @@ def results(parameters, transistor_ratio):
         "model_ratio": model_ratio,
         "transistor_ratio": transistor_ratio,
         "transfer_err_db": transfer_error_db(parameters),
-        "handover_width_mv": parameters.handover_width * 1e3,
-        "handover_width_50m_mv": parameters.width(COMPARE_FREQUENCY) * 1e3,
+        "handover_charge_fvs": parameters.handover_charge * 1e15,
+        "handover_cost_20mv_50m": parameters.handover_charge * 2 * math.pi * COMPARE_FREQUENCY / (parameters.gain * 0.02),
+        "fall_rate_v_per_us": parameters.fall_rate * 1e-6,
         "follower_gain_50m": abs(parameters.gain * parameters.response(COMPARE_FREQUENCY)),
         "offset_a_mv": parameters.offset_a * 1e3,
         "offset_b_mv": parameters.offset_b * 1e3,

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 import pytest
-from scipy import stats
+from scipy import integrate, optimize, stats
 
 from ocadet import model
 from tables import write_table
@@ -13,11 +13,17 @@ def ideal(**changes):
     values = dict(
         offset_a=0.0, offset_b=0.0, gain=1.0, rest=0.0,
         response_frequency=[1e6, 1e9], response_real=[1.0, 1.0], response_imag=[0.0, 0.0],
-        handover_width=0.0, handover_frequency=50e6, tau=70e-9,
+        handover_charge=0.0, fall_rate=model.NO_LIMIT, tau=70e-9,
         taps=[0.01] * 8, trip_rise=[0.012] * 8, trip_fall=[0.008] * 8,
         noise_x=1e-9, noise_comparator=1e-9,
     )
     values.update(changes)
+
+    # DC transfer on the straight lines unless given
+    vd = np.linspace(-0.2, 0.2, 201)
+    lines = np.maximum(values["offset_a"] + values["gain"] * vd, values["offset_b"] - values["gain"] * vd)
+    values.setdefault("dc_vd", vd.tolist())
+    values.setdefault("dc_x", lines.tolist())
     return model.Parameters(**values)
 
 
@@ -34,28 +40,90 @@ def test_offsets_and_gain_add_as_a_follower():
     assert model.mean_x(parameters, 0.1, 50e6) == pytest.approx(2e-3 + 0.9 * 0.2 / math.pi, rel=1e-4)
 
 
-@pytest.mark.parametrize("dead_time", [0.5e-9, 1.0e-9])
-def test_dead_time_costs_two_pi_squared_f_squared_t_squared(dead_time):
+@pytest.mark.parametrize("cost", [0.05, 0.2])
+def test_handover_charge_costs_its_share_of_the_mean(cost):
+    frequency, amplitude = 50e6, 0.02
+    charge = cost * amplitude / (2 * math.pi * frequency)
+    ratio = model.mean_x(ideal(handover_charge=charge), amplitude, frequency) / (2 * amplitude / math.pi)
+    assert ratio == pytest.approx(1 - cost, abs=2e-3)
+
+
+def test_handover_charge_costs_less_at_a_larger_amplitude():
+    charge = 0.1 * 0.02 / (2 * math.pi * 50e6)
+    small = model.mean_x(ideal(handover_charge=charge), 0.02, 50e6) / (2 * 0.02 / math.pi)
+    large = model.mean_x(ideal(handover_charge=charge), 0.04, 50e6) / (2 * 0.04 / math.pi)
+    assert 1 - large == pytest.approx((1 - small) / 2, rel=0.02)
+
+
+def test_handover_follows_the_leader_in_both_orders():
+    step = 1e-11
+    lead = np.concatenate([np.full(50, 0.01), np.full(50, -0.01)])
+    for sign, first in ((1, 0), (-1, 1)):
+        holder = model.handover(sign * lead, -sign * lead, 0.01 / 2 * 10 * step, step)
+        assert holder[5] == first and holder[55] == 1 - first
+        assert holder[52] == first
+
+
+def test_fall_rate_limits_the_fall_and_not_the_rise():
+    step = 1e-9 / 100
+    ramp = np.concatenate([np.linspace(0, 0.1, 100), np.linspace(0.1, 0, 100)])
+    limited = model.limit_fall(ramp, 20e6, step)
+    falls = np.diff(limited) / step
+    assert np.max(limited) == pytest.approx(0.1)
+    assert np.min(falls) == pytest.approx(-20e6, rel=1e-6)
+    assert np.max(falls) == pytest.approx(0.1 / (99 * step), rel=1e-6)
+
+
+def test_slow_fall_lifts_the_mean():
+    # at A omega / 2, x leaves |vd| at 2 pi / 3 and falls on a line until it meets |vd| again
     frequency, amplitude = 50e6, 0.1
-    width = amplitude * math.sin(2 * math.pi * frequency * dead_time)
-    parameters = ideal(handover_width=width)
-    loss = 1 - model.mean_x(parameters, amplitude, frequency) / (2 * amplitude / math.pi)
-    assert loss == pytest.approx(2 * math.pi**2 * frequency**2 * dead_time**2, rel=0.04)
+    slow = ideal(fall_rate=amplitude * 2 * math.pi * frequency / 2)
+    start = 2 * math.pi / 3
+
+    def line(phase):
+        return math.sin(start) - (phase - start) / 2
+
+    end = optimize.brentq(lambda phase: line(phase) - abs(math.sin(phase)), math.pi + 1e-6, 1.5 * math.pi)
+    excess = integrate.quad(lambda phase: line(phase) - abs(math.sin(phase)), start, end)[0]
+    ratio = model.mean_x(slow, amplitude, frequency) / (2 * amplitude / math.pi)
+    assert ratio == pytest.approx(1 + excess / 2, rel=1e-3)
+    assert ratio > 1.05
 
 
-def test_no_handover_below_the_width_leaves_only_the_offset():
-    parameters = ideal(offset_a=1e-3, offset_b=1e-3, handover_width=0.03)
-    assert model.mean_x(parameters, 0.02, 50e6) == pytest.approx(1e-3, abs=1e-6)
+def test_dc_transfer_sets_the_mean_near_vref():
+    vd = [-0.2, -0.01, 0.0, 0.01, 0.2]
+    raised = ideal(dc_vd=vd, dc_x=[0.2, 0.012, 0.003, 0.012, 0.2])
+    assert model.mean_x(raised, 0.005, 50e6) > model.mean_x(ideal(), 0.005, 50e6) + 2e-3
 
 
-def test_width_scales_with_the_loop_gain():
-    # a single-pole follower at 100 MHz: T = 100 MHz / jf, so the width doubles from 25 to 50 MHz
+def test_follower_response_delays_but_keeps_the_mean():
     frequency = np.geomspace(1e6, 1e9, 200)
     closed = 1 / (1 + 1j * frequency / 100e6)
-    parameters = ideal(response_frequency=frequency.tolist(), response_real=closed.real.tolist(),
-                       response_imag=closed.imag.tolist(), handover_width=0.01, handover_frequency=25e6)
-    assert parameters.width(50e6) == pytest.approx(0.02, rel=0.03)
-    assert parameters.width(12.5e6) == pytest.approx(0.005, rel=0.03)
+    slow = ideal(response_frequency=frequency.tolist(), response_real=closed.real.tolist(),
+                 response_imag=closed.imag.tolist())
+    wave = model.x_waveform(slow, 0.1, 50e6)
+    assert np.mean(wave) == pytest.approx(0.2 / math.pi, rel=1e-3)
+    assert np.max(wave) < 0.095
+
+
+def test_fit_finds_the_charge_in_both_directions():
+    run = dict(model.HANDOVER_RUN)
+    charge = 0.1 * run["amplitude"] / (2 * math.pi * run["frequency"])
+    target = model.mean_x(ideal(handover_charge=charge), run["amplitude"], run["frequency"]) / (2 * run["amplitude"] / math.pi)
+    parameters = ideal()
+    assert model.fit_handover(parameters, target, run) == pytest.approx(charge, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.fit_handover(ideal(), 1.2, run)
+
+
+def test_fit_finds_the_fall_rate():
+    run = dict(model.FALL_RUN)
+    rate = 15e6
+    target = model.mean_x(ideal(fall_rate=rate), run["amplitude"], run["frequency"]) / (2 * run["amplitude"] / math.pi)
+    assert target > 1.02
+    assert model.fit_fall(ideal(), target, run) == pytest.approx(rate, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.fit_fall(ideal(), 0.9, run)
 
 
 def test_response_outside_the_measured_band_fails():
@@ -103,7 +171,7 @@ def test_transfer_error_of_a_gain_error():
 
 
 def test_transfer_error_with_no_output_is_the_floor():
-    parameters = ideal(offset_a=-1e-3, offset_b=-1e-3, handover_width=0.05)
+    parameters = ideal(offset_a=-1e-3, offset_b=-1e-3, handover_charge=1.0)
     assert model.transfer_error_db(parameters) == pytest.approx(60)
 
 
@@ -136,6 +204,7 @@ def test_dc_parameters_find_each_conveyor_offset(tmp_path, offsets):
     assert found["offset_b"] == pytest.approx(offsets[1], abs=1e-6)
     assert found["gain"] == pytest.approx(1.01, abs=1e-6)
     assert found["rest"] == pytest.approx(max(offsets), abs=1e-6)
+    assert found["dc_x"] == pytest.approx(x.tolist())
 
 
 def test_missing_dc_run_fails(tmp_path):
@@ -212,6 +281,8 @@ def test_garbled_parameter_file_fails(tmp_path):
     {"gain": None},
     {"tau": "70n"},
     {"taps": [0.01] * 7},
+    {"dc_x": [0.0] * 3},
+    {"fall_rate": 0.0},
     {"tau": float("nan")},
     {"unknown": 1.0},
 ])
