@@ -178,7 +178,7 @@ single S, read at 25 V/us of demand, is therefore too slow at the comparison
 point and much too slow above it. The model gives 1.22 at 160 mV and 1.29 at
 200 mV at tt, where the hand runs give 1.080 and 1.061.
 
-Below 50 mV the model is high at 10 mV and low above it. At tt it gives 0.66,
+Below 50 mV the model is high at 10 and 16 mV and low from 25 mV. At tt it gives 0.66,
 0.78, 0.86 and 0.93 at 10, 16, 25 and 50 mV, where the hand runs give 0.570,
 0.735, 0.875 and 0.986. The miss at 10 mV sets transfer_err_db. The
 transistors themselves miss 2A/pi by 4.9 dB at 10 mV, so the stretch row
