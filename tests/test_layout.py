@@ -65,7 +65,7 @@ def test_sink_table_and_conveyor_ports_are_the_rectifier_schematic():
 
 def test_a_changed_width_shows_up_against_the_schematic():
     _, elements = read_subckt("cells/ddcc.spice", "ddcc")
-    changed = layout.DDCC.replace("XMX    pmos   50 ", "XMX    pmos   25 ")
+    changed = layout.DDCC.replace("XMX      pmos   50 ", "XMX      pmos   25 ")
     assert drawn(changed) != schematic_devices(elements)
 
 
@@ -78,12 +78,22 @@ def test_table_gives_each_instance_its_letter():
     assert devices["XMT1"][2]["w"] == 37.5 and devices["XMT1"][2]["fingers"] == 3
 
 
+def test_table_gives_each_instance_its_own_nodes():
+    devices = layout.read_table("XMNA nmos 12 2 2 2 folda folda sna{i} vss\n"
+                                "XRV{i} rppd 1 20 1 3 vcn,vl1,vl2 vl1,vl2,vlift vss\n")
+    assert [d["nodes"] for d in devices["XMNA"]] == [["folda", "folda", "sna1", "vss"],
+                                                     ["folda", "folda", "sna2", "vss"]]
+    assert [d["name"] for d in devices["XRV"]] == ["XRV1", "XRV2", "XRV3"]
+    assert [d["nodes"][:2] for d in devices["XRV"]] == [["vcn", "vl1"], ["vl1", "vl2"], ["vl2", "vlift"]]
+
+
 @pytest.mark.parametrize("line", [
     "XMB nfet 7.5 2 1 1 ib ib vdd vdd",
     "XMB pmos 7.5 2 1 1 ib ib vdd",
     "XMB pmos 7.5 2 1",
     "XMB pmos 7.5u 2 1 1 ib ib vdd vdd",
     "XRZ rppd 1 4 1 1 gx comp",
+    "XRV{i} rppd 1 20 1 3 vcn,vl1 vl1,vl2,vlift vss",
 ])
 def test_garbled_table_line_fails(line):
     with pytest.raises(ValueError):
@@ -105,6 +115,13 @@ def test_pair_row_is_abba_with_a_dummy_at_each_end():
         assert (dummy["w"], dummy["l"], dummy["fingers"]) == (12.5, 1.0, 1)
         assert dummy["dummy"] is True
     assert not any(d.get("dummy") for d in row[1:-1])
+
+
+def test_resistor_pair_dummies_are_whole_resistors_on_the_bulk():
+    devices = layout.read_table("XRNA{i} rppd 4 80 1 2 sna{i} vss vss\nXRNB{i} rppd 4 80 1 2 snb{i} vss vss\n")
+    row = layout.place_row("pair XRNA XRNB", devices)
+    assert [d["name"] for d in row] == ["XRNA1_dummy", "XRNA1", "XRNB1", "XRNB2", "XRNA2", "XRNA1_dummy"]
+    assert (row[0]["w"], row[0]["l"], row[0]["nodes"]) == (4.0, 80.0, ["vss"] * 3)
 
 
 def test_only_pair_rows_get_dummies():
@@ -176,5 +193,5 @@ def test_every_net_shared_between_blocks_has_a_strap():
     blocks = [nets.split() for _, nets in layout.CONVEYORS] + [layout.SINK_PORTS.split()]
     shared = {net for nets in blocks for net in nets if sum(net in other for other in blocks) > 1}
     strapped = layout.BELOW.split() + layout.ABOVE.split() + [layout.LEVEL]
-    assert shared == {"inp", "inn", "vref", "x", "vdd", "vss"}
+    assert shared == {"inp", "inn", "vref", "x", "vdd", "vss", "gsink", "ib_sink"}
     assert sorted(strapped) == sorted(shared)
