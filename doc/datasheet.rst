@@ -37,7 +37,7 @@ on the top-level routes.
 
 .. figure:: rectifier_layout.png
 
-   The drawn rectifier core, 253.2 by 185.3 um (conveyor A left, the shared
+   The drawn rectifier core, 297.7 by 228.0 um (conveyor A left, the shared
    sink in the middle, conveyor B mirrored right). Drawn by ``make
    layout-picture``.
 
