@@ -107,11 +107,11 @@ XMXC x gx vx vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
 XMXD x gx vx vdd sg13_hv_pmos w=50u l=0.5u as=20p ad=20p ps=101u pd=101u $ same
 
 * keep-alive, sensed as a current
-* The replica is 1/5 of the X stage and is held against 0.43/5 of the sink, a copy of the
-* sink's own stack, so the loser keeps 0.43 of the sink at every corner.
+* The replica is 1/5 of the X stage and is held against 0.44/5 of the sink, a copy of the
+* sink's own stack, so the loser keeps 0.44 of the sink at every corner.
 XMKR gk gx vdd vdd sg13_hv_pmos w=40u l=0.5u as=16p ad=16p ps=81u pd=81u $ replica of the X stage
-XMKN gk ib_sink kn vss sg13_hv_nmos w=7.2u l=0.5u as=2.9p ad=2.9p ps=15u pd=15u $ 0.43/5 of the sink cascodes
-XMKS kn gsink vss vss sg13_hv_nmos w=29u l=1u as=11.6p ad=11.6p ps=59u pd=59u $ 0.43/5 of the sink mirror
+XMKN gk ib_sink kn vss sg13_hv_nmos w=7.4u l=0.5u as=3p ad=3p ps=16u pd=16u $ 0.44/5 of the sink cascodes
+XMKS kn gsink vss vss sg13_hv_nmos w=27.8u l=1u as=11.1p ad=11.1p ps=57u pd=57u $ 0.44/5 of the sink mirror as drawn
 XMKC vss gk gx gx sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=41u pd=41u $ clamp in its own well on gx
 
 * gk limiter

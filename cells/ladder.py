@@ -16,15 +16,15 @@ from pathlib import Path
 
 AMPLITUDE_MV = [20, 25, 32, 40, 50, 75, 110, 160]
 # mean of the rectified output over (2/pi) A_n, 50 MHz, extracted core at tt
-# (signoff sim signoff/ocadet.toml rect --corner tt --at apk=0.02,...,0.16 --at fin=50e6)
-GAIN = [0.074102, 0.05992, 0.58823, 0.79255, 0.87271, 0.94686, 0.99406, 1.0348]
-# comparator hysteresis by code, offset_cmp bench, schematic at tt (run build/legs2)
-HYSTERESIS_MV = [3.43, 4.337, 5.543, 6.938, 7.725, 10.542, 18.5, 27.142]
+# (signoff sim signoff/ocadet.toml rect --corner tt --at apk=0.01,...,0.2 --at fin=50e6, run build/x_transfer)
+GAIN = [0.84422, 0.88592, 0.9229, 0.95064, 0.97457, 1.0094, 1.034, 1.0548]
+# comparator hysteresis by code, offset_cmp bench, schematic at tt (run build/s_cmp3)
+HYSTERESIS_MV = [4.184, 4.995, 5.94, 7.337, 8.113, 10.931, 18.873, 27.49]
 
 # no-input floor at tt, extracted core:
-NO_INPUT_MV = 0.951  # avg at rest with no input (signoff sim ... release --corner tt --samples 0)
-SIGMA_CONVEYOR_MV = 2.79  # one conveyor's random offset, the larger of the two (make sigma)
-SIGMA_COMPARATOR_MV = 0.588  # random offset of the comparator at code 4 (make sigma, first cut)
+NO_INPUT_MV = 1.687  # avg at rest with no input (signoff sim ... release --corner tt --samples 0)
+SIGMA_CONVEYOR_MV = 1.92  # one conveyor's random offset, the larger of the two (make sigma)
+SIGMA_COMPARATOR_MV = 0.588  # random offset of the comparator at code 4 (make sigma)
 TAIL = 0.00135  # one-sided 3 sigma
 
 

@@ -18,12 +18,12 @@ XMSCD x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u
 XMSCE x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ same
 XMSCF x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ same
 XMSCG x ib_sink sink vss sg13_hv_nmos w=12u l=0.5u as=4.8p ad=4.8p ps=25u pd=25u $ same
-XMSSA sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ 48u, so the keep-alive copies fit the current
-XMSSB sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
-XMSSC sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
-XMSSD sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
-XMSSE sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
-XMSSF sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
-XMSSG sink gsink vss vss sg13_hv_nmos w=48u l=1u as=19.2p ad=19.2p ps=97u pd=97u $ same
+XMSSA sink gsink vss vss sg13_hv_nmos w=45u l=1u as=18p ad=18p ps=91u pd=91u $ 45u: drawn as nine-micron fingers it gives about 600 uA
+XMSSB sink gsink vss vss sg13_hv_nmos w=45u l=1u as=18p ad=18p ps=91u pd=91u $ same
+XMSSC sink gsink vss vss sg13_hv_nmos w=45u l=1u as=18p ad=18p ps=91u pd=91u $ same
+XMSSD sink gsink vss vss sg13_hv_nmos w=45u l=1u as=18p ad=18p ps=91u pd=91u $ same
+XMSSE sink gsink vss vss sg13_hv_nmos w=45u l=1u as=18p ad=18p ps=91u pd=91u $ same
+XMSSF sink gsink vss vss sg13_hv_nmos w=45u l=1u as=18p ad=18p ps=91u pd=91u $ same
+XMSSG sink gsink vss vss sg13_hv_nmos w=45u l=1u as=18p ad=18p ps=91u pd=91u $ same
 
 .ends rectifier

@@ -27,10 +27,10 @@ XMPV     pmos   7.5   2    1       1      vcn ib vdd vdd
 XRV{i}   rppd   1     20   1       10     vcn,vl1,vl2,vl3,vl4,vl5,vl6,vl7,vl8,vl9 vl1,vl2,vl3,vl4,vl5,vl6,vl7,vl8,vl9,vlift vss
 XMV1     nmos   1.5   1    1       1      vlift vlift vstack vss
 XMV2     nmos   1.5   1    1       1      vstack vstack vss vss
-XMX      pmos   50    0.5  4       4      x gx vdd vdd
+XMX      pmos   50    0.5  4       4      x gx vx vdd
 XMKR     pmos   40    0.5  4       1      gk gx vdd vdd
-XMKN     nmos   7.2   0.5  2       1      gk ib_sink kn vss
-XMKS     nmos   29    1    4       1      kn gsink vss vss
+XMKN     nmos   7.4   0.5  2       1      gk ib_sink kn vss
+XMKS     nmos   27.8  1    4       1      kn gsink vss vss
 XMKC     pmos   20    0.5  4       1      vss gk gx gx
 XMKA     pmos   1.5   0.5  1       1      ka ka vdd vdd
 XMKE     pmos   20    0.5  4       1      kb kb ka ka
@@ -49,7 +49,7 @@ SINK = """
 XMDC   nmos   5     0.5  1       1      ib_sink ib_sink gsink vss
 XMDS   nmos   5     1    1       1      gsink gsink vss vss
 XMSC   nmos   12    0.5  2       7      x ib_sink sink vss
-XMSS   nmos   48    1    5       7      sink gsink vss vss
+XMSS   nmos   45    1    5       7      sink gsink vss vss
 """
 
 # placement: ring groups from the bottom up, each a (tap, net) ring round its rows, and each row
@@ -73,20 +73,20 @@ SINK_GROUPS = [
     ("ptap", "vss", ["chain XMSS", "chain XMDC XMDS | chain XMSC"]),
 ]
 
-DDCC_PORTS = "y1 y2 y3 x xs gx gk gsink ib ib_sink vdd vss"
+DDCC_PORTS = "y1 y2 y3 x xs gx gk gsink ib ib_sink vx vdd vss"
 SINK_PORTS = "x gsink ib_sink vss"
-CONVEYORS = [("XA", "inp inn vref x xsa gxa gka gsink ib_a ib_sink vdd vss"),
-             ("XB", "inn inp vref x xsb gxb gkb gsink ib_b ib_sink vdd vss")]
+CONVEYORS = [("XA", "inp inn vref x xsa gxa gka gsink ib_a ib_sink vxa vdd vss"),
+             ("XB", "inn inp vref x xsb gxb gkb gsink ib_b ib_sink vxb vdd vss")]
 # shared nets: supplies and the sink bias strapped below the core, inputs above it, x level with
 # the X stage's drains
-BELOW = "vss vdd gsink ib_sink"
+BELOW = "vss vdd gsink ib_sink vxa vxb"
 ABOVE = "inp inn vref"
 LEVEL = "x"
 OUTPUT = "build/gds/rectifier.gds"
 
 # nets drawn wide, then the loop's fast nodes, which get narrow wires kept apart from their neighbours
 # and the spines nearest the rings; then pitches in um
-WIDE = {"vdd", "vss", "x", "sink"}
+WIDE = {"vdd", "vss", "x", "sink", "vx"}
 FAST = {"gx", "gk", "comp", "folda", "foldb"}
 NEAR_SPINES = ["gx", "comp", "x", "gk", "folda", "foldb"]
 DEVICE_GAP = 1.0

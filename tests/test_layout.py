@@ -194,4 +194,6 @@ def test_every_net_shared_between_blocks_has_a_strap():
     shared = {net for nets in blocks for net in nets if sum(net in other for other in blocks) > 1}
     strapped = layout.BELOW.split() + layout.ABOVE.split() + [layout.LEVEL]
     assert shared == {"inp", "inn", "vref", "x", "vdd", "vss", "gsink", "ib_sink"}
-    assert sorted(strapped) == sorted(shared)
+    # the X stages' own supplies are strapped below the core although each belongs to one block
+    assert sorted(set(strapped) - shared) == ["vxa", "vxb"]
+    assert shared <= set(strapped)
