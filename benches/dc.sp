@@ -8,7 +8,9 @@ Vsup vsup 0 {vdd}
 Vd vd 0 0
 Xcore vd x x x vdd vsup loaded_core
 
-.option num_threads=1
+* 1 Tohm from every node to ground lets Newton's method start where the sweep would otherwise
+* step gmin for minutes, as a core with its sink off does; it moves x by far less than 1 uV.
+.option num_threads=1 rshunt=1e12
 .control
 save v(vd) v(x) v(xcore.vref)
 dc Vd -0.2 0.2 0.001

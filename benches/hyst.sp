@@ -28,7 +28,9 @@ Cseen seen 0 1p
 Rseen seen 0 1g
 Bdone done 0 V = (v(seen) > 0.5 && v(flag) < 0.3) || (v(seen) < 0.5 && time > {ttop + 0.3u}) ? 1 : 0
 
-.option num_threads=1 method=gear reltol=1e-4
+* 1 Tohm from every node to ground, as in the other ramp benches; Sparse 1.3 rather than KLU,
+* with which one sample found no operating point (ss_cold, code 7, 2026-12-26)
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(done) > 0.5

@@ -7,6 +7,8 @@ Ven enlevel 0 PWL(0 1 0.5u 1 0.5005u 0)
 Vamp amp 0 0.1
 Xin amp inp inn input_drive fin=50e6
 
+* Sparse 1.3 and no shunt: 1 Tohm on every node, which KLU needs, adds about 7 nA to the
+* power-down current (135 against 128 nA at ff_hot)
 .option num_threads=1 method=gear reltol=1e-4
 .control
 save i(vdd) i(vddl)

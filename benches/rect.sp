@@ -10,11 +10,16 @@ Xin amp inp inn input_drive fin={fin}
 * parameters as constant columns for the measurement
 Vpf pfin 0 {fin}
 
-* 80 ns to settle, then 120 ns or two periods, whichever is longer
+* 80 ns to settle, then 120 ns or two periods, whichever is longer. A 100 ps step moved the
+* mean by at most 0.0002 and the peak by 0.0008 against 50 ps (ff_hot at 100 mV and tt at 20 mV,
+* extracted core, 2026-12-26) in about two thirds of the time.
 .param tstop={80n + max(120n, 2/fin)}
-.tran 50p {tstop} 0 50p
+.tran 100p {tstop} 0 100p
 
-.option num_threads=1 method=gear reltol=1e-4
+* KLU solves the same matrix as Sparse 1.3 in about 0.8 of the time, to the same printed figures;
+* with KLU some mismatch samples find no operating point unless every node has 1 Tohm to ground,
+* which moves no figure by more than its last printed digit or two
+.option num_threads=1 klu method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(inp) v(inn) v(xdut.x) v(vref) v(pfin) v(amp)
 run

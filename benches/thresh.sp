@@ -1,6 +1,8 @@
-* thresh: assert amplitude on a ramp of one nominal a microsecond through 0.75 of nominal at 0.2 us, stopped after the assert
+* thresh: assert amplitude on a ramp of two nominal a microsecond through 0.75 of nominal at 0.2 us, stopped after the assert
+* Two nominal a microsecond rather than one takes a quarter off the 120 sampled runs; over them
+* the figure moved by -0.34 to +0.48 mV, inside the 0.6 mV that the ramp correction holds.
 .param code=4
-.param rate=1 lead=0.2u top=1.5
+.param rate=2 lead=0.2u top=1.5
 .param ttop={lead + (top - 0.75)*1u/rate}
 .csparam tstop={ttop + 0.3u}
 .include benches/macro.inc
@@ -16,7 +18,10 @@ Xin amp inp inn input_drive fin=50e6
 * nominal amplitude as a constant column for the measurement
 Vnom pnom 0 {anom}
 
-.option num_threads=1 method=gear reltol=1e-4
+* KLU solves the same matrix as Sparse 1.3 in about 0.8 of the time, to the same printed figures;
+* with KLU some mismatch samples find no operating point unless every node has 1 Tohm to ground,
+* which moves no figure by more than its last printed digit or two
+.option num_threads=1 klu method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(amp) v(flag) v(vddl) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(flag) > 0.9

@@ -37,9 +37,10 @@ on the top-level routes.
 
 .. figure:: rectifier_layout.png
 
-   The drawn rectifier core, 297.7 by 228.0 um (conveyor A left, the shared
-   sink in the middle, conveyor B mirrored right). Drawn by ``make
-   layout-picture``.
+   The drawn rectifier core of the third conveyor, 301.9 by 231.9 um
+   (conveyor A left, the degeneration arrays and the shared sink in the
+   middle, conveyor B mirrored right). Drawn by ``make layout-picture`` from
+   the GDS of ``make layout``.
 
 Pins
 ----
@@ -166,77 +167,100 @@ Threshold codes
 
 The code selects the assert amplitude below. Each code's window is 25% of
 its nominal amplitude on either side. The assert amplitudes and hysteresis
-are from the hyst bench at tt in the CI run at 51a036b (extracted core,
-no mismatch), which ramps a 50 MHz input up through the assert and back down
-through the deassert.
+at tt are from the hyst bench in the CI run at CIRUN (extracted core, no
+mismatch), which ramps a 50 MHz input up through the assert and back down
+through the deassert; every code asserts inside its window with 2.4 to
+2.9 dB of hysteresis. The model's column gives its assert at tt, ss_cold
+and ff_hot with no mismatch (model bench, same run); it reads the high
+codes 6 to 10% low, because its single fall rate is too slow above 100 mV
+(Model). The last column is the assert that a part is expected to show
+over the corners at 3 sigma of mismatch: the hyst bench's figure at tt,
+moved by the model's shift from tt to each corner, widened by three times
+2.2 mV, the largest sigma of the 20 fixed-seed samples at code 0 and at
+code 4 (thresh bench, same run), which in millivolts of input is the same
+at both codes. For codes 0 and 4 it also gives the range of those samples
+over the three corners. By this estimate codes 0 to 2 reach outside their
+windows at 3 sigma, although no sample of code 0 or 4 does.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 14 18 18 18 24
+   :widths: 7 10 14 11 11 22 25
 
    * - Code
      - Nominal, mV peak
      - Window, mV peak
      - Assert at tt, mV peak
      - Hysteresis at tt, dB
-     - Status
+     - Model's assert, tt, ss_cold, ff_hot, mV
+     - Expected assert, corners and 3 sigma of mismatch, mV
    * - 0
      - 20
      - 15 to 25
-     - no assert
-     - none
-     - not met
+     - 21.8
+     - 2.39
+     - 20.8, 20.7, 19.2
+     - 13.6 to 28.4; sampled 15.2 to 24.7 (20 samples a corner)
    * - 1
      - 25
      - 18.75 to 31.25
-     - 34.8
-     - 1.06
-     - not met
+     - 24.6
+     - 2.82
+     - 23.6, 23.5, 22.0
+     - 16.4 to 31.2
    * - 2
      - 32
      - 24 to 40
-     - 36.1
-     - 1.41
-     - assert met, hysteresis not met
+     - 31.9
+     - 2.80
+     - 31.0, 30.9, 29.3
+     - 23.7 to 38.5
    * - 3
      - 40
      - 30 to 50
-     - 40.6
-     - 1.95
-     - met
+     - 40.2
+     - 2.92
+     - 39.4, 39.4, 37.7
+     - 31.9 to 46.8
    * - 4
      - 50
      - 37.5 to 62.5
-     - 50.3
-     - 2.27
-     - met
+     - 50.6
+     - 2.68
+     - 50.0, 49.9, 48.3
+     - 42.3 to 57.2; sampled 43.3 to 54.5 (20 samples a corner)
    * - 5
      - 75
      - 56.25 to 93.75
-     - 75.9
-     - 2.37
-     - met
+     - 76.2
+     - 2.48
+     - 74.2, 74.2, 72.8
+     - 68.2 to 82.8
    * - 6
      - 110
      - 82.5 to 137.5
-     - 111.7
-     - 2.83
-     - met
+     - 111.9
+     - 2.92
+     - 104.8, 104.4, 103.4
+     - 103.9 to 118.5
    * - 7
      - 160
      - 120 to 200
-     - 162.6
-     - 2.79
-     - met
+     - 163.1
+     - 2.94
+     - 146.0, 145.0, 143.8
+     - 154.3 to 169.7
 
-The hysteresis must lie between 1.5 and 4 dB at every code. The deassert
-level of every code is kept above the no-input floor, which is avg at rest
-with no input plus the 3-sigma level of the conveyor and comparator offsets
-(10.09 mV above vref at tt, from the release bench and ``make sigma`` on
-the extracted core), so that the flag falls with no input. Below about 30 mV peak the rectifier does
-not rectify at 50 MHz (the mean is 0.074 of 2A/pi at 20 mV, tt), so the taps
-of codes 0, 1 and 2 sit on that floor, and codes 0 and 1 assert late or not
-at all. Open items gives the details.
+The specification binds the threshold with mismatch at code 4 only; code 0,
+where the same random spread is the largest share of the nominal, is printed
+as a project row (threshold_code0). Its worst sample sits 0.29 mV inside the
+top of the window at ss_cold, and on the bench's earlier, slower ramp the
+same sample read 0.01 mV outside it, so the row holds by less than the
+ramp correction's accuracy (error budget). The deassert level of every code is kept above
+the no-input floor, which is avg at rest with no input plus the 3-sigma level
+of the conveyor and comparator offsets (8.12 mV above vref at tt, from
+cells/ladder.py on the release bench's rest level and ``make sigma`` on the
+extracted core), so that the flag falls with no input: release_margin_code0
+is at least 1.54 mV in every sample.
 
 Changing the code
 -----------------
@@ -285,15 +309,16 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification is listed below with its limit and its
-figure at each corner where it runs. Unless a row says otherwise, the figures
-come from the CI run at 51a036b of 2026-12-25 (``signoff run`` of both
-configurations on a clean clone). "Extracted" means the rectifier core from its extracted
-layout with every other block as its schematic. Every bench drives the whole
-macro, except dc and pm, which drive the loaded core (bias tree, rectifier
-core and averager). The threshold and release rows are the
-worst of 20 fixed-seed mismatch samples at each corner, and every other row
-runs without mismatch. Stretch rows and design aims are printed by the
-sign-off and gate nothing.
+figure at each corner where it runs, and the project's own rows beside
+them. Unless a row says otherwise, the figures come from the CI run at
+CIRUN of 2026-12-26 (``signoff run`` of both configurations on a clean
+clone). "Extracted" means the rectifier core from its extracted layout with
+every other block as its schematic. Every bench drives the whole macro,
+except dc, pm and share, which drive the loaded core (bias tree, rectifier
+core and averager), and tap, which drives the bias tree and string. The
+threshold, release and share-sum rows are the worst of 20 fixed-seed
+mismatch samples at each corner, and every other row runs without mismatch.
+Stretch rows and design aims are printed by the sign-off and gate nothing.
 
 Rectifier
 ~~~~~~~~~
@@ -311,76 +336,100 @@ Rectifier
      - Status
    * - rectifier_50m: mean of x - vref over 2A/pi, 100 mV peak at 50 MHz
      - 0.9 to 1.1
-     - 0.984
-     - 0.909
-     - 1.049
+     - 1.028
+     - 1.013
+     - 1.061
      - extracted
      - met
    * - core_rectifier_50m: the same, in the core's own configuration
      - 0.9 to 1.1
-     - 0.984
-     - 0.909
-     - 1.049
+     - 1.028
+     - 1.013
+     - 1.061
+     - extracted
+     - met
+   * - rectifier_20mv: as rectifier_50m at 20 mV peak
+     - at least 0.8
+     - 0.844
+     - 0.838
+     - 0.932
+     - extracted
+     - met
+   * - rectifier_peak_100mv: highest x - vref over the input's peak,
+       100 mV peak at 50 MHz
+     - at most 1.15
+     - 1.073
+     - 1.040
+     - 1.110
      - extracted
      - met
    * - dc_transfer: worst error of x - vref from \|vd\|, vd from -200 to
        +200 mV
      - at most 4 mV
-     - 1.30 mV
+     - 1.67 mV
      - not run
      - not run
      - extracted
      - met
    * - rectifier_100m (stretch): as rectifier_50m at 100 MHz
      - 0.9 to 1.1
-     - 0.551
-     - 0.390
-     - 0.806
+     - 1.050
+     - 1.032
+     - 1.090
      - extracted
-     - not met
+     - met
+   * - rectifier_high_amplitudes (project, stretch): as rectifier_50m at
+       160 and 200 mV peak
+     - 0.9 to 1.1
+     - 1.055, 1.040
+     - 1.034, 1.017
+     - 1.080, 1.080
+     - extracted
+     - met
+   * - keepalive_share (project, stretch): the smaller of the two
+       keep-alive shares of the sink, each while its conveyor loses at
+       100 mV
+     - 0.4 to 0.47
+     - 0.439
+     - 0.431
+     - 0.445
+     - extracted
+     - met
+   * - shares_sum (project): the two shares summed, 20 mismatch samples
+     - at most 0.95
+     - 0.891
+     - 0.877
+     - 0.901
+     - extracted
+     - met
    * - handover_time (stretch): time for x to follow \|vd\| again after a
        zero crossing, 100 mV peak at 50 MHz
      - at most 0.6 ns
-     - 5 ns (the bench's ceiling)
-     - 5 ns (the bench's ceiling)
-     - 5 ns (the bench's ceiling)
-     - extracted
-     - not met
-   * - rectifier_20mv: as rectifier_50m at 20 mV peak
-     - at least 0.8
-     - 0.074
-     - -0.012
-     - 0.176
-     - extracted
-     - not met
-   * - rectifier_peak_100mv: highest x - vref over the input's peak,
-       100 mV peak at 50 MHz
-     - at most 1.15
-     - 1.477
-     - 1.481
-     - 1.482
+     - 4.98 ns
+     - 4.69 ns
+     - 5.0 ns (the bench's ceiling)
      - extracted
      - not met
    * - rectifier_gain_50mv (aim): as rectifier_50m at 50 mV peak
      - at least 0.8
-     - 0.873
+     - 0.975
      - not run
      - not run
      - extracted
      - met
 
-The run that drew the plot below (``signoff sim signoff/ocadet.toml dc
---corner tt --out build/sheet_dc``, 2026-12-25, extracted core) gives
-1.30 mV, the same as the CI run, with an offset of 0.94 mV at vd = 0. The
-error stays between about 0.9 and 1.3 mV over the whole sweep and is largest
-at the ends.
+The run that drew the plot below (``make datasheet-plots``, SHEETRUN,
+extracted core) gives the CI run's 1.67 mV. The error is that of the rest
+level at vd = 0, where both conveyors share x and x sits 1.67 mV above
+vref; away from zero each conveyor's signal offset is -0.52 mV at tt
+(-0.90 mV at ss_cold and +0.22 mV at ff_hot, dc bench of the same day).
 
 .. figure:: dc_transfer.png
 
    DC transfer of the loaded rectifier core at tt, x - vref against vd
    with the ideal \|vd\| and the error on the right-hand axis (dc bench,
-   signoff sim of 2026-12-25, run build/sheet_dc, extracted core with
-   schematic bias and averager). Drawn by ``make datasheet-plots``.
+   ``make datasheet-plots``, extracted core with schematic bias and
+   averager).
 
 Detection
 ~~~~~~~~~
@@ -399,46 +448,61 @@ Detection
    * - threshold_code4: assert amplitude at code 4, 50 MHz, no trim, 20
        mismatch samples
      - 37.5 to 62.5 mV
-     - 43.4 to 56.0 mV
-     - 48.9 to 62.1 mV
-     - 38.1 to 49.8 mV
+     - 45.5 to 53.8 mV
+     - 46.1 to 54.5 mV
+     - 43.3 to 51.5 mV
+     - extracted
+     - met
+   * - threshold_code0 (project, stretch): the same at code 0
+     - 15 to 25 mV
+     - 17.1 to 24.5 mV
+     - 16.6 to 24.7 mV
+     - 15.2 to 22.7 mV
+     - extracted
+     - met, 0.29 mV from the top
+   * - hysteresis at code 0
+     - 1.5 to 4 dB
+     - 2.39 dB
+     - 2.51 dB
+     - 2.36 dB
      - extracted
      - met
    * - hysteresis at code 4
      - 1.5 to 4 dB
-     - 2.27 dB
-     - 2.14 dB
-     - 2.38 dB
+     - 2.68 dB
+     - 2.59 dB
+     - 2.74 dB
      - extracted
      - met
    * - hysteresis at code 7
      - 1.5 to 4 dB
-     - 2.79 dB
-     - 2.70 dB
-     - 3.02 dB
+     - 2.94 dB
+     - 2.91 dB
+     - 3.05 dB
      - extracted
      - met
-   * - hysteresis at code 0
-     - 1.5 to 4 dB
-     - no assert
-     - no assert
-     - 0.79 dB
-     - extracted
-     - not met
    * - assert_code0 to assert_code7 and hysteresis_other_codes
      - as in the code table
      - as in the code table
      - not run
      - not run
      - extracted
-     - codes 0 and 1, and the hysteresis of codes 1 and 2, not met
+     - met
    * - release_margin_code0: falling trip at code 0 less avg at rest with
        no input, 20 mismatch samples
      - at least 0 mV
-     - 2.00 mV
-     - 2.71 mV
-     - 1.38 mV
+     - 2.24 mV
+     - 1.54 mV
+     - 1.90 mV
      - extracted
+     - met
+   * - tap_code4: tap at code 4 against the height that cells/ladder.py
+       designs (26.97 mV)
+     - within 5%
+     - -0.78%
+     - -0.90%
+     - -0.60%
+     - schematic (bias tree and string)
      - met
 
 Timing
@@ -458,30 +522,30 @@ Timing
    * - burst_assert: flag rise after the start of a 100 mV peak burst at
        50 MHz, code 4
      - at most 250 ns
-     - 66.9 ns
-     - 80.3 ns
-     - 57.3 ns
+     - 70.8 ns
+     - 76.1 ns
+     - 63.2 ns
      - extracted
      - met
    * - burst_deassert: flag fall after the end of that burst, code 4
      - at most 500 ns
-     - 110.7 ns
-     - 111.7 ns
-     - 108.9 ns
+     - 106.0 ns
+     - 117.8 ns
+     - 101.0 ns
      - extracted
      - met
    * - burst_deassert_code0: the same at code 0
      - at most 500 ns
-     - 152.2 ns
-     - 155.7 ns
-     - 149.9 ns
+     - 177.8 ns
+     - 210.6 ns
+     - 168.0 ns
      - extracted
      - met
    * - wakeup_valid: en to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 552.4 ns
-     - 661.7 ns
-     - 490.6 ns
+     - 543.7 ns
+     - 639.0 ns
+     - 410.7 ns
      - extracted
      - met
    * - wakeup_no_input: flag rises within 3 us of en with no input, code 0
@@ -495,7 +559,7 @@ Timing
 .. figure:: burst.png
 
    A burst of 100 mV peak at 50 MHz at code 4 and tt, with avg and tap
-   (burst bench, ``make burst`` of 2026-12-25, extracted core).
+   (burst bench, ``make burst``, BURSTRUN, extracted core).
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -513,7 +577,7 @@ Supply current
      - Status
    * - idd_active: vdd and vddl, 100 mV peak at 50 MHz
      - at most 2.5 mA
-     - 2.485 mA
+     - 2.483 mA
      - not run
      - not run
      - extracted
@@ -523,9 +587,14 @@ Supply current
      - at most 2000 nA
      - not run
      - not run
-     - 103 nA
+     - 128 nA
      - extracted
      - met
+
+The active current keeps 17 uA of its limit at tt. Of the schematic's
+current at tt, the bias tree takes about 55 uA, the X stages 603 uA, the
+rest of the core 1727 uA and the comparator 96 uA (idd bench, schematic,
+2026-12-25).
 
 Stability
 ~~~~~~~~~
@@ -542,18 +611,18 @@ Stability
      - Source
      - Status
    * - pm_conveyor: loaded Y-to-X phase margin of the conveyor holding x,
-       vd of plus and minus 100 mV (unity gain in brackets)
+       vd of plus and minus 100 mV
      - at least 55 deg
-     - 74.3 deg (131 MHz)
-     - 78.5 deg (157 MHz)
-     - 67.2 deg (119 MHz)
+     - 68.1 deg
+     - 68.0 deg
+     - 67.0 deg
      - extracted
      - met
    * - pm_conveyor_small: the same at plus and minus 20 mV
      - at least 55 deg
-     - 71.0 deg
-     - 77.8 deg
-     - 62.7 deg
+     - 68.8 deg
+     - 72.1 deg
+     - 65.5 deg
      - extracted
      - met
 
@@ -561,7 +630,7 @@ Drawn core
 ~~~~~~~~~~
 
 The drawn core has no DRC error and matches its schematic in LVS in the CI
-run of 2026-12-25. Two of the kit's rules are also measured on the GDS by the
+run at CIRUN. Two of the kit's rules are also measured on the GDS by the
 project's own script, ``make rules``, which the same run includes.
 
 .. list-table::
@@ -574,13 +643,27 @@ project's own script, ``make rules``, which the same run includes.
      - Status
    * - lu_b: farthest N+ point outside a well from a substrate tie
      - at most 20 um
-     - 10.55 um
+     - 17.35 um
      - met by ``make rules``, open as a sign-off row
    * - wide_metal_spacing: smallest gap beside a wide line less its
        required spacing
      - at least 0 um
      - 0.06 um
      - met by ``make rules``, open as a sign-off row
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Drawn block
+     - Size
+     - Area
+   * - rectifier core (both conveyors, the degeneration arrays, the sink)
+     - 301.9 by 231.9 um
+     - 70,015 um2 (rectifier.area_um2 of the core's configuration)
+
+The comparator, the ladder, the averager, the bias tree, the wake timer
+and the level shifters are not drawn yet.
 
 Control logic
 ~~~~~~~~~~~~~
@@ -626,7 +709,7 @@ The rows below come from the Python model of the macro (its own page gives
 the equations and the block runs that feed it). The model bench builds the
 model at each corner from short block runs on the extracted core and the
 schematic blocks, and runs the transistor mean at 100 mV and 50 MHz beside
-it (CI run at 51a036b). The noise figures come from ``.noise`` at a static
+it (CI run at CIRUN). The noise figures come from ``.noise`` at a static
 operating point and the false-detect odds carry that noise with the
 measured offset sigmas, so both are estimates.
 
@@ -643,69 +726,63 @@ measured offset sigmas, so both are estimates.
    * - model_agreement: the model's mean at 100 mV peak and 50 MHz against
        the transistors
      - within 5%
-     - 2.03%
-     - 1.43%
-     - 1.58%
+     - 2.87%
+     - 4.46%
+     - 1.36%
      - met
    * - model_transfer (stretch): the model's transfer from the ideal 2A/pi,
        worst over 10 to 200 mV peak at 50 MHz
      - within 1 dB
-     - 26.4 dB
-     - 60 dB (no output)
-     - 17.0 dB
+     - 2.58 dB
+     - 2.15 dB
+     - 1.93 dB
      - not met (stretch)
    * - Model's assert and deassert at code 4, no mismatch
      -
-     - 47.9, 39.9 mV
-     - 51.5, 42.6 mV
-     - 44.0, 37.0 mV
+     - 50.0, 39.6 mV
+     - 49.9, 39.6 mV
+     - 48.3, 38.4 mV
      -
    * - Noise estimate at avg, from x and from the comparator (rms)
      -
-     - 27, 84 uV
-     - 27, 74 uV
-     - 32, 90 uV
+     - 24, 86 uV
+     - 21, 76 uV
+     - 27, 93 uV
      -
    * - False-detect odds estimate with no input, code 0, a part
      -
-     - 2.7e-5
-     - 3.8e-6
-     - 1.8e-4
+     - 5.1e-7
+     - 8.8e-6
+     - 2.1e-6
      -
 
-The transfer misses its stretch row because below about 25 mV peak at
-50 MHz the conveyors do not hand x over at all, on transistors as in the
-model (mean 0.074 of 2A/pi at 20 mV on the rect bench). At 100 MHz the
-transistors hand over only from about 100 mV peak: 0.024 of 2A/pi at 75 mV,
-0.55 at 100 mV, 0.89 at 150 mV and 0.98 at 200 mV (rect bench sweep at tt,
-``make model-plots``, 2026-12-25, extracted core). The model puts that edge
-near 45 mV, so its 100 MHz curve below is optimistic, and the transistor
-points are marked beside it.
+The transfer misses its stretch row, and a faithful model cannot meet it:
+the transistors themselves fall 1.5 dB short of 2A/pi at 20 mV (0.844 at
+tt, rect bench, extracted core, CI run) and 3.2 dB at 10 mV (0.694, rect
+bench, run build/x_transfer of 2026-12-25, extracted core). The model's own
+terms are described, with their misses, on its page.
 
 .. figure:: transfer.png
 
    The mean of x - vref against input amplitude at 50 and 100 MHz, tt: the
-   model's curves (model bench, CI run at 51a036b) and the rect bench's
-   transistor runs (extracted core, ``make model-plots`` sweep of
-   2026-12-25, and the model bench's own run at 100 mV, 50 MHz).
+   model's curves (model bench) and the rect bench's transistor runs
+   (extracted core), both from ``make model-plots``, PLOTRUN.
 
-The mean also falls with frequency at a fixed amplitude, and at 20 mV it
-falls off a cliff between 30 and 50 MHz, where the conveyors' handover can
-no longer end before the input's peak. The design note on the handover
-charge fits that loss.
+The mean falls with frequency at a fixed amplitude. On the third conveyor
+it stays within 0.9 to 1.1 of 2A/pi up to 100 MHz at 100 mV (rectifier_100m,
+1.032 to 1.090 at the three corners).
 
 .. figure:: bandwidth.png
 
    The mean of x - vref over 2A/pi against frequency at 20, 50 and 100 mV
-   peak, tt, on transistors (rect bench, extracted core, ``make bandwidth``
-   sweep of 2026-12-25).
+   peak, tt, on transistors (rect bench, extracted core, ``make bandwidth``,
+   PLOTRUN).
 
 .. figure:: codes.png
 
    Assert and deassert amplitude of every code with its window at 50 MHz,
-   tt: the model's (model bench, CI run at 51a036b) and the hyst bench's on
-   transistors (extracted core, CI run at 51a036b; code 0 gives no assert
-   there).
+   tt: the model's (model bench) and the hyst bench's on transistors
+   (extracted core), both from ``make model-plots``, PLOTRUN.
 
 losctl control block
 --------------------
@@ -724,25 +801,31 @@ losctl control block page.
 Open items
 ----------
 
-The items below are not met. Each figure names its run.
+The items below are not met; signoff/pending lists each with its run.
 
-* Codes 0 and 1 miss their assert windows at tt. Code 0 gives no assert on
-  its ramp, and code 1 asserts at 34.8 mV against 18.75 to 31.25 mV (CI run
-  at 51a036b, extracted core). The rectifier does not rectify below about
-  30 mV peak at 50 MHz, so these taps sit on the no-input floor.
-* The hysteresis row misses at code 0, with no assert at tt and ss_cold and
-  0.79 dB at ff_hot. Codes 1 and 2 give 1.06 and 1.41 dB at tt against
-  1.5 dB, because the rectifier's gain climbs steeply between 25 and 40 mV
-  and the legs sized for a linear transfer span too small a ratio of
-  amplitudes (CI run at 51a036b, extracted core).
-* At slow process, 3.0 V and 85 C with high R and C, the mean at 100 mV and
-  50 MHz is 0.878 of 2A/pi against 0.9 (``make crossings`` of 2026-12-25,
-  extracted core). The four other crossings give 0.982 to 1.031.
+* At fast process, 3.6 V and -40 C, x rests 10.1 mV above vref with no
+  input, so dc_transfer gives 10.14 mV, the mean at 100 mV is 1.109, and
+  the flag at code 0 does not fall after a burst (``make crossings`` of
+  2026-12-26, extracted core). The keep-alive clamps still conduct at rest
+  when it is cold and the supply is high. Until this is mended, the flag at
+  code 0 may stay high with no input when it is cold or the supply is high:
+  the rest level is 4.2 mV at tt, 27 C and 3.6 V and 8.8 mV at tt, -40 C and
+  3.3 V (dc bench, schematic), against code 0's falling trip about 4.9 mV
+  above vref (release bench at tt). Where between these the flag stops
+  falling was not run.
+* The mean at 20 mV peak falls below 0.8 at three crossings of the ranges
+  that CI does not run: 0.546 at slow process, 3.0 V and 85 C, 0.746 at fast
+  process, 3.0 V and 85 C, and 0.793 at slow process, 3.3 V and 27 C with
+  low R and C (``make crossings``, extracted core).
+* threshold_code0, a printed project row, holds its 15 to 25 mV window with
+  0.29 mV to spare in its worst sample, less than the ramp correction's
+  accuracy, and by the 3-sigma estimate of the code table codes 0 to 2
+  reach outside their windows.
+* handover_time reads 4.7 to 5.0 ns against its 0.6 ns stretch limit, while
+  the mean at 20 mV that it stood for is met at the CI corners.
+* model_transfer (stretch) gives 2.58, 2.15 and 1.93 dB against 1 dB, and
+  model_agreement keeps 0.54% of its 5% at ss_cold (4.46%).
 * The LU.b and wide-metal rows are met by ``make rules`` but stay open as
   sign-off rows, because the sign-off tool drops figures of a bench that
   reads the GDS alone.
-* The stretch rows and aims listed as not met above stay open. In addition
-  the conveyor's unity gain is 119 to 157 MHz against an aim of 300 MHz (CI
-  run at 51a036b, extracted core), and the sigma of the two conveyors'
-  mean offset is 2.05 mV against the threshold error budget's 1.0 mV
-  (``make sigma``, tt, extracted core).
+* The active current keeps only 17 uA of its 2.5 mA limit at tt.

@@ -416,3 +416,95 @@ them stand in signoff/pending.
        as a relative error within the same plus and minus 5%.
      - tap_code4 (-0.79% at tt, tap bench, signoff sim of 2026-12-25); the
        string mirror fault still moves it by -25.6%.
+
+Findings on the third design point
+----------------------------------
+
+The best of the nine conveyors on the third design point, attempt 6, was
+rebuilt from the design note on the handover charge and run on the schematic
+at tt, ss_cold and ff_hot from 12 to 100 mV with x read against \|vd\|.
+Findings 31, 32 and 35 come from those runs, 33, 34 and 36 from a reading of
+the plan, the attempt's netlist and the note with the cases worked by hand.
+Attempt 6 is now in the cells and drawn; the figures below name their runs,
+and say whether they come from the schematic or the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 31
+     - The degenerated mirror leaves foldb about 250 mV below folda, so the
+       DC error is 1.30 mV against 0.45 mV landed, 8% of code 0's tap.
+       Lifting vcn by another 250 mV to cure it would leave XMPV, the 10 uA
+       PMOS that feeds the lifted stack, about 0.13 V of Vds at 3.0 V, so at
+       the slow-cold crossing vcn would stop short and the offset return.
+     - serious
+     - No extra lift was spent and no trim was added, because on the drawn
+       core the signal offset (the dc bench's error away from vd = 0, where
+       the rest level sits) is already -0.52, -0.90 and +0.22 mV at tt,
+       ss_cold and ff_hot (dc bench, 2026-12-25, extracted core). Why the
+       drawn core sits nearer zero than the schematic's 1.0 to 1.3 mV was
+       not analysed. The stack bench (``make stack``,
+       schematic, ss, 3.0 V and -40 C over the input range) leaves XMPV
+       55 mV of Vds above its saturation voltage, the vcn lift devices 969
+       and 752 mV, the cascodes 369 mV and the mirror 637 mV, so every device
+       of the stack is in saturation, XMPV with the least margin.
+     - dc_transfer, 1.67 mV at tt, the rest level at vd = 0 (CI run at CIRUN, extracted core); ``make stack``, recorded in the verification
+       document.
+   * - 32
+     - Below 20 mV the transfer compresses (mean 0.64 to 0.77 at 12 mV), so
+       the ratio of amplitudes between assert and deassert at code 0 maps to
+       a larger ratio at avg, and code 0's hysteresis on the landed legs is
+       1.505 dB at tt, at the edge.
+     - serious
+     - The taps were set once from the extracted core's typical transfer at
+       10 to 200 mV (cells/ladder.py, GAIN), and the comparator's base and
+       legs 1 and 2 were sized on that transfer at the assert and deassert
+       amplitudes of codes 0 to 2 (design note on the hysteresis legs).
+     - The locked hysteresis row at codes 0, 4 and 7, every corner, and
+       hysteresis_other_codes: code 0 gives 2.39, 2.51 and 2.36 dB at tt, ss_cold and ff_hot, codes 1 and 2 give 2.82 and 2.80 dB at tt, and every code asserts inside its window at tt (CI run at CIRUN, extracted core).
+   * - 33
+     - Between crossings both X stages sit at their share k, so only
+       (1 - 2k) of the sink discharges x, and the 100 mV mean sits 4% above
+       the 50 mV mean (1.079 at ff_hot, schematic); a share higher by 0.0064
+       takes ff_hot past 1.10.
+     - serious
+     - The share was set on the extracted core: the sink units and the
+       keep-alive reference were resized there (design note on the drawn
+       keep-alive share), for a share of 0.44, which keeps the ff_hot mean
+       at 100 mV at 1.061. A share of 0.443 gave 1.074, above the 1.07 that
+       keeps the row's margin. Going further towards 0.40 costs the 20 mV
+       mean, which moves about ten times as far as the share.
+     - rectifier_50m and core_rectifier_50m, extracted: 1.028, 1.013 and
+       1.061 at tt, ss_cold and ff_hot (CI run at CIRUN); the share
+       bench's keepalive_share (0.439, 0.431 and 0.445) and shares_sum (worst 0.891, 0.877 and 0.901 of 20 samples a corner) rows, same run.
+   * - 34
+     - With one conveyor's sigma at 1.09 and 1.40 mV and the comparator's
+       0.7 mV, code 0's worst of 20 samples sits near 29% off nominal by
+       hand, and the specification binds code 4 only.
+     - serious
+     - Code 0's threshold with 20 samples at every corner is a printed
+       project row (threshold_code0, 15 to 25 mV, a stretch row that fails
+       no run), and the datasheet gives each code's window from those runs
+       and the model.
+     - threshold_code0: 17.1 to 24.5, 16.6 to 24.7 and 15.2 to 22.7 mV at tt, ss_cold and ff_hot (CI run at CIRUN, extracted core). The worst sample is 0.29 mV inside the window, and on the bench's earlier ramp of one nominal a microsecond it read 0.01 mV outside (signoff run of 2026-12-25), so the row holds by less than the ramp correction's accuracy; by the 3-sigma estimate of the datasheet's code table codes 0 to 2 reach outside their windows.
+   * - 35
+     - The peak figure at 100 mV is the closed loop's peaking at the second
+       harmonic of \|vd\|, not a late handover, and five recorded attempts
+       moved it along one line against the mean.
+     - minor
+     - No attempt on it in this landing. On the extracted core it is now met.
+     - rectifier_peak_100mv: 1.073, 1.040 and 1.110 at tt, ss_cold and
+       ff_hot against 1.15 (CI run at CIRUN, extracted core); removed from signoff/pending.
+   * - 36
+     - Nothing pulls the limiter's level kg in power-down, so it creeps
+       towards vdd and needs about 0.23 us a volt to return on 2 uA after
+       enable.
+     - minor
+     - None beyond the run.
+     - wakeup_valid and wakeup_no_input at every corner: 543.7, 639.0 and 410.7 ns with no false assert at tt, ss_cold and ff_hot (CI run at CIRUN, extracted core), against 552.4, 661.7 and 490.6 ns on the landed conveyor without the hold capacitor.

@@ -58,11 +58,13 @@ they add little.
 Measured figures
 ----------------
 
-The figures below come from the macro with the rectifier core from its
-extracted layout, at tt, except the comparator's, which comes from the first
-cut's run of the unchanged comparator. The offset runs are ``make sigma``
-(20 fixed-seed mismatch samples each); the gain figures come from the rect
-bench swept in amplitude at 50 MHz.
+The figures below come from the macro with the third conveyor's rectifier
+core from its extracted layout, at tt. The offset runs are ``make sigma``
+(20 fixed-seed mismatch samples each, 2026-12-25); the comparator's figure is
+offset_cmp at code 4 on the schematic comparator, whose pair and code-4 legs
+the third conveyor's landing left unchanged. The gain figures come from the
+rect bench at 50 MHz in the signoff run of 2026-12-25 in the working tree,
+which the CI run named in the README's results repeated.
 
 .. list-table::
    :header-rows: 1
@@ -74,47 +76,87 @@ bench swept in amplitude at 50 MHz.
      - Run
    * - One conveyor, sigma of the offset while it holds x
      - 1.4 mV
-     - 2.79 mV (A), 2.22 mV (B)
-     - offset_rect, 20 samples (out build/sigma_rect_x)
+     - 1.92 mV (A, with one sample at -5.7 mV), 1.09 mV (B)
+     - offset_rect, 20 samples, extracted core
    * - Conveyor pair, sigma of the mean offset
      - 1.0 mV
-     - 2.05 mV
-     - same run
+     - 1.10 mV
+     - the same run, the root sum of squares of the two over two
    * - Comparator, sigma of the offset at code 4
      - 0.7 mV
      - 0.588 mV
-     - offset_cmp, 20 samples, first cut (build/sigma_cmp)
+     - offset_cmp, 20 samples
    * - Random terms at 3 sigma, as a share of 50 mV at avg
      - 11.5%
-     - 20.4%
+     - 11.8%
      -
    * - Mean of x - vref over (2/pi) A at 50 MHz, 50 mV peak
      - 0.96 (4% loss)
-     - 0.873
-     - rect, apk = 50 mV (out build/gain_x)
+     - 0.975
+     - rect, apk = 50 mV, tt
    * - The same at 100 mV peak
      - 0.96
-     - 0.984
-     - rect, apk = 100 mV (out build/rect_x)
+     - 1.028, 1.013, 1.061 at tt, ss_cold, ff_hot
+     - rect, apk = 100 mV
 
-The gain now lands near its line at 50 mV and above, and the taps take out
-what is left at tt. The random line does not: the conveyor's mirror was
-shortened from 24u/4u to 12u/2u devices to take its gate node out of the
-loop, and a mirror's current mismatch at a given current grows as its length
-falls, so one conveyor's sigma doubled. A run of the loaded core with 6u/4u
-mirror devices (12 samples, schematic, hand-run) gave 1.77 against 2.36 mV
-with 12u/2u, but its mean at 100 mV fell to 0.64 at ss_cold, so that trade is
-recorded in the design note on the conveyor at speed and not taken. The
-spread of the gain over corners at 50 mV is the other large term; see the
-threshold row in the README's results.
+The random line is met within a few tenths of a percent on the third
+conveyor: the degenerated mirror brought one conveyor from 2.79 to 1.92 mV,
+the larger of the two. The gain over corners at 50 MHz now spreads about 5%
+at 100 mV (1.013 to 1.061), a little more than its 4% line, and the taps,
+set once from the typical transfer, leave that spread in the threshold.
 
-``make offset-groups`` splits one conveyor's offset by device group (20
-fixed-seed samples each, schematic, tt, 2026-12-25): the NMOS mirror gives
-2.54 mV, the input pairs 1.04 mV, the fold tops 0.70 mV and every other
-group under 0.15 mV, against 2.73 mV with all at once. A wide rppd under
-each mirror instance brings the mirror to 0.73 mV and the conveyor to
-1.29 mV in the same run, which is not in the cells yet (design note on the
-handover charge).
+The threshold with its samples
+------------------------------
+
+threshold_code4 on the third conveyor (thresh bench, 20 fixed-seed samples
+a corner, extracted core, the CI run named in the README's results). The
+distance is from the worst sample to each end of the 37.5 to 62.5 mV window:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 20 20 22
+
+   * - Corner
+     - Samples, mV
+     - To 37.5 mV
+     - To 62.5 mV
+     - Sigma of the 20
+   * - tt
+     - 45.52 to 53.77
+     - 8.02 mV
+     - 8.73 mV
+     - 2.12 mV
+   * - ss_cold
+     - 46.12 to 54.51
+     - 8.62 mV
+     - 7.99 mV
+     - 2.17 mV
+   * - ff_hot
+     - 43.32 to 51.49
+     - 5.82 mV
+     - 11.01 mV
+     - 2.14 mV
+
+The closest end is 5.82 mV, 2.7 sigma of the threshold, from the ff_hot
+sample that asserts lowest. The systematic spread of the means over corners
+(about 3 mV, 6% of 50 mV) and the random term (3 sigma about 6.5 mV, 13%)
+take about 19% of the 25% together.
+
+The thresh bench ramps at two nominal a microsecond since the CI run named
+above; at one nominal a microsecond (signoff run of 2026-12-25 in the
+working tree) the same samples read 0.06 to 0.43 mV lower at code 4 and
+0.15 to 0.34 mV higher at code 0, within the 0.6 mV that the ramp
+correction holds (verification notes, Ramp figures).
+
+Code 0 (threshold_code0, a printed project row over the same samples) spans
+17.06 to 24.48 mV at tt, 16.61 to 24.71 mV at ss_cold and 15.24 to
+22.68 mV at ff_hot against 15 to 25 mV, with a sigma of 1.95, 2.19 and
+1.97 mV. In millivolts of input its random spread is the same as code 4's,
+so at a fifth of the amplitude it takes about 30% of code 0's nominal at
+3 sigma, as finding 34 of the design review worked out by hand. Its worst
+sample sits 0.29 mV inside the top of the window, and read 0.01 mV outside
+it on the slower ramp, so the row holds by less than the correction's
+accuracy.
 
 Where a line misses
 -------------------

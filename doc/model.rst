@@ -57,7 +57,7 @@ With no input, x rests on the larger of the two conveyors' offsets above
 the systematic rest level. The false-detect odds at a code are the odds
 that this, plus the comparator's offset and the noise at avg, clears the
 code's rising trip. The conveyor and comparator sigmas are those that
-``make sigma`` measured (2.79 mV, the larger conveyor, and 0.588 mV; error
+``make sigma`` measured (1.92 mV, the larger conveyor on the extracted core, and 0.588 mV; error
 budget, measured figures). The odds treat the noise as one more normal term
 of its rms, so they are an estimate, like the noise itself.
 

@@ -38,12 +38,13 @@ Testbenches
      - mean_ratio, peak_ratio (highest x - vref over the input's own peak),
        handover_ns, delay_ns
    * - thresh
-     - 50 MHz at the code's amplitude, ramped at one nominal amplitude a
-       microsecond, through 0.75 of nominal at 0.3 us and up to 1.5,
+     - 50 MHz at the code's amplitude, ramped at two nominal amplitudes a
+       microsecond, through 0.75 of nominal at 0.2 us and up to 1.5,
        stopped after the assert
      - assert_mv
    * - hyst
-     - 50 MHz, the same ramp up to the assert, then down at the same rate,
+     - 50 MHz, ramped at one nominal amplitude a microsecond through 0.75
+       of nominal at 0.2 us up to the assert, then down at the same rate,
        stopped after the deassert (or 0.3 us after the top with no assert)
      - assert_mv, deassert_mv, hyst_db
    * - burst
@@ -643,3 +644,114 @@ The rect bench was run again at the five crossings once its step had become
 2026-12-25, extracted core), and gave 0.8779, 0.9987, 1.0308, 0.9816 and
 0.9860, the same figures to three places. The other benches of the crossings
 were not run again.
+
+The third conveyor
+------------------
+
+The cascode bias stack
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make stack`` (``signoff sim signoff/ocadet.toml stack --corner
+tt,ss_cold,ff_hot --schematic -j 3``, 2026-12-26, schematic, because the
+extracted core renames the devices) sweeps vd over plus and minus 200 mV and
+prints, for conveyor A, the least drain-source voltage above the saturation
+voltage of each device of the bias stack and the fold it biases. ss_cold is
+slow process at 3.0 V and -40 C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Device, least Vds - Vdsat over the sweep
+     - tt
+     - ss_cold
+     - ff_hot
+   * - XMPV, the 10 uA PMOS that feeds the lifted stack
+     - 393 mV
+     - 55 mV
+     - 737 mV
+   * - XMV1, the lift's upper device
+     - 883 mV
+     - 969 mV
+     - 794 mV
+   * - XMV2, the lift's lower device
+     - 672 mV
+     - 752 mV
+     - 592 mV
+   * - the fold's cascode (XMCBA)
+     - 744 mV
+     - 377 mV
+     - 1115 mV
+   * - the fold's mirror (XMNBA)
+     - 616 mV
+     - 638 mV
+     - 576 mV
+
+Every device is in saturation at every corner. XMPV has the least margin,
+55 mV at ss_cold, because the lift was not raised further (finding 31 of the
+design review).
+
+The crossings
+~~~~~~~~~~~~~
+
+``make crossings`` ran once on the third conveyor on 2026-12-26, on the
+extracted core with no mismatch, with the rect bench at 20 and 100 mV. Its
+ff_high_rc runs found no operating point on decks that used KLU without
+the 1 Tohm shunt, so that crossing's rect, burst and ipd runs were made
+again on the present decks (``signoff sim crossings/ocadet.toml rect --at
+fin=50e6 --at apk=0.02,0.1 --corner ff_high_rc`` and ``signoff sim
+crossings/ocadet.toml burst ipd --corner ff_high_rc --samples 0``, the same
+day). Figures in the order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc,
+ff_high_rc:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Row
+     - Limit
+     - Figures
+   * - rectifier_20mv (rect, 20 mV, 50 MHz)
+     - at least 0.8
+     - 0.546, 0.746, 1.324, 0.793, 0.897: missed at ss_hot, ff_hot_low
+       and ss_low_rc, listed in signoff/pending
+   * - rectifier_50m (rect, 100 mV, 50 MHz)
+     - 0.9 to 1.1
+     - 0.983, 1.018, 1.109, 1.020, 1.036: missed at ff_cold_high, listed
+   * - rectifier_peak_100mv
+     - at most 1.15
+     - 1.101, 1.132, 1.025, 1.082, 1.071
+   * - dc_transfer
+     - at most 4 mV
+     - 1.70, 0.98, 10.14, 2.96, 2.54 mV: missed at ff_cold_high, listed
+   * - pm_conveyor, at 100 mV
+     - at least 55 deg
+     - 72.0, 65.3, 78.1, 65.4, 70.0 deg
+   * - pm_conveyor_small, at 20 mV
+     - at least 55 deg
+     - 70.3, 63.3, no figure (the loop gain is below one at the lowest
+       frequency), 65.4, 71.2 deg
+   * - burst_assert and burst_deassert, code 4
+     - 250 and 500 ns
+     - 87.9 and 113.9, 68.8 and 96.1, 49.6 and 121.3, 66.7 and 94.5,
+       74.6 and 118.3 ns
+   * - burst_deassert_code0
+     - 500 ns
+     - 183.8, 155.1, no deassert, 155.2, 203.7 ns: missed at ff_cold_high,
+       listed
+   * - wakeup_valid, with no false assert
+     - 1000 ns
+     - 633.2, 483.1, 443.6, 547.5, 510.2 ns, no false assert
+   * - idd_powerdown
+     - 2000 nA
+     - 140.3, 127.0, 75.4, 100.3, 118.8 nA
+   * - keepalive_share (share bench, ss_hot, ff_cold_high, ff_high_rc)
+     - 0.4 to 0.47
+     - 0.433, 0.446, 0.441
+
+The slow-hot crossing, where the last landing's conveyor missed at 100 mV
+(0.878), now gives 0.983 at 100 mV but 0.546 at 20 mV. At ff_cold_high x
+rests 10.1 mV above vref with no input, so the code-0 flag never falls; the
+dc bench on the schematic traces the rest level to the keep-alive clamps,
+which still conduct at vd = 0 when it is cold and the supply is high
+(signoff/pending, crossing-ff-cold-high). Both are open.

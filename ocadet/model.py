@@ -23,9 +23,10 @@ CODES = range(8)
 NOMINAL_MV = [20, 25, 32, 40, 50, 75, 110, 160]
 WINDOW = 0.25
 
-# random offsets at typical, make sigma (error budget, measured figures)
-SIGMA_CONVEYOR = 2.79e-3
-SIGMA_COMPARATOR = 0.588e-3
+# random offsets at typical, the figures that cells/ladder.py designs the floor with (make sigma
+# on the extracted core of the third conveyor: one conveyor's larger sigma, and the comparator's)
+SIGMA_CONVEYOR = LADDER.SIGMA_CONVEYOR_MV * 1e-3
+SIGMA_COMPARATOR = LADDER.SIGMA_COMPARATOR_MV * 1e-3
 
 # the comparison point, and the points that set the handover charge and the fall rate
 COMPARE_FREQUENCY = 50e6
@@ -376,7 +377,10 @@ def string_deck(head, root):
                      + f"X{code} tap{code} code{code}0 code{code}1 code{code}2 vref vdd vddl vsup string_slice")
     lets = "\n".join(f"let tap{code} = v(tap{code}) - v(vref)" for code in CODES)
     names = " ".join(f"tap{code}" for code in CODES)
-    lines.append(f""".option num_threads=1
+    # Eight bias trees and level shifters in one operating point: without a shunt Newton's
+    # method found no start at tt on the taps of the third conveyor (gmin and source stepping
+    # failed, 2026-12-25). 1 Tohm a node is 3e-8 of the 30 kohm behind a tap.
+    lines.append(f""".option num_threads=1 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -239,3 +239,44 @@ limiter's level in place of 5b's diodes. The clamp's own overdrive at the fold i
 200 mV aim. Any candidate's figures must be read from the waveform, at all three corners,
 before a mean is trusted, and the chosen conveyor then needs its layout, the share rows on the
 extracted core and the taps set again from its transfer.
+
+## What the landing changed from attempt 6
+
+Attempt 6 is now in cells/ddcc.spice and cells/rectifier.spice and drawn in layout/rectifier.py
+(design note on the rectifier layout). The landing changed it in these places, each for a
+figure of the drawn core:
+
+| Item | Attempt 6 (schematic) | Landed | Why |
+|---|---|---|---|
+| sink mirror units | 7 x 48 um | 7 x 45 um | drawn as nine-micron fingers, 48 um gave 642 uA instead of 603 uA (design note on the drawn keep-alive share) |
+| keep-alive reference XMKN / XMKS | 7.2 um / 29 um | 7.4 um / 27.8 um | share 0.44 at tt on the extracted core; 0.443 took the ff_hot mean at 100 mV to 1.074 |
+| each X stage's supply | vdd | a port of its own (vx), joined to vdd in the macro | the share bench reads each X stage's current on the extracted core |
+| offset of the degenerated mirror | 1.30 mV DC error, schematic | no trim | drawn, the signal offset is -0.52, -0.90 and +0.22 mV at tt, ss_cold and ff_hot (dc bench, extracted core), so the extra lift of finding 31 was not spent |
+| comparator base and legs 1 and 2 | landed legs | base 1.245 um, leg 1 l = 11.5 um, leg 2 l = 7.8 um | finding 32, design note on the hysteresis legs |
+| taps | landed | set once from the extracted typical transfer (cells/ladder.py) | every code inside its window at tt |
+
+Figures of the landed design (signoff run of 2026-12-25 in the working tree, extracted core,
+then the CI run named in the README's results, which gave the same digits):
+
+| Figure (50 MHz) | tt | ss_cold | ff_hot | Attempt 6, schematic |
+|---|---|---|---|---|
+| mean at 20 mV | 0.844 | 0.838 | 0.932 | 0.815, 0.832, 0.878 |
+| mean at 50 mV | 0.975 | | | 0.986 at tt |
+| mean at 100 mV | 1.028 | 1.013 | 1.061 | 1.048, 1.039, 1.079 |
+| peak at 100 mV | 1.073 | 1.040 | 1.110 | 1.148, 1.116, 1.186 |
+| mean at 160 and 200 mV | 1.055, 1.040 | 1.034, 1.017 | 1.080, 1.080 | |
+| mean at 100 mV, 100 MHz | 1.050 | 1.032 | 1.090 | 1.088, 1.074, 1.118 |
+| phase margin, +-20 / +-100 mV | 68.8 / 68.1 deg | 72.1 / 68.0 deg | 65.5 / 67.0 deg | 61.6 / 62.0, 67.1 / 63.7, 57.4 / 59.4 deg |
+| keep-alive share (smaller of the two) | 0.439 | 0.431 | 0.445 | |
+| supply current | 2.483 mA | | | 2.4805 mA |
+| hysteresis at code 0 | 2.39 dB, assert 21.8 mV | 2.51 dB | 2.36 dB | 1.505 dB on the landed taps |
+
+The peak at 100 mV now meets its row at every corner on the extracted core, with no attempt
+on it. Why the drawn core peaks less than attempt 6's schematic was not analysed; the sink and
+reference were resized and x carries the drawn wiring, and either may damp the loop's peaking
+at the second harmonic. The peak figure is now a gating row with 3.5%
+of its limit left at ff_hot, which a change of share or of the wiring on x can take.
+
+The supply current keeps 17 uA of its 2.5 mA limit at tt. The X stages take 603 uA and the rest
+of the core 1727 uA (idd breakdown on the schematic), so a leaner bias of the fold is where the
+next change should take current from, before any device is added.
