@@ -49,16 +49,18 @@ datasheet-plots: setup cells layout
 TRANSFER_AMPLITUDES := 0.02,0.025,0.03,0.04,0.05,0.075,0.1,0.15,0.2
 model-plots: setup cells layout
 	$(SIM) model --corner tt --out build/modelsim
-	$(SIM) rect --corner tt --at apk=$(TRANSFER_AMPLITUDES) --at fin=50e6,100e6 -j 4 --out build/modelsim_rect
+	-$(SIM) rect --corner tt --at apk=$(TRANSFER_AMPLITUDES) --at fin=50e6,100e6 -j 4 --out build/modelsim_rect
 	$(PYTHON) -m ocadet.plot transfer build/modelsim/spec/model/tt/model.json doc/transfer.png build/modelsim_rect/spec/rect/tt*
-	$(SIM) hyst --corner tt --at code=0,1,2,3,4,5,6,7 -j 4 --out build/modelsim_hyst
+	-$(SIM) hyst --corner tt --at code=0,1,2,3,4,5,6,7 -j 4 --out build/modelsim_hyst
 	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png build/modelsim_hyst/spec/hyst/tt*
 
+# Sweeps miss rows at some of their points, so signoff sim's exit status is not their verdict;
+# each plot measures every run folder's waveform again and fails on a folder that has none.
 # the rect bench at 20, 50 and 100 mV from 5 to 100 MHz at typical on the extracted core, with
 # the mean against frequency in doc/bandwidth.png and the handover ratio r fitted at each amplitude
 BANDWIDTH_FREQUENCIES := 5e6,10e6,20e6,30e6,50e6,70e6,100e6
 bandwidth: setup cells layout
-	$(SIM) rect --corner tt --at apk=0.02,0.05,0.1 --at fin=$(BANDWIDTH_FREQUENCIES) -j 4 --out build/bandwidth
+	-$(SIM) rect --corner tt --at apk=0.02,0.05,0.1 --at fin=$(BANDWIDTH_FREQUENCIES) -j 4 --out build/bandwidth
 	$(PYTHON) -m ocadet.plot bandwidth doc/bandwidth.png build/bandwidth/spec/rect/tt* | tee build/bandwidth/fit.txt
 
 # the test command: measurement tests, then every configuration whole

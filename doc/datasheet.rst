@@ -167,7 +167,7 @@ Threshold codes
 
 The code selects the assert amplitude below. Each code's window is 25% of
 its nominal amplitude on either side. The assert amplitudes and hysteresis
-at tt are from the hyst bench in the CI run at CIRUN (extracted core, no
+at tt are from the hyst bench in the CI run at 606d74d (extracted core, no
 mismatch), which ramps a 50 MHz input up through the assert and back down
 through the deassert; every code asserts inside its window with 2.4 to
 2.9 dB of hysteresis. The model's column gives its assert at tt, ss_cold
@@ -203,10 +203,10 @@ windows at 3 sigma, although no sample of code 0 or 4 does.
    * - 1
      - 25
      - 18.75 to 31.25
-     - 24.6
+     - 24.7
      - 2.82
      - 23.6, 23.5, 22.0
-     - 16.4 to 31.2
+     - 16.5 to 31.3
    * - 2
      - 32
      - 24 to 40
@@ -287,23 +287,24 @@ near vref plus the larger conveyor offset, under the lowest tap.
 
 .. figure:: wakeup.png
 
-   The wake bench at tt (signoff sim of 2026-12-25, run build/sheet_wake,
-   extracted core): en rises with 100 mV peak at 50 MHz and code 4, falls,
-   and rises again at code 0 with no input. Drawn by ``make
-   datasheet-plots``.
+   The wake bench at tt (``make datasheet-plots`` of 2026-12-26, run
+   build/sheet_wake, extracted core): en rises with 100 mV peak at 50 MHz
+   and code 4, falls, and rises again at code 0 with no input.
 
 The run that drew this plot (``signoff sim signoff/ocadet.toml wake
---corner tt --out build/sheet_wake``, 2026-12-25, extracted core, at the
-bench's earlier maximum step of 0.2 ns) gives a valid flag 553.25 ns after
-``en`` and no false assert; at its present 1 ns step the CI run at 51a036b
-gives 552.4 ns. In its waveforms ``ready`` rises about 365 ns after each rise of
-``en``. While the tree starts, the sink comes up before the conveyors' X
-stages and pulls x to ground for about 80 ns, so avg, although clamped, falls
-to about 110 mV and then 84 mV below vref through the averager's
-resistor, and the tap dips about 110 mV below vref for a moment. x has recovered before ``ready``
-rises, and the flag is gated until then, so none of this reaches it (figures
-read from the waveforms of that run and of a copy of the deck that also saved
-x).
+--corner tt --out build/sheet_wake``, 2026-12-26, extracted core) gives a
+valid flag 543.8 ns after ``en`` and no false assert, as the CI run does.
+In its waveforms ``ready`` rises 367 ns after the first rise of ``en`` and
+365 ns after the second. While the tree starts, the tap dips 106 mV below
+vref for a moment, and x has not yet come back when ``ready`` releases avg:
+avg falls to 154 mV below vref 13 ns after ``ready`` rises and climbs back
+through vref 79 ns after ``ready``, and the flag rises 177 ns after ``ready``.
+With no input after the second rise avg dips 35 mV below vref and settles
+at its level at rest, and the flag stays low (figures read from the
+waveforms of that run). On the third conveyor x returns more slowly after
+enable than on the landed one, whose avg had recovered before ``ready``
+rose; the limiter's level kg, which nothing holds in power-down (finding 36
+of the design review), is the likely cause and was not traced.
 
 Electrical characteristics
 --------------------------
@@ -311,7 +312,7 @@ Electrical characteristics
 Every row of the specification is listed below with its limit and its
 figure at each corner where it runs, and the project's own rows beside
 them. Unless a row says otherwise, the figures come from the CI run at
-CIRUN of 2026-12-26 (``signoff run`` of both configurations on a clean
+606d74d of 2026-12-26 (``signoff run`` of both configurations on a clean
 clone). "Extracted" means the rectifier core from its extracted layout with
 every other block as its schematic. Every bench drives the whole macro,
 except dc, pm and share, which drive the loaded core (bias tree, rectifier
@@ -358,9 +359,9 @@ Rectifier
    * - rectifier_peak_100mv: highest x - vref over the input's peak,
        100 mV peak at 50 MHz
      - at most 1.15
-     - 1.073
+     - 1.074
      - 1.040
-     - 1.110
+     - 1.111
      - extracted
      - met
    * - dc_transfer: worst error of x - vref from \|vd\|, vd from -200 to
@@ -375,14 +376,14 @@ Rectifier
      - 0.9 to 1.1
      - 1.050
      - 1.032
-     - 1.090
+     - 1.089
      - extracted
      - met
    * - rectifier_high_amplitudes (project, stretch): as rectifier_50m at
        160 and 200 mV peak
      - 0.9 to 1.1
      - 1.055, 1.040
-     - 1.034, 1.017
+     - 1.033, 1.017
      - 1.080, 1.080
      - extracted
      - met
@@ -405,8 +406,8 @@ Rectifier
    * - handover_time (stretch): time for x to follow \|vd\| again after a
        zero crossing, 100 mV peak at 50 MHz
      - at most 0.6 ns
-     - 4.98 ns
-     - 4.69 ns
+     - 4.99 ns
+     - 4.70 ns
      - 5.0 ns (the bench's ceiling)
      - extracted
      - not met
@@ -418,11 +419,12 @@ Rectifier
      - extracted
      - met
 
-The run that drew the plot below (``make datasheet-plots``, SHEETRUN,
-extracted core) gives the CI run's 1.67 mV. The error is that of the rest
-level at vd = 0, where both conveyors share x and x sits 1.67 mV above
-vref; away from zero each conveyor's signal offset is -0.52 mV at tt
-(-0.90 mV at ss_cold and +0.22 mV at ff_hot, dc bench of the same day).
+The run that drew the plot below (``make datasheet-plots`` of 2026-12-26,
+run build/sheet_dc, extracted core) gives the CI run's 1.67 mV. That is
+the rest level at vd = 0, where both conveyors share x and x sits 1.67 mV
+above vref; from 10 to 200 mV either way the error stays between -0.38 and
+-0.55 mV. The dc bench at the other corners, run once on 2026-12-25, put
+that signal offset at -0.90 mV at ss_cold and +0.22 mV at ff_hot.
 
 .. figure:: dc_transfer.png
 
@@ -543,7 +545,7 @@ Timing
      - met
    * - wakeup_valid: en to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 543.7 ns
+     - 543.8 ns
      - 639.0 ns
      - 410.7 ns
      - extracted
@@ -559,7 +561,8 @@ Timing
 .. figure:: burst.png
 
    A burst of 100 mV peak at 50 MHz at code 4 and tt, with avg and tap
-   (burst bench, ``make burst``, BURSTRUN, extracted core).
+   (burst bench, ``make burst`` of 2026-12-26, extracted core: assert
+   70.8 ns and deassert 106.0 ns after the burst's edges, as in the CI run).
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -630,7 +633,7 @@ Drawn core
 ~~~~~~~~~~
 
 The drawn core has no DRC error and matches its schematic in LVS in the CI
-run at CIRUN. Two of the kit's rules are also measured on the GDS by the
+run at 606d74d. Two of the kit's rules are also measured on the GDS by the
 project's own script, ``make rules``, which the same run includes.
 
 .. list-table::
@@ -643,7 +646,7 @@ project's own script, ``make rules``, which the same run includes.
      - Status
    * - lu_b: farthest N+ point outside a well from a substrate tie
      - at most 20 um
-     - 17.35 um
+     - 17.05 um
      - met by ``make rules``, open as a sign-off row
    * - wide_metal_spacing: smallest gap beside a wide line less its
        required spacing
@@ -709,7 +712,7 @@ The rows below come from the Python model of the macro (its own page gives
 the equations and the block runs that feed it). The model bench builds the
 model at each corner from short block runs on the extracted core and the
 schematic blocks, and runs the transistor mean at 100 mV and 50 MHz beside
-it (CI run at CIRUN). The noise figures come from ``.noise`` at a static
+it (CI run at 606d74d). The noise figures come from ``.noise`` at a static
 operating point and the false-detect odds carry that noise with the
 measured offset sigmas, so both are estimates.
 
@@ -766,23 +769,27 @@ terms are described, with their misses, on its page.
 
    The mean of x - vref against input amplitude at 50 and 100 MHz, tt: the
    model's curves (model bench) and the rect bench's transistor runs
-   (extracted core), both from ``make model-plots``, PLOTRUN.
+   (extracted core), both from ``make model-plots`` of 2026-12-26. Above
+   100 mV the model runs high, 1.17 of the transistors at 200 mV and 50 MHz
+   and 1.51 at 100 MHz, because its single fall rate, read at 25 V/us of
+   demand, is too slow there; its 100 MHz curve is not a prediction above
+   about 50 mV.
 
 The mean falls with frequency at a fixed amplitude. On the third conveyor
 it stays within 0.9 to 1.1 of 2A/pi up to 100 MHz at 100 mV (rectifier_100m,
-1.032 to 1.090 at the three corners).
+1.032 to 1.089 at the three corners).
 
 .. figure:: bandwidth.png
 
    The mean of x - vref over 2A/pi against frequency at 20, 50 and 100 mV
-   peak, tt, on transistors (rect bench, extracted core, ``make bandwidth``,
-   PLOTRUN).
+   peak, tt, on transistors (rect bench, extracted core, ``make bandwidth``
+   of 2026-12-26; the handover ratio r it fits at 50 MHz is 0.39 at 20 mV).
 
 .. figure:: codes.png
 
    Assert and deassert amplitude of every code with its window at 50 MHz,
    tt: the model's (model bench) and the hyst bench's on transistors
-   (extracted core), both from ``make model-plots``, PLOTRUN.
+   (extracted core), both from ``make model-plots`` of 2026-12-26.
 
 losctl control block
 --------------------

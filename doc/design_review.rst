@@ -454,7 +454,7 @@ and say whether they come from the schematic or the extracted core.
        55 mV of Vds above its saturation voltage, the vcn lift devices 969
        and 752 mV, the cascodes 369 mV and the mirror 637 mV, so every device
        of the stack is in saturation, XMPV with the least margin.
-     - dc_transfer, 1.67 mV at tt, the rest level at vd = 0 (CI run at CIRUN, extracted core); ``make stack``, recorded in the verification
+     - dc_transfer, 1.67 mV at tt, the rest level at vd = 0 (CI run at 606d74d, extracted core); ``make stack``, recorded in the verification
        document.
    * - 32
      - Below 20 mV the transfer compresses (mean 0.64 to 0.77 at 12 mV), so
@@ -467,7 +467,7 @@ and say whether they come from the schematic or the extracted core.
        legs 1 and 2 were sized on that transfer at the assert and deassert
        amplitudes of codes 0 to 2 (design note on the hysteresis legs).
      - The locked hysteresis row at codes 0, 4 and 7, every corner, and
-       hysteresis_other_codes: code 0 gives 2.39, 2.51 and 2.36 dB at tt, ss_cold and ff_hot, codes 1 and 2 give 2.82 and 2.80 dB at tt, and every code asserts inside its window at tt (CI run at CIRUN, extracted core).
+       hysteresis_other_codes: code 0 gives 2.39, 2.51 and 2.36 dB at tt, ss_cold and ff_hot, codes 1 and 2 give 2.82 and 2.80 dB at tt, and every code asserts inside its window at tt (CI run at 606d74d, extracted core).
    * - 33
      - Between crossings both X stages sit at their share k, so only
        (1 - 2k) of the sink discharges x, and the 100 mV mean sits 4% above
@@ -481,7 +481,7 @@ and say whether they come from the schematic or the extracted core.
        keeps the row's margin. Going further towards 0.40 costs the 20 mV
        mean, which moves about ten times as far as the share.
      - rectifier_50m and core_rectifier_50m, extracted: 1.028, 1.013 and
-       1.061 at tt, ss_cold and ff_hot (CI run at CIRUN); the share
+       1.061 at tt, ss_cold and ff_hot (CI run at 606d74d); the share
        bench's keepalive_share (0.439, 0.431 and 0.445) and shares_sum (worst 0.891, 0.877 and 0.901 of 20 samples a corner) rows, same run.
    * - 34
      - With one conveyor's sigma at 1.09 and 1.40 mV and the comparator's
@@ -492,19 +492,19 @@ and say whether they come from the schematic or the extracted core.
        project row (threshold_code0, 15 to 25 mV, a stretch row that fails
        no run), and the datasheet gives each code's window from those runs
        and the model.
-     - threshold_code0: 17.1 to 24.5, 16.6 to 24.7 and 15.2 to 22.7 mV at tt, ss_cold and ff_hot (CI run at CIRUN, extracted core). The worst sample is 0.29 mV inside the window, and on the bench's earlier ramp of one nominal a microsecond it read 0.01 mV outside (signoff run of 2026-12-25), so the row holds by less than the ramp correction's accuracy; by the 3-sigma estimate of the datasheet's code table codes 0 to 2 reach outside their windows.
+     - threshold_code0: 17.1 to 24.5, 16.6 to 24.7 and 15.2 to 22.7 mV at tt, ss_cold and ff_hot (CI run at 606d74d, extracted core). The worst sample is 0.29 mV inside the window, and on the bench's earlier ramp of one nominal a microsecond it read 0.01 mV outside (signoff run of 2026-12-25), so the row holds by less than the ramp correction's accuracy; by the 3-sigma estimate of the datasheet's code table codes 0 to 2 reach outside their windows.
    * - 35
      - The peak figure at 100 mV is the closed loop's peaking at the second
        harmonic of \|vd\|, not a late handover, and five recorded attempts
        moved it along one line against the mean.
      - minor
      - No attempt on it in this landing. On the extracted core it is now met.
-     - rectifier_peak_100mv: 1.073, 1.040 and 1.110 at tt, ss_cold and
-       ff_hot against 1.15 (CI run at CIRUN, extracted core); removed from signoff/pending.
+     - rectifier_peak_100mv: 1.074, 1.040 and 1.111 at tt, ss_cold and
+       ff_hot against 1.15 (CI run at 606d74d, extracted core); removed from signoff/pending.
    * - 36
      - Nothing pulls the limiter's level kg in power-down, so it creeps
        towards vdd and needs about 0.23 us a volt to return on 2 uA after
        enable.
      - minor
      - None beyond the run.
-     - wakeup_valid and wakeup_no_input at every corner: 543.7, 639.0 and 410.7 ns with no false assert at tt, ss_cold and ff_hot (CI run at CIRUN, extracted core), against 552.4, 661.7 and 490.6 ns on the landed conveyor without the hold capacitor.
+     - wakeup_valid and wakeup_no_input at every corner: 543.8, 639.0 and 410.7 ns with no false assert at tt, ss_cold and ff_hot (CI run at 606d74d, extracted core), against 552.4, 661.7 and 490.6 ns on the landed conveyor without the hold capacitor.

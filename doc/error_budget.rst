@@ -63,8 +63,7 @@ core from its extracted layout, at tt. The offset runs are ``make sigma``
 (20 fixed-seed mismatch samples each, 2026-12-25); the comparator's figure is
 offset_cmp at code 4 on the schematic comparator, whose pair and code-4 legs
 the third conveyor's landing left unchanged. The gain figures come from the
-rect bench at 50 MHz in the signoff run of 2026-12-25 in the working tree,
-which the CI run named in the README's results repeated.
+rect bench at 50 MHz in the clean-clone CI run at 606d74d of 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +108,7 @@ The threshold with its samples
 ------------------------------
 
 threshold_code4 on the third conveyor (thresh bench, 20 fixed-seed samples
-a corner, extracted core, the CI run named in the README's results). The
+a corner, extracted core, the CI run at 606d74d of 2026-12-26). The
 distance is from the worst sample to each end of the 37.5 to 62.5 mV window:
 
 .. list-table::

@@ -184,8 +184,63 @@ Below 50 mV the model is high at 10 and 16 mV and low from 25 mV. At tt it gives
 transistors themselves miss 2A/pi by 4.9 dB at 10 mV, so the stretch row
 cannot be met by a faithful model.
 
-doc/codes.png and doc/transfer.png still show the landed conveyor's model
-(CI run at 51a036b) and have not been drawn again for this conveyor.
+On the extracted core
+~~~~~~~~~~~~~~~~~~~~~
+
+The model bench in the CI run named in the README's results (model from
+block runs on the extracted core and the schematic blocks, transistor mean
+from compare.sp on the extracted core); a signoff run of 2026-12-26 in the
+working tree gave the same figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mean over 2A/pi at 100 mV, 50 MHz, model
+     - 1.059
+     - 1.059
+     - 1.076
+   * - the same, transistors (compare.sp)
+     - 1.029
+     - 1.014
+     - 1.062
+   * - mean_err_pct (limit 5%)
+     - 2.87
+     - 4.46
+     - 1.36
+   * - handover charge q
+     - 6.96 fVs
+     - 5.27 fVs
+     - 5.80 fVs
+   * - fall rate S
+     - 16.4 V/us
+     - 15.8 V/us
+     - 16.7 V/us
+   * - DC gain G, and offsets o_A = o_B
+     - 1.000, -0.57 mV
+     - 1.008, -1.51 mV
+     - 1.001, +0.17 mV
+   * - averager τ
+     - 57.2 ns
+     - 64.8 ns
+     - 50.4 ns
+   * - assert and deassert at code 4
+     - 50.0, 39.6 mV
+     - 49.9, 39.6 mV
+     - 48.3, 38.4 mV
+   * - transfer_err_db, 10 to 200 mV at 50 MHz
+     - 2.58 dB
+     - 2.15 dB
+     - 1.93 dB
+
+The model is high at every corner, as on the schematic, and keeps 0.54% of
+its 5% at ss_cold. doc/codes.png and doc/transfer.png are drawn by ``make
+model-plots`` from the model bench and the rect and hyst benches at tt on the
+extracted core.
 
 Run time
 --------
@@ -194,3 +249,7 @@ The three corners took 270 s of user time and 3.5 s of system time together
 (``/usr/bin/time -v`` on the command above, 1:36 of wall time at ``-j 3`` on the
 shared 8-core machine), about 90 s a corner against 68 s before the fall run
 was added.
+On the extracted core its three loaded-core transients alone take 25 s
+(handover), 38 s (fall) and 44 s (compare) of user time at tt (copies of
+the run folder of 2026-12-26, run one at a time beside other work), and the
+whole bench about 250 s a corner in the signoff run of that day.

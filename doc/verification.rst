@@ -755,3 +755,111 @@ rests 10.1 mV above vref with no input, so the code-0 flag never falls; the
 dc bench on the schematic traces the rest level to the keep-alive clamps,
 which still conduct at vd = 0 when it is cold and the supply is high
 (signoff/pending, crossing-ff-cold-high). Both are open.
+
+Run time on the third conveyor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``signoff run signoff/ocadet.toml`` on the third conveyor (working
+tree, 2026-12-25, 8-core machine, ``/usr/bin/time -v``) took 14,435 s of
+user time, 4.0 CPU hours, against the 2.5-hour aim for the whole of
+``.ci/run``. The wall time of each bench's runs, summed from the run
+folders' file times, put the threshold runs first (120 runs, 6,800 s, now
+that threshold_code0 samples code 0 as well), then rect (16 runs,
+1,573 s), release (1,300 s), hyst (1,293 s) and the model (1,191 s). Two
+items were failures rather than cost: the model's string deck found no
+operating point at tt and ran its transient fallback for minutes before
+failing, and the planted sink fault's dc sweep, whose core has no sink,
+stepped gmin for 812 s before it gave its figure. The changes, each checked
+against the figures of that run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Check
+     - Saving
+   * - 1 Tohm from every node to ground (``rshunt=1e12``) in the model's
+       string deck, the share bench and the dc bench
+     - the string deck's taps within 0.8% of the designed heights, as the
+       tap bench gives; the shares moved by about 2 nA in 300 uA; dc_transfer
+       1.672 mV either way; the sink fault still gives 1642 mV
+     - the sink fault's dc run from 812 s to 5 s; the model no longer
+       fails at tt
+   * - KLU as ngspice's linear solver in the transient benches (thresh,
+       rect, release, burst, wake, idd), with the same shunt
+     - every figure of the run again to its last printed digit or two; KLU
+       alone found no operating point in eight runs of about 290, and with
+       the shunt in one (hyst at ss_cold, code 7), so hyst keeps Sparse
+       1.3; ipd keeps Sparse 1.3 with no shunt, because the shunts add
+       about 7 nA to its 128 nA
+     - about 0.8 of the time a run (a tt threshold run 28.7 against 36 s)
+   * - rect at a 100 ps step instead of 50 ps
+     - the mean moved by at most 0.0002 and the peak by 0.0008 (ff_hot at
+       100 mV, tt at 20 mV)
+     - about a third of each rect run
+   * - thresh at two nominal a microsecond instead of one
+     - over all 120 sampled runs the figure moved by -0.34 to +0.48 mV,
+       inside the 0.6 mV of the ramp correction; 3,354 s of user time for
+       the 120 runs (``signoff sim ... thresh --samples 20 --at code=0,4``)
+     - about a quarter of the threshold runs
+   * - the share bench's sweep in 20 mV steps instead of 5 mV
+     - the same 60 sums to five places (0.836 to 0.901)
+     - 267 s of user time for its 63 runs
+
+The hyst bench was also tried at two nominal a microsecond. It moved the
+hysteresis at code 0 from 2.39 to 2.09 dB at tt and code 7's assert by
+1.8 mV, more than the ramp correction holds, so it stays at one nominal a
+microsecond.
+
+The CI run at 606d74d
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of commit 606d74d, on 2026-12-26, on the 8-core
+machine with nothing else simulating, under ``/usr/bin/time -v`` with every
+variable cleared but PATH, PDK_ROOT, FLOW_HOME and PYENV_ROOT (which the
+machine's python3 shim reads), HOME a new empty folder and CI=true: exit 0,
+pytest 220 passed, ``make rules`` with no violation (LU.b worst 17.05 um,
+wide-metal margin 0.06 um), the macro's configuration SIGNOFF PASS with all
+33 rows and its three faults caught, the core's configuration SIGNOFF OPEN
+on its two tool rows with DRC, LVS, extraction and its layout fault passed.
+It took 21.4 minutes of wall time (1279 s for ``make test`` by the script's
+own clock) and 8,341 s of CPU (8,268 s user, 73 s system), 2.32 CPU hours,
+under the 2.5-hour aim; on 2 cores that is about 70 minutes. The wall time
+of each bench's runs, summed from the run folders' file times:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 20
+
+   * - Bench
+     - Runs
+     - Wall time summed
+   * - thresh (codes 0 and 4, 20 samples a corner)
+     - 120
+     - 3557 s
+   * - hyst
+     - 14
+     - 1054 s
+   * - release
+     - 60
+     - 889 s
+   * - model
+     - 3
+     - 623 s
+   * - rect
+     - 16
+     - 593 s
+   * - burst, wake
+     - 6, 3
+     - 311 s, 298 s
+   * - share
+     - 63
+     - 246 s
+   * - idd, ipd, flow, pm, dc, tap, rtl
+     - 1, 1, 1, 6, 1, 3, 1
+     - 119, 68, 72, 67, 10, 4 and 1 s
+
+The macro's spec check took 1002 s of wall time and its faults 12 s; the
+core's spec check 110 s. Its figures are those in the README's results and
+the datasheet.

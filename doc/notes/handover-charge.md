@@ -255,17 +255,16 @@ figure of the drawn core:
 | comparator base and legs 1 and 2 | landed legs | base 1.245 um, leg 1 l = 11.5 um, leg 2 l = 7.8 um | finding 32, design note on the hysteresis legs |
 | taps | landed | set once from the extracted typical transfer (cells/ladder.py) | every code inside its window at tt |
 
-Figures of the landed design (signoff run of 2026-12-25 in the working tree, extracted core,
-then the CI run named in the README's results, which gave the same digits):
+Figures of the landed design (the clean-clone CI run at 606d74d of 2026-12-26, extracted core):
 
 | Figure (50 MHz) | tt | ss_cold | ff_hot | Attempt 6, schematic |
 |---|---|---|---|---|
 | mean at 20 mV | 0.844 | 0.838 | 0.932 | 0.815, 0.832, 0.878 |
 | mean at 50 mV | 0.975 | | | 0.986 at tt |
 | mean at 100 mV | 1.028 | 1.013 | 1.061 | 1.048, 1.039, 1.079 |
-| peak at 100 mV | 1.073 | 1.040 | 1.110 | 1.148, 1.116, 1.186 |
-| mean at 160 and 200 mV | 1.055, 1.040 | 1.034, 1.017 | 1.080, 1.080 | |
-| mean at 100 mV, 100 MHz | 1.050 | 1.032 | 1.090 | 1.088, 1.074, 1.118 |
+| peak at 100 mV | 1.074 | 1.040 | 1.111 | 1.148, 1.116, 1.186 |
+| mean at 160 and 200 mV | 1.055, 1.040 | 1.033, 1.017 | 1.080, 1.080 | |
+| mean at 100 mV, 100 MHz | 1.050 | 1.032 | 1.089 | 1.088, 1.074, 1.118 |
 | phase margin, +-20 / +-100 mV | 68.8 / 68.1 deg | 72.1 / 68.0 deg | 65.5 / 67.0 deg | 61.6 / 62.0, 67.1 / 63.7, 57.4 / 59.4 deg |
 | keep-alive share (smaller of the two) | 0.439 | 0.431 | 0.445 | |
 | supply current | 2.483 mA | | | 2.4805 mA |
@@ -274,9 +273,14 @@ then the CI run named in the README's results, which gave the same digits):
 The peak at 100 mV now meets its row at every corner on the extracted core, with no attempt
 on it. Why the drawn core peaks less than attempt 6's schematic was not analysed; the sink and
 reference were resized and x carries the drawn wiring, and either may damp the loop's peaking
-at the second harmonic. The peak figure is now a gating row with 3.5%
+at the second harmonic. The peak figure is now a gating row with 3.4%
 of its limit left at ff_hot, which a change of share or of the wiring on x can take.
 
 The supply current keeps 17 uA of its 2.5 mA limit at tt. The X stages take 603 uA and the rest
 of the core 1727 uA (idd breakdown on the schematic), so a leaner bias of the fold is where the
 next change should take current from, before any device is added.
+
+`make bandwidth` on the landed core (2026-12-26, rect bench at tt, extracted core) fits r at
+50 MHz to 0.39 at 20 mV, 0.05 at 50 mV and about zero at 100 mV, against about 0.7 at 20 mV on
+the last landing's conveyor. At 20 mV the mean is 0.97 at 5 MHz, 0.84 at 50 MHz and 0.56 at
+100 MHz (doc/bandwidth.png).

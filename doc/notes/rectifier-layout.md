@@ -47,10 +47,10 @@ From `signoff run signoff/rectifier.toml --only drc,lvs,pex` on the extracted la
 |---|---|
 | area | 67,880 um2 (297.7 x 228.0 um), against 46,916 um2 for the previous conveyor |
 | DRC, kit KLayout decks on one thread | no violation |
-| LVS, Magic and netgen | 182 devices and 16 ports match |
+| LVS, Magic and netgen | 182 devices and 18 ports match (with the X stages' supplies vxa and vxb, signoff run of 2026-12-26) |
 | wiring capacitance | 2,970 fF in all |
 | junctions in the extracted netlist (`signoff extract signoff/rectifier.toml rectifier`) | largest as or ad 6.4 um2, largest ps or pd 38.2 um, every transistor |
-| LU.b and wide-metal spacing (`make rules`, 1.2 min) | no violation, farthest N+ point 17.35 um from a tie (limit 20 um), smallest wide-metal margin 0.06 um |
+| LU.b and wide-metal spacing (`make rules`, 1.2 min) | no violation, farthest N+ point 17.05 um from a tie (limit 20 um), smallest wide-metal margin 0.06 um |
 | layout fault tests/faults/layout_pair2_drain.patch | caught by lvs (`signoff run signoff/rectifier.toml`, run of 2026-12-25) |
 
 The core grew by 20,964 um2. The two degeneration arrays take about 10,000 um2 with their rings (54.0 x 93.3 um each), and they set the width of the middle of the core, 115 um between the two conveyors' spines. The own-well row adds 21.8 um to each conveyor's height, and the 20 um lift resistors set the height of the NMOS ring's second row.
