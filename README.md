@@ -151,7 +151,9 @@ doc/dc_transfer.png and doc/wakeup.png for the datasheet.
 `.ci/run` installs the packages that it needs and runs `make test`. Longer
 runs are make targets outside CI, and their results are recorded in doc/
 (`make sigma` for the random offsets, `make crossings` for the corners of
-the specification's ranges that CI does not run).
+the specification's ranges that CI does not run, with the rect bench at 20
+and 100 mV, and `make stack` for the drain headroom of the conveyor's
+cascode bias stack at every corner, on the schematic).
 
 `make flow` places and routes losctl with the stock OpenROAD-flow-scripts
 (under `FLOW_HOME`, /opt/orfs/flow by default) and prints its routed slack
