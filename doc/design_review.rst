@@ -228,8 +228,10 @@ conveyor at speed.
        30 mV the rectifier does not rectify at 50 MHz (0.07 at 20 mV), so
        codes 0 and 1, and code 2 under the floor, still sit on it.
      - assert_code0 to assert_code7 and the hysteresis rows at tt; see the
-       results table in the README for the CI figures. The 0.8 aim at
-       20 mV is missed and stands as the row rectifier_20mv in the pending list.
+       results table in the README for the CI figures. Since the third
+       conveyor (findings 31 to 36) every code's tap comes from the
+       transfer, and rectifier_20mv is met (0.844, 0.838 and 0.932, CI run
+       at 606d74d, extracted core).
    * - 15
      - CI took 38 minutes on 8 cores; on a 2-core machine the same CPU would
        run past the 120-minute limit.
@@ -322,9 +324,10 @@ them stand in signoff/pending.
        follows the clamp (attempt 6) the mean at 20 mV is 0.815, 0.832 and
        0.878 at the three corners with the 100 mV mean inside its row. It
        is not drawn yet.
-     - rectifier_20mv at every corner (0.074, -0.012, 0.176, extracted;
-       pending) and ``make bandwidth`` (doc/bandwidth.png, fitted r 0.72 at
-       20 mV, 50 MHz).
+     - rectifier_20mv at every corner: 0.844, 0.838 and 0.932 with attempt
+       6 drawn (CI run at 606d74d, extracted core), against 0.074, -0.012
+       and 0.176 before; ``make bandwidth`` fits r 0.39 at 20 mV, 50 MHz
+       (0.72 before). The slow-hot crossing still gives 0.546 (pending).
    * - 22
      - At 100 mV x lags \|vd\| by about 3 ns and then overshoots to 1.48 times
        the peak, so the rectifier row is met by an overshoot returning a
@@ -335,8 +338,9 @@ them stand in signoff/pending.
        overshoot (1.48) and a swapped sign (fails). The attempts gave 1.12
        to 1.41 at tt, attempt 6 1.148, 1.116 and 1.186 at the three
        corners (schematic).
-     - rectifier_peak_100mv at every corner (1.477, 1.481, 1.482,
-       extracted; pending).
+     - rectifier_peak_100mv at every corner: 1.074, 1.040 and 1.111 with
+       attempt 6 drawn (CI run at 606d74d, extracted core), met, against
+       1.477, 1.481 and 1.482 before.
    * - 23
      - The keep-alive compared a replica with a current from an NMOS stack
        unrelated to the sink, so the loser's share moved from 28% to 37%
@@ -347,9 +351,9 @@ them stand in signoff/pending.
        the sink's own stack as the reference held the share to 0.43 to 0.45
        at tt, ss_cold and ff_hot in every attempt, with or without the
        replica's drain held at x.
-     - The design note's attempts (operating points at plus and minus
-       100 mV). The printed share and the sampled row on the sum of the
-       two shares come with the conveyor that carries the new reference.
+     - The third conveyor carries the new reference: keepalive_share gives
+       0.439, 0.431 and 0.445 and shares_sum at most 0.891, 0.877 and 0.901
+       over 20 samples a corner (CI run at 606d74d, extracted core).
    * - 24
      - One conveyor's offset sigma is 2.79 mV against a budget of 1.4 mV,
        which puts the no-input floor at 10.1 mV and leaves code 4 with 0.4
@@ -363,9 +367,11 @@ them stand in signoff/pending.
        conveyor. A redraw of the samples showed that threshold_code4 holds
        on the present draw only (3 of 20 ff_hot samples at 35.9 to
        36.9 mV).
-     - ``make offset-groups`` and ``make sigma``; threshold_code4 with its
-       samples (met on the present draw, worst 62.1 and 38.1 mV); the
-       pending row redraw-threshold-code4.
+     - ``make offset-groups`` and ``make sigma``; with the degenerated
+       mirror in the third conveyor one conveyor gives 1.92 and 1.09 mV
+       (extracted), and threshold_code4 on its new draw keeps 5.82 mV of
+       its window at worst (CI run at 606d74d; error budget). The pending
+       row redraw-threshold-code4 is closed.
    * - 25
      - The handover figure reads its 5 ns ceiling at every corner and
        amplitude, so it tells nothing of the distance to the aim.
@@ -389,16 +395,20 @@ them stand in signoff/pending.
        crossing. The fit at 50 mV (0.24 at 50 MHz) matches the measured
        point (0.25), and r at 20 mV is 3.0 times r at 50 mV against 2.5
        from 1/A.
-     - ``make bandwidth``; the slow-hot crossing's rect figure in the
-       crossings run (0.878 at 100 mV).
+     - ``make bandwidth``; the slow-hot crossing's rect figures in the
+       crossings run: 0.878 at 100 mV before, and 0.983 at 100 mV but
+       0.546 at 20 mV on the third conveyor (pending).
    * - 28
      - Even at a gain of 0.8 at 20 mV, code 0's gain-set tap (6.8 mV) sits
        under the 10.1 mV floor, so code 0 asserts near 25.2 mV, outside its
        window.
      - serious
-     - The offset fix of finding 24, which brings the floor to about 5.5 mV.
-       Not in the cells yet.
-     - assert_code0 and the hysteresis row at code 0 (pending).
+     - The offset fix of finding 24, now in the third conveyor: the floor
+       is 8.12 mV (cells/ladder.py, from the extracted core's rest level
+       and ``make sigma``), and code 0's tap sits at the floor plus half its
+       hysteresis, 10.21 mV.
+     - assert_code0 gives 21.8 mV and the hysteresis row at code 0 2.39,
+       2.51 and 2.36 dB (CI run at 606d74d, extracted core), both met.
    * - 29
      - Both planted circuit faults patch cells/bias.spice, so once the bias
        tree is drawn neither patch reaches a run.
