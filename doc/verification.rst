@@ -863,3 +863,18 @@ of each bench's runs, summed from the run folders' file times:
 The macro's spec check took 1002 s of wall time and its faults 12 s; the
 core's spec check 110 s. Its figures are those in the README's results and
 the datasheet.
+
+A second clean-clone run of ``.ci/run``, at commit f16a93b (documents,
+plots, one design note and the Makefile's plot targets changed against
+606d74d), on 2026-12-26 under the same conditions: exit 0, pytest 220
+passed, the same figures for every row to the last printed digit
+(values.csv of both runs compared), the macro SIGNOFF PASS, the core SIGNOFF
+OPEN on its tool rows. It took 24.3 minutes of wall time (1454 s for ``make
+test``) and 9,466 s of CPU (9,384 s user, 82 s system), 2.63 CPU hours,
+over the 2.5-hour aim and under the 3-hour cap. Every bench's summed wall
+time was 3 to 25% longer than in the run at 606d74d (thresh 3966 against
+3557 s, hyst 1215 against 1054 s, release 1077 against 889 s), with the
+same runs and figures, so the shared machine was slower; nothing else of
+this project ran beside it. The same work has thus measured 2.32 and 2.63
+CPU hours, and the 2.5-hour aim is not held with margin (signoff/pending,
+ci-cpu-time).
