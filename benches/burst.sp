@@ -12,10 +12,7 @@ Xin amp inp inn input_drive fin=50e6
 * stop marker: high once the flag has fallen after the burst
 Bdone done 0 V = time > 1.35u && v(flag) < 0.3 ? 1 : 0
 
-* KLU solves the same matrix as Sparse 1.3 in about 0.8 of the time, to the same printed figures;
-* with KLU some mismatch samples find no operating point unless every node has 1 Tohm to ground,
-* which moves no figure by more than its last printed digit or two
-.option num_threads=1 klu method=gear reltol=1e-4 rshunt=1e12
+.include benches/solver.inc
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.tap) v(vref)
 stop when v(done) > 0.5

@@ -7,10 +7,7 @@ Ven enlevel 0 1
 Vamp amp 0 0.1
 Xin amp inp inn input_drive fin=50e6
 
-* KLU solves the same matrix as Sparse 1.3 in about 0.8 of the time, to the same printed figures;
-* with KLU some mismatch samples find no operating point unless every node has 1 Tohm to ground,
-* which moves no figure by more than its last printed digit or two
-.option num_threads=1 klu method=gear reltol=1e-4 rshunt=1e12
+.include benches/solver.inc
 .control
 save i(vdd) i(vddl)
 tran 0.2n 1.5u 0 0.2n

@@ -16,10 +16,7 @@ Vpf pfin 0 {fin}
 .param tstop={80n + max(120n, 2/fin)}
 .tran 100p {tstop} 0 100p
 
-* KLU solves the same matrix as Sparse 1.3 in about 0.8 of the time, to the same printed figures;
-* with KLU some mismatch samples find no operating point unless every node has 1 Tohm to ground,
-* which moves no figure by more than its last printed digit or two
-.option num_threads=1 klu method=gear reltol=1e-4 rshunt=1e12
+.include benches/solver.inc
 .control
 save v(inp) v(inn) v(xdut.x) v(vref) v(pfin) v(amp)
 run

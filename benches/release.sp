@@ -10,10 +10,7 @@ Xin amp inp inn input_drive fin=50e6
 * avg starts 16 mV above vref, above the code-0 tap, as a burst would leave it
 .ic v(xdut.avg)=1.666
 
-* KLU solves the same matrix as Sparse 1.3 in about 0.8 of the time, to the same printed figures;
-* with KLU some mismatch samples find no operating point unless every node has 1 Tohm to ground,
-* which moves no figure by more than its last printed digit or two
-.option num_threads=1 klu method=gear reltol=1e-4 rshunt=1e12
+.include benches/solver.inc
 .control
 save v(flag) v(vddl) v(xdut.avg) v(vref)
 tran 0.2n 450n 0 1n

@@ -18,10 +18,7 @@ Xin amp inp inn input_drive fin=50e6
 * nominal amplitude as a constant column for the measurement
 Vnom pnom 0 {anom}
 
-* KLU solves the same matrix as Sparse 1.3 in about 0.8 of the time, to the same printed figures;
-* with KLU some mismatch samples find no operating point unless every node has 1 Tohm to ground,
-* which moves no figure by more than its last printed digit or two
-.option num_threads=1 klu method=gear reltol=1e-4 rshunt=1e12
+.include benches/solver.inc
 .control
 save v(amp) v(flag) v(vddl) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(flag) > 0.9

@@ -12,10 +12,7 @@ Xc0 cb0 code0 vddl logic_drive
 Xc1 cb1 code1 vddl logic_drive
 Xc2 cb2 code2 vddl logic_drive
 
-* KLU solves the same matrix as Sparse 1.3 in about 0.8 of the time, to the same printed figures;
-* with KLU some mismatch samples find no operating point unless every node has 1 Tohm to ground,
-* which moves no figure by more than its last printed digit or two
-.option num_threads=1 klu method=gear reltol=1e-4 rshunt=1e12
+.include benches/solver.inc
 .control
 save v(en) v(flag) v(vddl) v(amp) v(vref) v(xdut.avg) v(xdut.tap) v(xdut.ready)
 tran 0.2n 5.1u 0 1n
