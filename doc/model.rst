@@ -23,10 +23,10 @@ conveyor,
 and near zero it is the rounded rest level where both conveyors share x.
 Three terms act on it, in this order.
 
-The handover is set by charge. The conveyor that starts to lead takes x only
-once its first stage has delivered the handover charge Q_h, and it does so at
-gm1 times half its lead, so the model keeps a charge q = Q_h/gm1 in
-volt-seconds. Until then x stays on the old holder's line below vref. For a
+The handover is set by charge. The conveyor whose input becomes the larger
+takes x only once its first stage has delivered the handover charge Q_h, and
+it does so at gm1 times half its input's margin over the other's, so the
+model keeps a charge q = Q_h/gm1 in volt-seconds. Until then x stays on the old holder's line below vref. For a
 sine of peak A this lasts acos(1 - r)/ω after each crossing and costs r of
 the mean, with
 

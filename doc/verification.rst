@@ -876,5 +876,5 @@ time was 3 to 25% longer than in the run at 606d74d (thresh 3966 against
 3557 s, hyst 1215 against 1054 s, release 1077 against 889 s), with the
 same runs and figures, so the shared machine was slower; nothing else of
 this project ran beside it. The same work has thus measured 2.32 and 2.63
-CPU hours, and the 2.5-hour aim is not held with margin (signoff/pending,
-ci-cpu-time).
+CPU hours: under the 3-hour cap both times, but the 2.5-hour aim is not
+held with margin.
