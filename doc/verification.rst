@@ -878,3 +878,15 @@ same runs and figures, so the shared machine was slower; nothing else of
 this project ran beside it. The same work has thus measured 2.32 and 2.63
 CPU hours: under the 3-hour cap both times, but the 2.5-hour aim is not
 held with margin.
+
+A third clean-clone run, at commit adb0f74 (the six transient benches take
+their solver options from one include, benches/solver.inc, with the same
+option line; the pending list and documents changed), on 2026-12-26 under
+the same conditions: exit 0, pytest 220 passed, every figure of both
+configurations the same as at 606d74d to the last printed digit (values.csv
+compared), the macro SIGNOFF PASS with its three faults caught, the core
+SIGNOFF OPEN on its two tool rows with its layout fault caught. It took
+23.0 minutes of wall time (1377 s for ``make test``) and 9,058 s of CPU
+(8,977 s user, 81 s system), 2.52 CPU hours, under the 3-hour cap; on 2
+cores about 76 minutes. Over the three runs the same work took 2.32, 2.63
+and 2.52 CPU hours.
