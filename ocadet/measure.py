@@ -451,6 +451,38 @@ def bench_wake(folder):
     return figures
 
 
+def bench_powerup(folder):
+    """First wake after the supplies rise from 0 V.
+
+    With an input, t_valid is the first rise of the flag after en. With none, every rise from the
+    start of the run to 3 us after en counts as a false assert, those during the supply ramp too.
+    The flag's level is half of vddl once it has settled, which it must have before en.
+    """
+    data = read_table(os.path.join(folder, "powerup.dat"), ["time", "en", "flag", "vddl", "amp"])
+    t, enable, flag, vddl = data["time"], data["en"], data["flag"], data["vddl"]
+    level = FLAG_LEVEL * float(vddl[-1])
+    if level <= 0:
+        raise MeasureError("vddl never rises")
+    rise = crossing_time(t, enable, level, +1)
+    if rise is None:
+        raise MeasureError("enable never rises")
+    if np.ptp(vddl[t >= rise - 100e-9]) > 1e-3 * vddl[-1]:
+        raise MeasureError("vddl has not settled before enable")
+    if float(np.max(data["amp"])) > 0:
+        if t[-1] < rise + 1e-6:
+            raise MeasureError("the run ends less than 1 us after enable")
+        if np.interp(rise, t, flag) > level:
+            return {}
+        valid = crossing_time(t, flag, level, +1, after=rise)
+        return {} if valid is None else {"t_valid_ns": (valid - rise) * 1e9}
+    if t[-1] < rise + 3e-6:
+        raise MeasureError("the run ends less than 3 us after enable")
+    count = count_rises(t, flag, level, t[0], rise + 3e-6)
+    if flag[0] > level:
+        count += 1
+    return {"false_asserts": count}
+
+
 def bench_pm(folder):
     figures = {}
     margins = []
@@ -498,6 +530,7 @@ BENCHES = {
     "hyst": bench_hyst,
     "burst": bench_burst,
     "wake": bench_wake,
+    "powerup": bench_powerup,
     "pm": bench_pm,
     "release": bench_release,
     "tap": bench_tap,

@@ -467,6 +467,57 @@ def test_wake_bench_times_the_flag_and_counts_false_asserts(tmp_path):
     assert figures["false_asserts"] == 1
 
 
+def powerup_case(amplitude, pulses, stop=7.1e-6, vddl_end=2e-6):
+    """Supplies ramp to 1.2 V by vddl_end, en rises at 4 us, the flag is high in each pulse."""
+    t = np.linspace(0, stop, int(stop / 1e-9) + 1)
+    vddl = 1.2 * np.clip(t / vddl_end, 0, 1)
+    enable = np.where(t > 4e-6, vddl, 0.0)
+    flag = np.zeros_like(t)
+    for start, end in pulses:
+        flag = np.where((t > start) & (t < end), vddl, flag)
+    return {"time": t, "en": enable, "flag": flag, "vddl": vddl, "amp": np.where(t > 3.8e-6, amplitude, 0.0)}
+
+
+def test_powerup_bench_times_the_flag_from_enable(tmp_path):
+    write_table(tmp_path / "powerup.dat", powerup_case(0.1, [(4.43e-6, 7e-6)]))
+    assert measure.bench_powerup(str(tmp_path)) == {"t_valid_ns": pytest.approx(430, abs=2)}
+    write_table(tmp_path / "powerup.dat", powerup_case(0.1, [(4.86e-6, 7e-6)]))
+    assert measure.bench_powerup(str(tmp_path)) == {"t_valid_ns": pytest.approx(860, abs=2)}
+
+
+def test_powerup_bench_gives_no_valid_time_for_a_flag_already_high(tmp_path):
+    write_table(tmp_path / "powerup.dat", powerup_case(0.1, [(3.5e-6, 7e-6)]))
+    assert measure.bench_powerup(str(tmp_path)) == {}
+
+
+def test_powerup_bench_counts_asserts_from_the_ramp_on(tmp_path):
+    write_table(tmp_path / "powerup.dat", powerup_case(0.0, []))
+    assert measure.bench_powerup(str(tmp_path)) == {"false_asserts": 0}
+    write_table(tmp_path / "powerup.dat", powerup_case(0.0, [(4.43e-6, 4.93e-6)]))
+    assert measure.bench_powerup(str(tmp_path)) == {"false_asserts": 1}
+    write_table(tmp_path / "powerup.dat", powerup_case(0.0, [(1.5e-6, 1.6e-6), (6.5e-6, 6.6e-6)]))
+    assert measure.bench_powerup(str(tmp_path)) == {"false_asserts": 2}
+    write_table(tmp_path / "powerup.dat", powerup_case(0.0, [(7.05e-6, 7.08e-6)]))
+    assert measure.bench_powerup(str(tmp_path)) == {"false_asserts": 0}
+
+
+def test_powerup_bench_rejects_short_or_unsettled_runs(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerup(str(tmp_path))
+    write_table(tmp_path / "powerup.dat", powerup_case(0.0, [], stop=6.5e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerup(str(tmp_path))
+    write_table(tmp_path / "powerup.dat", powerup_case(0.1, [], stop=4.8e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerup(str(tmp_path))
+    write_table(tmp_path / "powerup.dat", powerup_case(0.0, [], vddl_end=5e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerup(str(tmp_path))
+    (tmp_path / "powerup.dat").write_text("time en flag vddl amp\n0 0 0 0 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerup(str(tmp_path))
+
+
 def test_burst_bench_times_both_edges(tmp_path):
     t = np.linspace(0, 5e-6, 5001)
     amplitude = np.where((t > 1e-6) & (t < 3e-6), 0.1, 0.0)
