@@ -24,7 +24,7 @@ Vavg avgsrc 0 pwl(0 1.6575 0.5u 1.6575 4.5u 1.6975 8.5u 1.6575)
 Ravg avgsrc avg 50k
 Cavg avg 0 0.3p
 
-Xcmp avg tap out c0 c0b c1 c1b c2 c2b vdd 0 ib vdd 0 comparator
+Xcmp avg tap out c0 c0b c1 c1b c2 c2b vdd vdd 0 ib vdd 0 comparator
 Cout out 0 10f
 
 .option num_threads=1 method=gear reltol=1e-4

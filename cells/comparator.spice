@@ -1,5 +1,5 @@
 * Ocadet comparator: NMOS pair, cross-coupled PMOS load with code-selected legs, gated output
-.subckt comparator inp inm out c0 c0b c1 c1b c2 c2b ready readyb ib vdd vss
+.subckt comparator inp inm out c0 c0b c1 c1b c2 c2b en ready readyb ib vdd vss
 
 * tail mirror
 XD1 ib ib vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ long L for mirror accuracy
@@ -43,6 +43,11 @@ XCK vcas vcas tail vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ weak
 * A flip couples into vcas through the cascodes and on through the pair into both inputs,
 * so a capacitor holds vcas.
 XCV vcas vss cap_cmim w=16.3u l=16.3u $ 0.4 pF, twenty times the cascode gates
+* Power-down parks vcas on inp, which the averager holds at vref, about 0.5 V under its running
+* level. Floating, it can sit near 0 V after power-up and still be charging when ready releases
+* avg. Parked low, its rise at wake lifts the tap away from avg; parked at vdd, its fall pulls the
+* tap under avg.
+XPK vcas en inp vdd sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ small, settles 0.4 pF within a few ns
 
 * input pair
 XM1a da inp tail vss sg13_hv_nmos w=80u l=1.5u ng=8 as=17.65p ad=15.2p ps=102u pd=81.5u $ 480 um2 a side for 0.45 mV sigma

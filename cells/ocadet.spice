@@ -18,7 +18,7 @@ Xrect inp inn vref x x x gxa gxb gka gkb gsink ib_a ib_b ib_sink vdd vdd vdd vss
 * averager, threshold and comparator
 Xavg x avg vref ready readyb vdd vss averager
 Xlad ib_str vref tap c0 c0b c1 c1b c2 c2b vdd vss ladder
-Xcmp avg tap flag_h c0 c0b c1 c1b c2 c2b ready readyb ib_cmp vdd vss comparator
+Xcmp avg tap flag_h c0 c0b c1 c1b c2 c2b en_h ready readyb ib_cmp vdd vss comparator
 Xld flag_h flag vddl vss leveldown
 
 * estimated wire loads of the top-level routes; the core's own wiring is extracted

@@ -518,3 +518,8 @@ and say whether they come from the schematic or the extracted core.
      - minor
      - None beyond the run.
      - wakeup_valid and wakeup_no_input at every corner: 543.8, 639.0 and 410.7 ns with no false assert at tt, ss_cold and ff_hot (CI run at 606d74d, extracted core), against 552.4, 661.7 and 490.6 ns on the landed conveyor without the hold capacitor.
+   * - 37
+     - After power-up the comparator's vcas was still charging at ready, so the flag rose with no input.
+     - serious
+     - Power-down parks vcas on the clamped inp.
+     - wakeup_no_input_powerup and wakeup_valid_powerup, every corner.

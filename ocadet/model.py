@@ -422,7 +422,7 @@ Rtap tapsrc tap 30k
 Ctap tap 0 2p
 Bx x 0 V = v(vref) + {level} + v(s)*{span}
 Xavg x avg vref vdd 0 vdd 0 averager
-Xcmp avg tap out c0 c0b c1 c1b c2 c2b vdd 0 ib vdd 0 comparator
+Xcmp avg tap out c0 c0b c1 c1b c2 c2b vdd vdd 0 ib vdd 0 comparator
 Cout out 0 10f
 .ends comparator_slice
 
