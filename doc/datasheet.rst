@@ -199,7 +199,7 @@ windows at 3 sigma, although no sample of code 0 or 4 does.
      - 21.8
      - 2.39
      - 20.8, 20.7, 19.2
-     - 13.6 to 28.4; sampled 15.2 to 24.7 (20 samples a corner)
+     - 13.6 to 28.4; sampled 14.8 to 24.3 (20 samples a corner)
    * - 1
      - 25
      - 18.75 to 31.25
@@ -227,7 +227,7 @@ windows at 3 sigma, although no sample of code 0 or 4 does.
      - 50.6
      - 2.68
      - 50.0, 49.9, 48.3
-     - 42.3 to 57.2; sampled 43.3 to 54.5 (20 samples a corner)
+     - 42.3 to 57.2; sampled 42.9 to 54.2 (20 samples a corner)
    * - 5
      - 75
      - 56.25 to 93.75
@@ -252,15 +252,16 @@ windows at 3 sigma, although no sample of code 0 or 4 does.
 
 The specification binds the threshold with mismatch at code 4 only; code 0,
 where the same random spread is the largest share of the nominal, is printed
-as a project row (threshold_code0). Its worst sample sits 0.29 mV inside the
-top of the window at ss_cold, and on the bench's earlier, slower ramp the
-same sample read 0.01 mV outside it, so the row holds by less than the
-ramp correction's accuracy (error budget). The deassert level of every code is kept above
+as a project row (threshold_code0). Its worst sample reads 14.8 mV at
+ff_hot, 0.19 mV under the window, so the row is missed and stands in
+signoff/pending. In the samples drawn before the comparator gained its
+power-down switch for vcas the worst read 0.29 mV inside the top of the
+window at ss_cold (error budget). The deassert level of every code is kept above
 the no-input floor, which is avg at rest with no input plus the 3-sigma level
 of the conveyor and comparator offsets (8.12 mV above vref at tt, from
 cells/ladder.py on the release bench's rest level and ``make sigma`` on the
 extracted core), so that the flag falls with no input: release_margin_code0
-is at least 1.54 mV in every sample.
+is at least 1.47 mV in every sample.
 
 Changing the code
 -----------------
@@ -279,7 +280,10 @@ Power-down and wake-up
 With ``en`` low every current path is open, avg is clamped to vref and the
 flag is held low. The conveyors' X-stage gates and the keep-alive clamps are
 switched to vdd and the sink's gates to vss, so no stage keeps its running
-charge. When ``en`` rises, the bias tree starts and the conveyors settle
+charge. The comparator's cascode bias is tied to its clamped input, so it
+starts every wake from vref, whether the power-down followed power-up, a
+long sleep or running. ``en`` must be low while the supplies rise, as losctl
+holds it from reset. When ``en`` rises, the bias tree starts and the conveyors settle
 while avg is still clamped. The wake timer charges a cap_cmim from the tree
 and raises ``ready``, which releases avg and ungates the flag. With 100 mV at
 code 4 the flag then rises once avg crosses the tap. With no input avg stays
@@ -287,24 +291,31 @@ near vref plus the larger conveyor offset, under the lowest tap.
 
 .. figure:: wakeup.png
 
-   The wake bench at tt (``make datasheet-plots`` of 2026-12-26, run
-   build/sheet_wake, extracted core): en rises with 100 mV peak at 50 MHz
+   The wake bench at tt (the wake run and plot of ``make datasheet-plots``,
+   2026-12-26, run build/sheet_wake, extracted core): en rises with 100 mV peak at 50 MHz
    and code 4, falls, and rises again at code 0 with no input.
 
 The run that drew this plot (``signoff sim signoff/ocadet.toml wake
 --corner tt --out build/sheet_wake``, 2026-12-26, extracted core) gives a
-valid flag 543.8 ns after ``en`` and no false assert, as the CI run does.
+valid flag 543.9 ns after ``en`` and no false assert, as the CI run does.
 In its waveforms ``ready`` rises 367 ns after the first rise of ``en`` and
-365 ns after the second. While the tree starts, the tap dips 106 mV below
+365 ns after the second. While the tree starts, the tap dips 37 mV below
 vref for a moment, and x has not yet come back when ``ready`` releases avg:
-avg falls to 154 mV below vref 13 ns after ``ready`` rises and climbs back
-through vref 79 ns after ``ready``, and the flag rises 177 ns after ``ready``.
-With no input after the second rise avg dips 35 mV below vref and settles
-at its level at rest, and the flag stays low (figures read from the
+avg falls to 192 mV below vref 13 ns after ``ready`` rises and climbs back
+through vref 99 ns after ``ready``, and the flag rises 177 ns after ``ready``.
+With no input after the second rise avg stays within 1.1 mV below vref and
+settles at its level at rest, and the flag stays low (figures read from the
 waveforms of that run). On the third conveyor x returns more slowly after
 enable than on the landed one, whose avg had recovered before ``ready``
 rose; the limiter's level kg, which nothing holds in power-down (finding 36
 of the design review), is the likely cause and was not traced.
+
+The powerup bench covers the first wake after the supplies rise. Every node
+of the macro starts where an unpowered part rests, vdd and vddl ramp from
+0 V over 2 us with ``en`` low, and ``en`` rises 2 us after the ramp, with no
+input at code 0 or with 100 mV at code 4 from 0.2 us before ``en``. The
+rows wakeup_no_input_powerup and wakeup_valid_powerup below give its
+figures.
 
 Electrical characteristics
 --------------------------
@@ -312,7 +323,7 @@ Electrical characteristics
 Every row of the specification is listed below with its limit and its
 figure at each corner where it runs, and the project's own rows beside
 them. Unless a row says otherwise, the figures come from the CI run at
-606d74d of 2026-12-26 (``signoff run`` of both configurations on a clean
+b0069f2 of 2026-12-26 (``signoff run`` of both configurations on a clean
 clone). "Extracted" means the rectifier core from its extracted layout with
 every other block as its schematic. Every bench drives the whole macro,
 except dc, pm and share, which drive the loaded core (bias tree, rectifier
@@ -359,8 +370,8 @@ Rectifier
    * - rectifier_peak_100mv: highest x - vref over the input's peak,
        100 mV peak at 50 MHz
      - at most 1.15
-     - 1.074
-     - 1.040
+     - 1.073
+     - 1.041
      - 1.111
      - extracted
      - met
@@ -406,8 +417,8 @@ Rectifier
    * - handover_time (stretch): time for x to follow \|vd\| again after a
        zero crossing, 100 mV peak at 50 MHz
      - at most 0.6 ns
-     - 4.99 ns
-     - 4.70 ns
+     - 5.00 ns
+     - 4.71 ns
      - 5.0 ns (the bench's ceiling)
      - extracted
      - not met
@@ -450,18 +461,18 @@ Detection
    * - threshold_code4: assert amplitude at code 4, 50 MHz, no trim, 20
        mismatch samples
      - 37.5 to 62.5 mV
-     - 45.5 to 53.8 mV
-     - 46.1 to 54.5 mV
-     - 43.3 to 51.5 mV
+     - 45.1 to 53.4 mV
+     - 45.7 to 54.2 mV
+     - 42.9 to 51.1 mV
      - extracted
      - met
    * - threshold_code0 (project, stretch): the same at code 0
      - 15 to 25 mV
-     - 17.1 to 24.5 mV
-     - 16.6 to 24.7 mV
-     - 15.2 to 22.7 mV
+     - 16.6 to 24.1 mV
+     - 16.1 to 24.3 mV
+     - 14.8 to 22.3 mV
      - extracted
-     - met, 0.29 mV from the top
+     - missed by 0.19 mV at ff_hot
    * - hysteresis at code 0
      - 1.5 to 4 dB
      - 2.39 dB
@@ -493,9 +504,9 @@ Detection
    * - release_margin_code0: falling trip at code 0 less avg at rest with
        no input, 20 mismatch samples
      - at least 0 mV
-     - 2.24 mV
-     - 1.54 mV
-     - 1.90 mV
+     - 1.92 mV
+     - 1.47 mV
+     - 1.59 mV
      - extracted
      - met
    * - tap_code4: tap at code 4 against the height that cells/ladder.py
@@ -539,18 +550,34 @@ Timing
    * - burst_deassert_code0: the same at code 0
      - at most 500 ns
      - 177.8 ns
-     - 210.6 ns
+     - 210.7 ns
      - 168.0 ns
      - extracted
      - met
    * - wakeup_valid: en to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 543.8 ns
-     - 639.0 ns
-     - 410.7 ns
+     - 543.9 ns
+     - 643.9 ns
+     - 414.2 ns
      - extracted
      - met
    * - wakeup_no_input: flag rises within 3 us of en with no input, code 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - wakeup_valid_powerup (project): the first en after the supplies rise
+       from 0 V to a valid flag, 100 mV peak at 50 MHz, code 4
+     - at most 1000 ns
+     - 445.9 ns
+     - 479.4 ns
+     - 410.3 ns
+     - extracted
+     - met
+   * - wakeup_no_input_powerup (project): flag rises from the supply ramp
+       to 3 us after the first en, no input, code 0
      - 0
      - 0
      - 0
@@ -590,7 +617,7 @@ Supply current
      - at most 2000 nA
      - not run
      - not run
-     - 128 nA
+     - 138 nA
      - extracted
      - met
 
@@ -824,10 +851,9 @@ The items below are not met; signoff/pending lists each with its run.
   that CI does not run: 0.546 at slow process, 3.0 V and 85 C, 0.746 at fast
   process, 3.0 V and 85 C, and 0.793 at slow process, 3.3 V and 27 C with
   low R and C (``make crossings``, extracted core).
-* threshold_code0, a printed project row, holds its 15 to 25 mV window with
-  0.29 mV to spare in its worst sample, less than the ramp correction's
-  accuracy, and by the 3-sigma estimate of the code table codes 0 to 2
-  reach outside their windows.
+* threshold_code0, a printed project row, misses its 15 to 25 mV window in
+  one sample of 60: 14.8 mV at ff_hot (CI run at b0069f2). By the 3-sigma
+  estimate of the code table codes 0 to 2 reach outside their windows.
 * handover_time reads 4.7 to 5.0 ns against its 0.6 ns stretch limit, while
   the mean at 20 mV that it stood for is met at the CI corners.
 * model_transfer (stretch) gives 2.58, 2.15 and 1.93 dB against 1 dB, and

@@ -157,6 +157,19 @@ sample sits 0.29 mV inside the top of the window, and read 0.01 mV outside
 it on the slower ramp, so the row holds by less than the correction's
 accuracy.
 
+In the CI run at b0069f2 of 2026-12-26 the comparator has one more device,
+the power-down switch on its cascode bias, ahead of its input pair in the
+netlist, so every sample draws a new set of mismatches. Code 4 then spans
+45.14 to 53.40, 45.73 to 54.15 and 42.94 to 51.14 mV at tt, ss_cold and
+ff_hot, 5.44 mV from the window at worst, and code 0 spans 16.63 to 24.12,
+16.15 to 24.33 and 14.81 to 22.34 mV, with its worst sample 0.19 mV under
+the window. With that device moved to the end of the comparator's netlist,
+so that every other device draws as before, the 20 samples of code 0 at
+ff_hot span 15.24 to 22.68 mV, as in the run at 606d74d (``signoff sim
+signoff/ocadet.toml thresh --corner ff_hot --at code=0 --samples 20``,
+2026-12-26, extracted core). The switch therefore does not move the
+threshold, and the new draw shows a sample that the old one did not.
+
 Where a line misses
 -------------------
 

@@ -55,6 +55,12 @@ Testbenches
      - en rises with 100 mV at code 4, falls, and rises again with no input
        at code 0
      - t_valid_ns, false_asserts
+   * - powerup
+     - every node of the macro where an unpowered part rests (the operating
+       point with vdd and vddl at 0 V), both supplies ramped over 2 us with en
+       low, en 2 us after the ramp; no input at code 0, or 100 mV at code 4
+       from 0.2 us before en
+     - false_asserts (from the ramp to 3 us after en) or t_valid_ns
    * - idd, ipd
      - running with 100 mV at the input; power-down entered from the
        running state
@@ -108,7 +114,7 @@ Ramp figures
 
 In every bench that drives the whole macro, en is already high at the
 operating point, so the macro starts awake and avg starts at its level at
-rest. The wake timer only runs in the wake bench. The thresh and hyst ramps
+rest. The wake timer only runs in the wake and powerup benches. The thresh and hyst ramps
 therefore need no wake time, only about five averager time constants
 (0.3 us) before they reach 0.75 of nominal.
 
@@ -890,3 +896,92 @@ SIGNOFF OPEN on its two tool rows with its layout fault caught. It took
 (8,977 s user, 81 s system), 2.52 CPU hours, under the 3-hour cap; on 2
 cores about 76 minutes. Over the three runs the same work took 2.32, 2.63
 and 2.52 CPU hours.
+
+The first wake after power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The powerup bench was run on the landed comparator and on the one with its
+cascode bias parked in power-down, each with ``signoff sim`` at tt, ss_cold
+and ff_hot and at crossings at slow and fast process, at codes 0 and 4 with
+no input and with 100 mV, on 2026-12-26 on the extracted core with no
+mismatch. The crossings were run from a configuration outside the project
+that adds them to the macro's, with the corner settings of
+crossings/ocadet.toml and slow process at 3.6 V and -40 C (high R and C,
+vddl 1.08 V). ss_low_rc and ff_high_rc were run afterwards from
+crossings/ocadet.toml on its two rows. A false assert is a rise of the flag
+from the start of the ramp to 3 us after en.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - Landed comparator: code 0 and 4 with no input
+     - Parked vcas: false asserts; valid at code 4
+   * - tt
+     - flag rises at 407 and 405 ns
+     - none; 445.9 ns
+   * - ss_cold
+     - 439 and 468 ns
+     - none; 479.4 ns
+   * - ff_hot
+     - 374 and 368 ns
+     - none; 410.3 ns
+   * - slow, 3.6 V, -40 C
+     - 463 and 490 ns
+     - none; 500.5 ns
+   * - slow, 3.0 V, 85 C (ss_hot)
+     - 505 and 497 ns
+     - none; 517.1 ns
+   * - fast, 3.6 V, -40 C (ff_cold_high)
+     - not run
+     - none; 379.1 ns
+   * - fast, 3.0 V, 85 C (ff_hot_low)
+     - not run
+     - none; 394.1 ns
+   * - ss_low_rc, ff_high_rc
+     - not run
+     - none; 408.6 and 485.8 ns
+
+On the landed comparator the flag rose at the same moment with and without
+the input, so the valid times it printed at code 4 (368 to 497 ns) were the
+false assert. The design note on the first wake gives the cause, the
+attempt with vcas parked at vdd and the levels at ``ready``.
+
+
+The CI run at b0069f2
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of commit b0069f2 (the powerup bench and its
+two rows, and the comparator's power-down switch on vcas), on 2026-12-26, on
+the 8-core machine with nothing else simulating, under ``/usr/bin/time -v``
+with every variable cleared but PATH, PDK_ROOT, FLOW_HOME and PYENV_ROOT,
+HOME a new empty folder and CI=true: exit 0, pytest 224 passed, ``make
+rules`` with no violation (LU.b worst 17.05 um, wide-metal margin 0.06 um),
+the macro's configuration SIGNOFF PASS with all 35 rows and its three faults
+caught, the core's configuration SIGNOFF OPEN on its two tool rows with DRC,
+LVS, extraction and its layout fault passed. It took 19.8 minutes of wall
+time (1186 s for ``make test`` by the script's own clock) and 7,803 s of CPU
+(7,733 s user, 70 s system), 2.17 CPU hours, under the 3-hour cap; on 2
+cores about 65 minutes. The powerup bench's six runs took 358 s of wall
+time summed from their folders' file times, against 3155 s for the 120
+threshold runs, 986 s for hyst and 265 s for the three wake runs.
+
+Every row run without mismatch gave the figure that the README and the
+datasheet printed for the run at 606d74d, to the digits printed there, but
+for five. wakeup_valid gave 543.9, 643.9 and 414.2 ns against 543.8, 639.0
+and 410.7 ns, and idd_powerdown 138 nA against 128 nA at ff_hot; the switch
+holds vcas at vref in power-down, and where the added 10 nA flows was not
+traced. rectifier_peak_100mv gave 1.073 and 1.041 at tt and ss_cold against
+1.074 and 1.040, handover_time 5.00 and 4.71 ns against 4.99 and 4.70 ns,
+and burst_deassert_code0 210.7 ns at ss_cold against 210.6 ns. The rect bench on the landed comparator (a worktree at feb3643,
+``signoff sim signoff/ocadet.toml rect --corner tt,ss_cold --at fin=50e6
+--at apk=0.1``, 2026-12-26) gave peaks of 1.0736 and 1.0404 and handover
+times of 4.99 and 4.70 ns, against 1.07338 and 1.04068 and 4.998 and 4.71 ns
+now, so the switch, which is off while the macro runs, moves them in the
+fourth digit. The sampled rows changed because the switch sits ahead of the
+comparator's input pair in the netlist, so every sample draws new
+mismatches (error budget): threshold_code4 45.1 to 53.4, 45.7 to 54.2 and
+42.9 to 51.1 mV, release_margin_code0 at worst 1.92, 1.47 and 1.59 mV, and
+threshold_code0 14.8 mV at worst at ff_hot, below its window, which
+signoff/pending lists. shares_sum, whose bench has no comparator, gave the same figures.

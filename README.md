@@ -55,7 +55,7 @@ both configurations simulate it from its extracted layout; the comparator,
 the ladder, the averager, the bias tree, the wake timer and the level
 shifters are their schematics, with estimated wire loads on the top-level
 routes. The column "Extracted" says which blocks a row's bench simulates
-from their layout. The figures come from the CI run at 606d74d of 2026-12-26
+from their layout. The figures come from the CI run at b0069f2 of 2026-12-26
 (`.ci/run` on a clean clone, which runs `signoff run` on both
 configurations; its times are in doc/verification.rst), except where another
 run is named. The threshold, release and share rows are the worst of 20
@@ -67,20 +67,22 @@ fixed-seed mismatch samples at each corner. Rows that are not met stand in
 | rectifier_50m, mean ratio at 100 mV, 50 MHz | 0.9 to 1.1 | 1.028, 1.013, 1.061 | rectifier core | met |
 | core_rectifier_50m, the same in the core's own configuration | 0.9 to 1.1 | 1.028, 1.013, 1.061 | rectifier core | met |
 | rectifier_20mv, mean ratio at 20 mV, 50 MHz | at least 0.8 | 0.844, 0.838, 0.932 | rectifier core | met |
-| rectifier_peak_100mv, highest x - vref over the input's peak at 100 mV, 50 MHz | at most 1.15 | 1.074, 1.040, 1.111 | rectifier core | met |
+| rectifier_peak_100mv, highest x - vref over the input's peak at 100 mV, 50 MHz | at most 1.15 | 1.073, 1.041, 1.111 | rectifier core | met |
 | dc_transfer, worst error of \|vd\| (tt) | at most 4 mV | 1.67 mV | rectifier core | met |
-| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 45.5 to 53.8, 46.1 to 54.5, 43.3 to 51.5 mV | rectifier core | met |
+| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 45.1 to 53.4, 45.7 to 54.2, 42.9 to 51.1 mV | rectifier core | met |
 | hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 0: 2.39, 2.51, 2.36; code 4: 2.68, 2.59, 2.74; code 7: 2.94, 2.91, 3.05 dB | rectifier core | met |
 | assert_code0 to assert_code7 (tt) | within 25% of 20, 25, 32, 40, 50, 75, 110, 160 mV | 21.8, 24.7, 31.9, 40.2, 50.6, 76.2, 111.9, 163.1 mV | rectifier core | met |
 | hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 2.82, 2.80, 2.92, 2.48, 2.92 dB | rectifier core | met |
-| release_margin_code0, with mismatch | at least 0 mV | worst 2.24, 1.54, 1.90 mV | rectifier core | met |
+| release_margin_code0, with mismatch | at least 0 mV | worst 1.92, 1.47, 1.59 mV | rectifier core | met |
 | burst_assert, code 4 | at most 250 ns | 70.8, 76.1, 63.2 ns | rectifier core | met |
 | burst_deassert, code 4 | at most 500 ns | 106.0, 117.8, 101.0 ns | rectifier core | met |
-| burst_deassert_code0 | at most 500 ns | 177.8, 210.6, 168.0 ns | rectifier core | met |
-| wakeup_valid | at most 1000 ns | 543.8, 639.0, 410.7 ns | rectifier core | met |
+| burst_deassert_code0 | at most 500 ns | 177.8, 210.7, 168.0 ns | rectifier core | met |
+| wakeup_valid | at most 1000 ns | 543.9, 643.9, 414.2 ns | rectifier core | met |
 | wakeup_no_input, false asserts | 0 | 0, 0, 0 | rectifier core | met |
+| wakeup_valid_powerup, the first en after the supplies rise from 0 V | at most 1000 ns | 445.9, 479.4, 410.3 ns | rectifier core | met |
+| wakeup_no_input_powerup, false asserts from the supply ramp to 3 us after the first en | 0 | 0, 0, 0 | rectifier core | met |
 | idd_active (tt) | at most 2.5 mA | 2.483 mA | rectifier core | met |
-| idd_powerdown, entered from a running state (ff_hot) | at most 2000 nA | 128 nA | rectifier core | met |
+| idd_powerdown, entered from a running state (ff_hot) | at most 2000 nA | 138 nA | rectifier core | met |
 | pm_conveyor, at plus and minus 100 mV | at least 55 deg | 68.1, 68.0, 67.0 deg | rectifier core | met |
 | pm_conveyor_small, at plus and minus 20 mV | at least 55 deg | 68.8, 72.1, 65.5 deg | rectifier core | met |
 | tap_code4, tap at code 4 against the height that cells/ladder.py designs | within 5% | -0.78, -0.90, -0.60 % | none (tap bench: bias tree and string) | met |
@@ -95,18 +97,18 @@ rectifier_100m gives 1.050, 1.032 and 1.089 (0.9 to 1.1, met);
 rectifier_high_amplitudes gives 1.055 and 1.040 at 160 and 200 mV at tt,
 1.033 and 1.017 at ss_cold, 1.080 and 1.080 at ff_hot (0.9 to 1.1, met);
 keepalive_share gives 0.439, 0.431 and 0.445 (0.4 to 0.47, met);
-rectifier_gain_50mv gives 0.975 at tt; threshold_code0 spans 17.1 to 24.5,
-16.6 to 24.7 and 15.2 to 22.7 mV against 15 to 25 mV (met, with 0.29 mV
-left at ss_cold; doc/error_budget.rst); handover_time reads 4.99, 4.70 and
-5.0 ns against 0.6 ns, and model_transfer gives 2.58, 2.15 and 1.93 dB
-against 1 dB. The last two stand in `signoff/pending`, with the crossings
+rectifier_gain_50mv gives 0.975 at tt; threshold_code0 spans 16.6 to 24.1,
+16.1 to 24.3 and 14.8 to 22.3 mV against 15 to 25 mV (missed by 0.19 mV in
+one sample at ff_hot; doc/error_budget.rst); handover_time reads 5.00, 4.71
+and 5.0 ns against 0.6 ns, and model_transfer gives 2.58, 2.15 and 1.93 dB
+against 1 dB. The last three stand in `signoff/pending`, with the crossings
 of the specification's ranges that CI does not run, two of which miss
 (doc/verification.rst, Crossings). The
 conveyor and its design points are described in doc/notes/conveyor-at-speed.md
 and doc/notes/handover-charge.md, and `make bandwidth` draws the mean against
 frequency (doc/bandwidth.png).
 
-The four planted faults were caught in the CI run at 606d74d:
+The four planted faults were caught in the CI run at b0069f2:
 tests/faults/sink_switch_en.patch (the sink's power-down switch driven by
 en) by dc_transfer, tests/faults/string_mirror_ratio.patch (three string
 mirror units instead of four, which also moves the model's assert levels)
