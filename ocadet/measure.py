@@ -430,6 +430,10 @@ def bench_burst(folder):
     return figures
 
 
+# wakeup_no_input and its power-up twin count flag rises up to this long after en
+NO_INPUT_WINDOW = 3e-6
+
+
 def bench_wake(folder):
     data = read_table(os.path.join(folder, "wake.dat"), ["time", "en", "flag", "vddl"])
     t, enable, flag = data["time"], data["en"], data["flag"]
@@ -445,9 +449,9 @@ def bench_wake(folder):
     valid = crossing_time(t, flag, level, +1, after=first)
     if valid is not None and valid < off:
         figures["t_valid_ns"] = (valid - first) * 1e9
-    if t[-1] < second + 3e-6:
+    if t[-1] < second + NO_INPUT_WINDOW:
         raise MeasureError("the no-input phase is shorter than 3 us")
-    figures["false_asserts"] = count_rises(t, flag, level, second, second + 3e-6)
+    figures["false_asserts"] = count_rises(t, flag, level, second, second + NO_INPUT_WINDOW)
     return figures
 
 
@@ -475,9 +479,9 @@ def bench_powerup(folder):
             return {}
         valid = crossing_time(t, flag, level, +1, after=rise)
         return {} if valid is None else {"t_valid_ns": (valid - rise) * 1e9}
-    if t[-1] < rise + 3e-6:
+    if t[-1] < rise + NO_INPUT_WINDOW:
         raise MeasureError("the run ends less than 3 us after enable")
-    count = count_rises(t, flag, level, t[0], rise + 3e-6)
+    count = count_rises(t, flag, level, t[0], rise + NO_INPUT_WINDOW)
     if flag[0] > level:
         count += 1
     return {"false_asserts": count}
