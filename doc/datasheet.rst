@@ -621,7 +621,9 @@ Supply current
      - extracted
      - met
 
-The active current keeps 17 uA of its limit at tt. Of the schematic's
+The active current keeps 17 uA of its limit at tt with the bench's iref of
+9.92 uA. It scales with iref, and at 10.00 uA it is 2.502 mA, over the
+limit (idd bench with the fixture's rppd shortened, 2026-12-26). Of the schematic's
 current at tt, the bias tree takes about 55 uA, the X stages 603 uA, the
 rest of the core 1727 uA and the comparator 96 uA (idd bench, schematic,
 2026-12-25).
@@ -861,4 +863,18 @@ The items below are not met; signoff/pending lists each with its run.
 * The LU.b and wide-metal rows are met by ``make rules`` but stay open as
   sign-off rows, because the sign-off tool drops figures of a bench that
   reads the GDS alone.
-* The active current keeps only 17 uA of its 2.5 mA limit at tt.
+* The active current is 2.502 mA at tt with iref at 10.00 uA, against
+  2.5 mA; the bench's fixture gives 9.92 uA, at which idd_active reads
+  2.483 mA.
+* At vd = 0, where both conveyors hold x, the loop through x has 26.9,
+  16.9 and 43.6 deg of phase margin at tt, ss_cold and ff_hot against 55 deg
+  by Middlebrook's voltage and current injection. The pm bench breaks the
+  winning conveyor alone at plus and minus 20 and 100 mV by voltage
+  injection alone, which reads high here, and no bench measures the loop at
+  rest yet.
+* The hysteresis at code 0 from steady assert and deassert amplitudes is
+  1.35 to 1.44 dB at tt and 1.17 to 1.37 dB at ff_hot, under 1.5 dB. The hyst
+  bench's figure carries the decision lag of its ramp.
+* At slow process, 3.6 V and -40 C avg rests 7.9 mV above vref with no
+  input, and code 0 asserts at 14.6 mV on a ramp, below its window. At slow
+  process, 3.0 V and 85 C code 0 asserts at 25.5 to 26.0 mV, above it.

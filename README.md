@@ -60,7 +60,11 @@ from their layout. The figures come from the CI run at b0069f2 of 2026-12-26
 configurations; its times are in doc/verification.rst), except where another
 run is named. The threshold, release and share rows are the worst of 20
 fixed-seed mismatch samples at each corner. Rows that are not met stand in
-`signoff/pending` with their reason.
+`signoff/pending` with their reason. Three rows that these benches meet are missed by
+other measurements and stand there too: idd_active with iref at 10.00 uA
+rather than the fixture's 9.92 uA (2.502 mA), the phase margin of the loop
+through x at rest, where both conveyors hold it (down to 16.9 deg), and the
+hysteresis at code 0 from steady amplitudes (1.17 to 1.44 dB).
 
 | Row | Limit | Figure (tt, ss_cold, ff_hot) | Extracted | Status |
 |---|---|---|---|---|
