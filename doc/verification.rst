@@ -985,3 +985,13 @@ mismatches (error budget): threshold_code4 45.1 to 53.4, 45.7 to 54.2 and
 42.9 to 51.1 mV, release_margin_code0 at worst 1.92, 1.47 and 1.59 mV, and
 threshold_code0 14.8 mV at worst at ff_hot, below its window, which
 signoff/pending lists. shares_sum, whose bench has no comparator, gave the same figures.
+
+A second clean-clone run, at commit b9fea83 (one constant for the no-input
+window in measure.py, the rows that other measurements miss added to
+signoff/pending, and documents), on 2026-12-26 under the same conditions:
+exit 0, pytest 224 passed, every figure of both configurations the same as
+at b0069f2 (values.csv compared), the macro SIGNOFF PASS with all 35 rows
+and its three faults caught, the core SIGNOFF OPEN on its two tool rows with
+its layout fault caught. It took 19.1 minutes of wall time (1145 s for
+``make test``) and 7,496 s of CPU (7,431 s user, 65 s system), 2.08 CPU
+hours, under the 3-hour cap; on 2 cores about 63 minutes.
