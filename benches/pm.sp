@@ -1,32 +1,78 @@
-* pm: loop gain of the conveyor holding x, broken at its sense gate, vd = +vdpk and -vdpk
+* pm: loop gain through x at vd = +vdpk and -vdpk, by Middlebrook's voltage and current injection
+* The loop is broken twice over, in separate copies of the loaded core: where x feeds both
+* conveyors' sense pins (joint), and at the sense pin of the conveyor that holds x at that
+* polarity, the other one left closed (holder). The sense gates' impedance at the crossover is
+* not large against x's, so voltage injection alone reads high.
 .param vdpk=0.1
 .include benches/core.inc
 
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 
-* conveyor A holds x at +vdpk, B at -vdpk; a 0 V source breaks each loop at the gate
 Vdpos vdpos 0 {vdpk}
-Xpos vdpos xsa_pos xpos xpos vdd vsup loaded_core
-Vinjpos xsa_pos xpos dc 0 ac 1
-
 Vdneg vdneg 0 {-vdpk}
-Xneg vdneg xneg xsb_neg xneg vdd vsup loaded_core
-Vinjneg xsb_neg xneg dc 0 ac 1
 
+* joint break; each break is a 0 V source for voltage injection and a current source into the
+* sense side for current injection
+Xjpos vdpos sjpos sjpos xjpos vdd vsup loaded_core
+Vvjpos sjpos xjpos dc 0 ac 1
+Iijpos 0 sjpos dc 0 ac 0
+Xjneg vdneg sjneg sjneg xjneg vdd vsup loaded_core
+Vvjneg sjneg xjneg dc 0 ac 1
+Iijneg 0 sjneg dc 0 ac 0
+
+* holder break: conveyor A holds x at +vdpk, B at -vdpk
+Xhpos vdpos shpos xhpos xhpos vdd vsup loaded_core
+Vvhpos shpos xhpos dc 0 ac 1
+Iihpos 0 shpos dc 0 ac 0
+Xhneg vdneg xhneg shneg xhneg vdd vsup loaded_core
+Vvhneg shneg xhneg dc 0 ac 1
+Iihneg 0 shneg dc 0 ac 0
+
+.csparam vdpk={vdpk}
 .option num_threads=1 method=gear reltol=1e-4
 .control
-save v(xpos) v(xsa_pos) v(xneg) v(xsb_neg)
+save v(xjpos) v(sjpos) v(xjneg) v(sjneg) v(xhpos) v(shpos) v(xhneg) v(shneg)
+save vvjpos#branch vvjneg#branch vvhpos#branch vvhneg#branch
+* first run: voltage injection
+ac dec 40 1k 20g
+* second run: current injection, the breaks shorted
+alter @vvjpos[acmag]=0
+alter @vvjneg[acmag]=0
+alter @vvhpos[acmag]=0
+alter @vvhneg[acmag]=0
+alter @iijpos[acmag]=1
+alter @iijneg[acmag]=1
+alter @iihpos[acmag]=1
+alter @iihneg[acmag]=1
 ac dec 40 1k 20g
 set wr_singlescale
 set wr_vecnames
-let loop_pos = -v(xpos)/v(xsa_pos)
-let re = real(loop_pos)
-let im = imag(loop_pos)
-wrdata pm_pos.dat re im
-let loop_neg = -v(xneg)/v(xsb_neg)
-let re = real(loop_neg)
-let im = imag(loop_neg)
-wrdata pm_neg.dat re im
+* Tv = -v(x)/v(sense) with the voltage injected; Ti = -i(from x)/i(into sense) with 1 A injected
+* into the sense side, where the 0 V source carries i(from x) = -i(source); vdpk goes with them
+let tv_re = real(-ac1.v(xjpos)/ac1.v(sjpos))
+let tv_im = imag(-ac1.v(xjpos)/ac1.v(sjpos))
+let ti_re = real(vvjpos#branch/(1 - vvjpos#branch))
+let ti_im = imag(vvjpos#branch/(1 - vvjpos#branch))
+let vd_pk = tv_re*0 + $&vdpk
+wrdata pm_jpos.dat tv_re tv_im ti_re ti_im vd_pk
+let tv_re = real(-ac1.v(xjneg)/ac1.v(sjneg))
+let tv_im = imag(-ac1.v(xjneg)/ac1.v(sjneg))
+let ti_re = real(vvjneg#branch/(1 - vvjneg#branch))
+let ti_im = imag(vvjneg#branch/(1 - vvjneg#branch))
+let vd_pk = tv_re*0 + $&vdpk
+wrdata pm_jneg.dat tv_re tv_im ti_re ti_im vd_pk
+let tv_re = real(-ac1.v(xhpos)/ac1.v(shpos))
+let tv_im = imag(-ac1.v(xhpos)/ac1.v(shpos))
+let ti_re = real(vvhpos#branch/(1 - vvhpos#branch))
+let ti_im = imag(vvhpos#branch/(1 - vvhpos#branch))
+let vd_pk = tv_re*0 + $&vdpk
+wrdata pm_hpos.dat tv_re tv_im ti_re ti_im vd_pk
+let tv_re = real(-ac1.v(xhneg)/ac1.v(shneg))
+let tv_im = imag(-ac1.v(xhneg)/ac1.v(shneg))
+let ti_re = real(vvhneg#branch/(1 - vvhneg#branch))
+let ti_im = imag(vvhneg#branch/(1 - vvhneg#branch))
+let vd_pk = tv_re*0 + $&vdpk
+wrdata pm_hneg.dat tv_re tv_im ti_re ti_im vd_pk
 .endc
 .end

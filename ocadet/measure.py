@@ -487,16 +487,45 @@ def bench_powerup(folder):
     return {"false_asserts": count}
 
 
+def middlebrook(tv, ti):
+    """The loop gain from Middlebrook's voltage-injection and current-injection ratios.
+
+    Tv is the loop gain with a voltage injected in series at the break, Ti with a current
+    injected into it; each reads high by the loading of one side on the other, and
+    T = (Tv Ti - 1) / (Tv + Ti + 2) takes both loadings out.
+    """
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+PM_JOINT = ("jpos", "jneg")
+PM_HOLDER = ("hpos", "hneg")
+
+
 def bench_pm(folder):
+    """Phase margin of the loop through x, the worst of its breaks.
+
+    jpos and jneg break x where it feeds both sense pins, at +vdpk and -vdpk; hpos and hneg
+    break the sense pin of the conveyor that holds x at that polarity, the other one closed.
+    At vdpk = 0 both conveyors hold x, a break at one sense pin leaves the other loop holding x
+    with a loop gain near one, and only the joint breaks are read.
+    """
     figures = {}
-    margins = []
-    for side in ("pos", "neg"):
-        data = read_table(os.path.join(folder, f"pm_{side}.dat"), ["frequency", "re", "im"])
-        margin, unity = phase_margin(data["frequency"], data["re"], data["im"])
-        figures[f"pm_{side}_deg"] = margin
-        figures[f"ugf_{side}_mhz"] = unity / 1e6
-        margins.append(margin)
-    figures["pm_deg"] = min(margins)
+    tables = {}
+    for name in PM_JOINT + PM_HOLDER:
+        tables[name] = read_table(os.path.join(folder, f"pm_{name}.dat"),
+                                  ["frequency", "tv_re", "tv_im", "ti_re", "ti_im", "vd_pk"])
+    levels = {float(value) for table in tables.values() for value in table["vd_pk"]}
+    if len(levels) != 1:
+        raise MeasureError(f"the breaks were not all run at one vdpk: {sorted(levels)}")
+    vdpk = levels.pop()
+    breaks = PM_JOINT if vdpk == 0 else PM_JOINT + PM_HOLDER
+    for name in breaks:
+        data = tables[name]
+        loop = middlebrook(data["tv_re"] + 1j * data["tv_im"], data["ti_re"] + 1j * data["ti_im"])
+        margin, unity = phase_margin(data["frequency"], loop.real, loop.imag)
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"ugf_{name}_mhz"] = unity / 1e6
+    figures["pm_deg"] = min(figures[f"pm_{name}_deg"] for name in breaks)
     return figures
 
 

@@ -435,16 +435,81 @@ def test_phase_margin_of_a_two_pole_loop():
     assert 45 < margin < 60
 
 
-def test_pm_bench_takes_the_worse_side_in_either_order(tmp_path):
+def loaded_break(frequency, loop, driver, load):
+    """Middlebrook's two ratios at a break between a driver of output impedance driver and a
+    load of input impedance load, for an amplifier of gain loop: T = loop load / (driver + load)."""
+    tv = loop + driver / load
+    ti = (1 + loop) * load / driver
+    return tv, ti, loop * load / (driver + load)
+
+
+def sense_gate(frequency, capacitance=0.5e-12):
+    return 1 / (2j * np.pi * frequency * capacitance)
+
+
+def test_middlebrook_takes_the_loading_out_where_voltage_injection_reads_high():
+    frequency = np.logspace(3, 10, 701)
+    loop = two_pole(frequency, second=2e8)
+    tv, ti, exact = loaded_break(frequency, loop, 400.0, sense_gate(frequency))
+    assert np.allclose(measure.middlebrook(tv, ti), exact, rtol=1e-9)
+    true_margin, _ = measure.phase_margin(frequency, exact.real, exact.imag)
+    voltage_margin, _ = measure.phase_margin(frequency, tv.real, tv.imag)
+    assert voltage_margin > true_margin + 5
+    # a swapped pair of ratios gives the same loop, a lost current ratio does not
+    assert np.allclose(measure.middlebrook(ti, tv), exact, rtol=1e-9)
+    assert not np.allclose(measure.middlebrook(tv, -ti), exact, rtol=1e-2)
+
+
+def write_breaks(folder, frequency, loops, vdpk):
+    for name, loop in loops.items():
+        tv, ti, _ = loaded_break(frequency, loop, 400.0, sense_gate(frequency))
+        write_table(folder / f"pm_{name}.dat", {"frequency": frequency, "tv_re": tv.real, "tv_im": tv.imag,
+                                                "ti_re": ti.real, "ti_im": ti.imag,
+                                                "vd_pk": np.full(len(frequency), vdpk)})
+
+
+def test_pm_bench_takes_the_worst_break_in_either_order(tmp_path):
     frequency = np.logspace(3, 10, 701)
     wide = two_pole(frequency, second=3e8)
     narrow = two_pole(frequency, second=0.5e8)
-    for pos, neg in ((wide, narrow), (narrow, wide)):
-        write_table(tmp_path / "pm_pos.dat", {"frequency": frequency, "re": pos.real, "im": pos.imag})
-        write_table(tmp_path / "pm_neg.dat", {"frequency": frequency, "re": neg.real, "im": neg.imag})
+    for joint, holder in ((wide, narrow), (narrow, wide)):
+        write_breaks(tmp_path, frequency, {"jpos": joint, "jneg": joint, "hpos": holder, "hneg": holder}, 0.1)
         figures = measure.bench_pm(str(tmp_path))
-        assert figures["pm_deg"] == pytest.approx(min(figures["pm_pos_deg"], figures["pm_neg_deg"]))
+        assert figures["pm_deg"] == pytest.approx(min(figures["pm_jpos_deg"], figures["pm_hpos_deg"]))
         assert figures["pm_deg"] < 40
+    for pos, neg in ((wide, narrow), (narrow, wide)):
+        write_breaks(tmp_path, frequency, {"jpos": pos, "jneg": neg, "hpos": wide, "hneg": wide}, 0.1)
+        figures = measure.bench_pm(str(tmp_path))
+        assert figures["pm_deg"] == pytest.approx(min(figures["pm_jpos_deg"], figures["pm_jneg_deg"]))
+        assert figures["pm_deg"] < 40
+
+
+def test_pm_bench_reads_the_joint_breaks_alone_at_rest(tmp_path):
+    frequency = np.logspace(3, 10, 701)
+    joint = two_pole(frequency, second=3e8)
+    # at rest the other conveyor holds x, and the holder break's loop stays near one
+    near_one = 0.99 / (1 + 1j * frequency / 1e7)
+    write_breaks(tmp_path, frequency, {"jpos": joint, "jneg": joint, "hpos": near_one, "hneg": near_one}, 0.0)
+    figures = measure.bench_pm(str(tmp_path))
+    assert set(figures) == {"pm_jpos_deg", "ugf_jpos_mhz", "pm_jneg_deg", "ugf_jneg_mhz", "pm_deg"}
+    # away from rest the same holder loop is an error, not a skipped break
+    write_breaks(tmp_path, frequency, {"jpos": joint, "jneg": joint, "hpos": near_one, "hneg": near_one}, 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_pm(str(tmp_path))
+
+
+def test_pm_bench_refuses_a_missing_break_or_mixed_levels(tmp_path):
+    frequency = np.logspace(3, 10, 701)
+    loop = two_pole(frequency, second=3e8)
+    write_breaks(tmp_path, frequency, {"jpos": loop, "jneg": loop, "hpos": loop}, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_pm(str(tmp_path))
+    write_breaks(tmp_path, frequency, {"hneg": loop}, 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_pm(str(tmp_path))
+    (tmp_path / "pm_hneg.dat").write_text("frequency tv_re\n1e3 2.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_pm(str(tmp_path))
 
 
 def test_phase_margin_refuses_a_loop_below_one():
