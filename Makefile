@@ -94,7 +94,8 @@ lock:
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_low_rc,ff_high_rc
 crossings: setup cells layout
 	-signoff sim crossings/ocadet.toml rect --at fin=50e6 --at apk=0.02,0.1 --corner $(CROSSINGS) -j 4 --out build/crossings/rect
-	-signoff sim crossings/ocadet.toml pm dc burst wake powerup ipd --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
+	-signoff sim crossings/ocadet.toml pm --at vdpk=0,0.02,0.1 --corner $(CROSSINGS) -j 4 --out build/crossings/pm
+	-signoff sim crossings/ocadet.toml dc burst wake powerup ipd --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
 
 # one conveyor's offset with mismatch on one device group at a time, 20 fixed-seed samples a group
 offset-groups: setup cells

@@ -29,8 +29,10 @@ Rseen seen 0 1g
 Bdone done 0 V = (v(seen) > 0.5 && v(flag) < 0.3) || (v(seen) < 0.5 && time > {ttop + 0.3u}) ? 1 : 0
 
 * 1 Tohm from every node to ground, as in the other ramp benches; Sparse 1.3 rather than KLU,
-* with which one sample found no operating point (ss_cold, code 7, 2026-12-26)
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
+* with which one sample found no operating point (ss_cold, code 7, 2026-12-26); 1000 operating
+* point iterations, as the 100 of ngspice's default ran out at ss_cold, code 7 with the conveyor's
+* 2.43 kohm Miller resistor and every stepping method then failed
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(done) > 0.5

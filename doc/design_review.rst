@@ -189,13 +189,11 @@ conveyor at speed.
        carried 2.3 pF inside the loop.
      - serious
      - A pole list from the operating point (design note on the conveyor at
-       speed), a plain diode mirror of 12u/2u devices, a 0.8 pF Miller pair
-       with 2.4 kohm of rppd, and narrower sink cascodes on x.
+       speed), a plain diode mirror of 12u/2u devices, a Miller pair
+       (finding 38), and narrower sink cascodes on x.
      - pm_conveyor (plus and minus 100 mV) and pm_conveyor_small (plus and
-       minus 20 mV) at every corner. Extracted: 74.3, 78.5 and 67.2 deg at
-       tt, ss_cold and ff_hot at 100 mV, and 71.0, 77.8 and 62.7 deg at
-       20 mV (CI run at 51a036b). The
-       unity gain is 119 to 157 MHz, short of the plan's 300 MHz aim.
+       minus 20 mV) at every corner, by Middlebrook's injection; figures in
+       the verification notes.
    * - 12
      - The keep-alive fixed the loser's gate voltage, so the loser's X stage
        carried 2% of the sink and the new winner's gate had to swing 0.3 V
@@ -523,3 +521,8 @@ and say whether they come from the schematic or the extracted core.
      - serious
      - Power-down parks vcas on the clamped inp.
      - wakeup_no_input_powerup and wakeup_valid_powerup, every corner.
+   * - 38
+     - At rest both conveyors hold x, and the Miller zero's plateau put the crossover near 400 MHz with 17 to 45 degrees.
+     - serious
+     - Miller pair of 2.43 kohm and 0.87 pF (design note on the rest loop).
+     - pm_conveyor_rest, every corner.
