@@ -167,20 +167,20 @@ Threshold codes
 
 The code selects the assert amplitude below. Each code's window is 25% of
 its nominal amplitude on either side. The assert amplitudes and hysteresis
-at tt are from the hyst bench in the CI run at 606d74d (extracted core, no
+at tt are from the hyst bench in the CI run at feb89a0 (extracted core, no
 mismatch), which ramps a 50 MHz input up through the assert and back down
-through the deassert; every code asserts inside its window with 2.4 to
-2.9 dB of hysteresis. The model's column gives its assert at tt, ss_cold
+through the deassert; every code asserts inside its window with 2.3 to
+3.0 dB of hysteresis. The model's column gives its assert at tt, ss_cold
 and ff_hot with no mismatch (model bench, same run); it reads the high
 codes 6 to 10% low, because its single fall rate is too slow above 100 mV
 (Model). The last column is the assert that a part is expected to show
 over the corners at 3 sigma of mismatch: the hyst bench's figure at tt,
 moved by the model's shift from tt to each corner, widened by three times
-2.2 mV, the largest sigma of the 20 fixed-seed samples at code 0 and at
+2.5 mV, the largest sigma of the 20 fixed-seed samples at code 0 and at
 code 4 (thresh bench, same run), which in millivolts of input is the same
 at both codes. For codes 0 and 4 it also gives the range of those samples
 over the three corners. By this estimate codes 0 to 2 reach outside their
-windows at 3 sigma, although no sample of code 0 or 4 does.
+windows at 3 sigma, and two samples of code 0 do.
 
 .. list-table::
    :header-rows: 1
@@ -197,71 +197,72 @@ windows at 3 sigma, although no sample of code 0 or 4 does.
      - 20
      - 15 to 25
      - 21.8
-     - 2.39
-     - 20.8, 20.7, 19.2
-     - 13.6 to 28.4; sampled 14.8 to 24.3 (20 samples a corner)
+     - 2.31
+     - 20.7, 20.5, 19.1
+     - 12.6 to 29.4; sampled 15.7 to 25.8 (20 samples a corner)
    * - 1
      - 25
      - 18.75 to 31.25
-     - 24.7
-     - 2.82
-     - 23.6, 23.5, 22.0
-     - 16.5 to 31.3
+     - 24.5
+     - 2.73
+     - 23.5, 23.4, 21.9
+     - 15.3 to 32.1
    * - 2
      - 32
      - 24 to 40
-     - 31.9
-     - 2.80
-     - 31.0, 30.9, 29.3
-     - 23.7 to 38.5
+     - 31.5
+     - 2.75
+     - 30.8, 30.7, 29.2
+     - 22.2 to 39.1
    * - 3
      - 40
      - 30 to 50
-     - 40.2
-     - 2.92
-     - 39.4, 39.4, 37.7
-     - 31.9 to 46.8
+     - 39.5
+     - 2.90
+     - 39.3, 39.2, 37.6
+     - 30.2 to 47.1
    * - 4
      - 50
      - 37.5 to 62.5
-     - 50.6
+     - 49.7
      - 2.68
-     - 50.0, 49.9, 48.3
-     - 42.3 to 57.2; sampled 42.9 to 54.2 (20 samples a corner)
+     - 49.8, 49.8, 48.1
+     - 40.4 to 57.3; sampled 42.9 to 54.9 (20 samples a corner)
    * - 5
      - 75
      - 56.25 to 93.75
-     - 76.2
-     - 2.48
-     - 74.2, 74.2, 72.8
-     - 68.2 to 82.8
+     - 74.9
+     - 2.50
+     - 74.1, 74.3, 72.2
+     - 65.5 to 82.8
    * - 6
      - 110
      - 82.5 to 137.5
-     - 111.9
-     - 2.92
-     - 104.8, 104.4, 103.4
-     - 103.9 to 118.5
+     - 110.0
+     - 2.94
+     - 104.6, 105.0, 102.1
+     - 99.9 to 117.9
    * - 7
      - 160
      - 120 to 200
-     - 163.1
-     - 2.94
-     - 146.0, 145.0, 143.8
-     - 154.3 to 169.7
+     - 160.4
+     - 2.96
+     - 145.3, 146.0, 141.6
+     - 149.1 to 168.6
 
 The specification binds the threshold with mismatch at code 4 only; code 0,
 where the same random spread is the largest share of the nominal, is printed
-as a project row (threshold_code0). Its worst sample reads 14.8 mV at
-ff_hot, 0.19 mV under the window, so the row is missed and stands in
-signoff/pending. In the samples drawn before the comparator gained its
-power-down switch for vcas the worst read 0.29 mV inside the top of the
-window at ss_cold (error budget). The deassert level of every code is kept above
+as a project row (threshold_code0). Its worst samples read 25.3 and
+25.8 mV at tt and ss_cold, the same mismatch draw at both, so the row is
+missed and stands in signoff/pending. On the conveyor before its Miller
+pair became 2.43 kohm and 0.87 pF the samples spanned 14.8 to 24.3 mV; the
+new capacitor also reorders part of the extracted devices and so of the
+mismatch draws (error budget). The deassert level of every code is kept above
 the no-input floor, which is avg at rest with no input plus the 3-sigma level
 of the conveyor and comparator offsets (8.12 mV above vref at tt, from
 cells/ladder.py on the release bench's rest level and ``make sigma`` on the
 extracted core), so that the flag falls with no input: release_margin_code0
-is at least 1.47 mV in every sample.
+is at least 1.33 mV in every sample.
 
 Changing the code
 -----------------
@@ -297,12 +298,12 @@ near vref plus the larger conveyor offset, under the lowest tap.
 
 The run that drew this plot (``signoff sim signoff/ocadet.toml wake
 --corner tt --out build/sheet_wake``, 2026-12-26, extracted core) gives a
-valid flag 543.9 ns after ``en`` and no false assert, as the CI run does.
+valid flag 544.0 ns after ``en`` and no false assert, as the CI run does.
 In its waveforms ``ready`` rises 367 ns after the first rise of ``en`` and
 365 ns after the second. While the tree starts, the tap dips 37 mV below
 vref for a moment, and x has not yet come back when ``ready`` releases avg:
-avg falls to 192 mV below vref 13 ns after ``ready`` rises and climbs back
-through vref 99 ns after ``ready``, and the flag rises 177 ns after ``ready``.
+avg falls to 206 mV below vref 14 ns after ``ready`` rises and climbs back
+through vref 100 ns after ``ready``, and the flag rises 177 ns after ``ready``.
 With no input after the second rise avg stays within 1.1 mV below vref and
 settles at its level at rest, and the flag stays low (figures read from the
 waveforms of that run). On the third conveyor x returns more slowly after
@@ -323,7 +324,7 @@ Electrical characteristics
 Every row of the specification is listed below with its limit and its
 figure at each corner where it runs, and the project's own rows beside
 them. Unless a row says otherwise, the figures come from the CI run at
-b0069f2 of 2026-12-26 (``signoff run`` of both configurations on a clean
+feb89a0 of 2026-12-26 (``signoff run`` of both configurations on a clean
 clone). "Extracted" means the rectifier core from its extracted layout with
 every other block as its schematic. Every bench drives the whole macro,
 except dc, pm and share, which drive the loaded core (bias tree, rectifier
@@ -348,31 +349,31 @@ Rectifier
      - Status
    * - rectifier_50m: mean of x - vref over 2A/pi, 100 mV peak at 50 MHz
      - 0.9 to 1.1
+     - 1.048
      - 1.028
-     - 1.013
-     - 1.061
+     - 1.084
      - extracted
      - met
    * - core_rectifier_50m: the same, in the core's own configuration
      - 0.9 to 1.1
+     - 1.048
      - 1.028
-     - 1.013
-     - 1.061
+     - 1.084
      - extracted
      - met
    * - rectifier_20mv: as rectifier_50m at 20 mV peak
      - at least 0.8
      - 0.844
-     - 0.838
-     - 0.932
+     - 0.831
+     - 0.941
      - extracted
      - met
    * - rectifier_peak_100mv: highest x - vref over the input's peak,
        100 mV peak at 50 MHz
      - at most 1.15
-     - 1.073
-     - 1.041
-     - 1.111
+     - 1.036
+     - 0.997
+     - 1.085
      - extracted
      - met
    * - dc_transfer: worst error of x - vref from \|vd\|, vd from -200 to
@@ -385,19 +386,19 @@ Rectifier
      - met
    * - rectifier_100m (stretch): as rectifier_50m at 100 MHz
      - 0.9 to 1.1
-     - 1.050
-     - 1.032
-     - 1.089
+     - 1.034
+     - 1.011
+     - 1.080
      - extracted
      - met
    * - rectifier_high_amplitudes (project, stretch): as rectifier_50m at
        160 and 200 mV peak
      - 0.9 to 1.1
-     - 1.055, 1.040
-     - 1.033, 1.017
-     - 1.080, 1.080
+     - 1.073, 1.056
+     - 1.047, 1.029
+     - 1.103, 1.102
      - extracted
-     - met
+     - missed at ff_hot
    * - keepalive_share (project, stretch): the smaller of the two
        keep-alive shares of the sink, each while its conveyor loses at
        100 mV
@@ -409,22 +410,22 @@ Rectifier
      - met
    * - shares_sum (project): the two shares summed, 20 mismatch samples
      - at most 0.95
-     - 0.891
-     - 0.877
-     - 0.901
+     - 0.897
+     - 0.884
+     - 0.907
      - extracted
      - met
    * - handover_time (stretch): time for x to follow \|vd\| again after a
        zero crossing, 100 mV peak at 50 MHz
      - at most 0.6 ns
-     - 5.00 ns
-     - 4.71 ns
-     - 5.0 ns (the bench's ceiling)
+     - 4.93 ns
+     - 4.76 ns
+     - 4.92 ns
      - extracted
      - not met
    * - rectifier_gain_50mv (aim): as rectifier_50m at 50 mV peak
      - at least 0.8
-     - 0.975
+     - 0.994
      - not run
      - not run
      - extracted
@@ -461,37 +462,37 @@ Detection
    * - threshold_code4: assert amplitude at code 4, 50 MHz, no trim, 20
        mismatch samples
      - 37.5 to 62.5 mV
-     - 45.1 to 53.4 mV
-     - 45.7 to 54.2 mV
+     - 45.2 to 53.6 mV
+     - 46.1 to 54.9 mV
      - 42.9 to 51.1 mV
      - extracted
      - met
    * - threshold_code0 (project, stretch): the same at code 0
      - 15 to 25 mV
-     - 16.6 to 24.1 mV
-     - 16.1 to 24.3 mV
-     - 14.8 to 22.3 mV
+     - 17.4 to 25.3 mV
+     - 17.2 to 25.8 mV
+     - 15.7 to 23.4 mV
      - extracted
-     - missed by 0.19 mV at ff_hot
+     - missed by one sample at tt and ss_cold
    * - hysteresis at code 0
      - 1.5 to 4 dB
-     - 2.39 dB
-     - 2.51 dB
-     - 2.36 dB
+     - 2.31 dB
+     - 2.45 dB
+     - 2.28 dB
      - extracted
      - met
    * - hysteresis at code 4
      - 1.5 to 4 dB
      - 2.68 dB
-     - 2.59 dB
-     - 2.74 dB
+     - 2.58 dB
+     - 2.75 dB
      - extracted
      - met
    * - hysteresis at code 7
      - 1.5 to 4 dB
-     - 2.94 dB
+     - 2.96 dB
      - 2.91 dB
-     - 3.05 dB
+     - 3.07 dB
      - extracted
      - met
    * - assert_code0 to assert_code7 and hysteresis_other_codes
@@ -504,8 +505,8 @@ Detection
    * - release_margin_code0: falling trip at code 0 less avg at rest with
        no input, 20 mismatch samples
      - at least 0 mV
-     - 1.92 mV
-     - 1.47 mV
+     - 1.90 mV
+     - 1.33 mV
      - 1.59 mV
      - extracted
      - met
@@ -535,30 +536,30 @@ Timing
    * - burst_assert: flag rise after the start of a 100 mV peak burst at
        50 MHz, code 4
      - at most 250 ns
-     - 70.8 ns
-     - 76.1 ns
-     - 63.2 ns
+     - 69.5 ns
+     - 75.1 ns
+     - 62.0 ns
      - extracted
      - met
    * - burst_deassert: flag fall after the end of that burst, code 4
      - at most 500 ns
-     - 106.0 ns
-     - 117.8 ns
-     - 101.0 ns
+     - 107.5 ns
+     - 119.1 ns
+     - 102.5 ns
      - extracted
      - met
    * - burst_deassert_code0: the same at code 0
      - at most 500 ns
-     - 177.8 ns
-     - 210.7 ns
-     - 168.0 ns
+     - 179.2 ns
+     - 211.9 ns
+     - 169.4 ns
      - extracted
      - met
    * - wakeup_valid: en to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 543.9 ns
-     - 643.9 ns
-     - 414.2 ns
+     - 544.0 ns
+     - 643.5 ns
+     - 412.2 ns
      - extracted
      - met
    * - wakeup_no_input: flag rises within 3 us of en with no input, code 0
@@ -571,9 +572,9 @@ Timing
    * - wakeup_valid_powerup (project): the first en after the supplies rise
        from 0 V to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 445.9 ns
-     - 479.4 ns
-     - 410.3 ns
+     - 444.4 ns
+     - 478.2 ns
+     - 408.7 ns
      - extracted
      - met
    * - wakeup_no_input_powerup (project): flag rises from the supply ramp
@@ -589,7 +590,7 @@ Timing
 
    A burst of 100 mV peak at 50 MHz at code 4 and tt, with avg and tap
    (burst bench, ``make burst`` of 2026-12-26, extracted core: assert
-   70.8 ns and deassert 106.0 ns after the burst's edges, as in the CI run).
+   69.5 ns and deassert 107.5 ns after the burst's edges, as in the CI run).
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -643,26 +644,39 @@ Stability
      - Source
      - Status
    * - pm_conveyor: loaded Y-to-X phase margin of the conveyor holding x,
-       vd of plus and minus 100 mV
+       vd of plus and minus 100 mV, by Middlebrook's voltage and current
+       injection at the sense pins
      - at least 55 deg
-     - 68.1 deg
-     - 68.0 deg
-     - 67.0 deg
+     - 70.2 deg
+     - 74.6 deg
+     - 64.0 deg
      - extracted
      - met
    * - pm_conveyor_small: the same at plus and minus 20 mV
      - at least 55 deg
-     - 68.8 deg
-     - 72.1 deg
-     - 65.5 deg
+     - 67.0 deg
+     - 74.5 deg
+     - 60.3 deg
      - extracted
      - met
+   * - pm_conveyor_rest (project): the same at vd = 0, broken where x
+       feeds both sense pins, as both conveyors hold x
+     - at least 55 deg
+     - 81.4 deg
+     - 74.5 deg
+     - 81.5 deg
+     - extracted
+     - met
+
+Each figure is the worst of the pm bench's breaks: where x feeds both sense
+pins, and away from vd = 0 also at the holding conveyor's sense pin alone
+(verification notes, the loop through x at rest).
 
 Drawn core
 ~~~~~~~~~~
 
 The drawn core has no DRC error and matches its schematic in LVS in the CI
-run at 606d74d. Two of the kit's rules are also measured on the GDS by the
+run at feb89a0. Two of the kit's rules are also measured on the GDS by the
 project's own script, ``make rules``, which the same run includes.
 
 .. list-table::
@@ -741,7 +755,7 @@ The rows below come from the Python model of the macro (its own page gives
 the equations and the block runs that feed it). The model bench builds the
 model at each corner from short block runs on the extracted core and the
 schematic blocks, and runs the transistor mean at 100 mV and 50 MHz beside
-it (CI run at 606d74d). The noise figures come from ``.noise`` at a static
+it (CI run at feb89a0). The noise figures come from ``.noise`` at a static
 operating point and the false-detect odds carry that noise with the
 measured offset sigmas, so both are estimates.
 
@@ -758,26 +772,26 @@ measured offset sigmas, so both are estimates.
    * - model_agreement: the model's mean at 100 mV peak and 50 MHz against
        the transistors
      - within 5%
-     - 2.87%
-     - 4.46%
-     - 1.36%
+     - 1.26%
+     - 2.35%
+     - 0.71%
      - met
    * - model_transfer (stretch): the model's transfer from the ideal 2A/pi,
        worst over 10 to 200 mV peak at 50 MHz
      - within 1 dB
-     - 2.58 dB
-     - 2.15 dB
+     - 2.41 dB
      - 1.93 dB
+     - 2.11 dB
      - not met (stretch)
    * - Model's assert and deassert at code 4, no mismatch
      -
-     - 50.0, 39.6 mV
-     - 49.9, 39.6 mV
-     - 48.3, 38.4 mV
+     - 49.8, 39.4 mV
+     - 49.8, 39.3 mV
+     - 48.1, 38.3 mV
      -
    * - Noise estimate at avg, from x and from the comparator (rms)
      -
-     - 24, 86 uV
+     - 23, 86 uV
      - 21, 76 uV
      - 27, 93 uV
      -
@@ -799,20 +813,20 @@ terms are described, with their misses, on its page.
    The mean of x - vref against input amplitude at 50 and 100 MHz, tt: the
    model's curves (model bench) and the rect bench's transistor runs
    (extracted core), both from ``make model-plots`` of 2026-12-26. Above
-   100 mV the model runs high, 1.17 of the transistors at 200 mV and 50 MHz
-   and 1.51 at 100 MHz, because its single fall rate, read at 25 V/us of
+   100 mV the model runs high, 1.16 of the transistors at 200 mV and 50 MHz
+   and 1.28 at 100 MHz, because its single fall rate, read at 25 V/us of
    demand, is too slow there; its 100 MHz curve is not a prediction above
    about 50 mV.
 
 The mean falls with frequency at a fixed amplitude. On the third conveyor
 it stays within 0.9 to 1.1 of 2A/pi up to 100 MHz at 100 mV (rectifier_100m,
-1.032 to 1.089 at the three corners).
+1.011 to 1.080 at the three corners).
 
 .. figure:: bandwidth.png
 
    The mean of x - vref over 2A/pi against frequency at 20, 50 and 100 mV
    peak, tt, on transistors (rect bench, extracted core, ``make bandwidth``
-   of 2026-12-26; the handover ratio r it fits at 50 MHz is 0.39 at 20 mV).
+   of 2026-12-26; the handover ratio r it fits at 50 MHz is 0.38 at 20 mV).
 
 .. figure:: codes.png
 
@@ -840,7 +854,7 @@ Open items
 The items below are not met; signoff/pending lists each with its run.
 
 * At fast process, 3.6 V and -40 C, x rests 10.1 mV above vref with no
-  input, so dc_transfer gives 10.14 mV, the mean at 100 mV is 1.109, and
+  input, so dc_transfer gives 10.14 mV, the mean at 100 mV is 1.124, and
   the flag at code 0 does not fall after a burst (``make crossings`` of
   2026-12-26, extracted core). The keep-alive clamps still conduct at rest
   when it is cold and the supply is high. Until this is mended, the flag at
@@ -849,29 +863,25 @@ The items below are not met; signoff/pending lists each with its run.
   3.3 V (dc bench, schematic), against code 0's falling trip about 4.9 mV
   above vref (release bench at tt). Where between these the flag stops
   falling was not run.
-* The mean at 20 mV peak falls below 0.8 at three crossings of the ranges
-  that CI does not run: 0.546 at slow process, 3.0 V and 85 C, 0.746 at fast
-  process, 3.0 V and 85 C, and 0.793 at slow process, 3.3 V and 27 C with
-  low R and C (``make crossings``, extracted core).
+* The mean at 20 mV peak falls below 0.8 at two crossings of the ranges
+  that CI does not run: 0.479 at slow process, 3.0 V and 85 C and 0.744 at
+  fast process, 3.0 V and 85 C (``make crossings`` of 2026-12-26, extracted
+  core).
 * threshold_code0, a printed project row, misses its 15 to 25 mV window in
-  one sample of 60: 14.8 mV at ff_hot (CI run at b0069f2). By the 3-sigma
+  two samples of 60, one draw at two corners: 25.3 mV at tt and 25.8 mV at
+  ss_cold (CI run at feb89a0). By the 3-sigma
   estimate of the code table codes 0 to 2 reach outside their windows.
-* handover_time reads 4.7 to 5.0 ns against its 0.6 ns stretch limit, while
+* rectifier_high_amplitudes, a printed project row, gives 1.103 and 1.102
+  at 160 and 200 mV at ff_hot against 0.9 to 1.1 (CI run at feb89a0).
+* handover_time reads 4.8 to 4.9 ns against its 0.6 ns stretch limit, while
   the mean at 20 mV that it stood for is met at the CI corners.
-* model_transfer (stretch) gives 2.58, 2.15 and 1.93 dB against 1 dB, and
-  model_agreement keeps 0.54% of its 5% at ss_cold (4.46%).
+* model_transfer (stretch) gives 2.41, 1.93 and 2.11 dB against 1 dB.
 * The LU.b and wide-metal rows are met by ``make rules`` but stay open as
   sign-off rows, because the sign-off tool drops figures of a bench that
   reads the GDS alone.
 * The active current is 2.502 mA at tt with iref at 10.00 uA, against
   2.5 mA; the bench's fixture gives 9.92 uA, at which idd_active reads
   2.483 mA.
-* At vd = 0, where both conveyors hold x, the loop through x has 26.9,
-  16.9 and 43.6 deg of phase margin at tt, ss_cold and ff_hot against 55 deg
-  by Middlebrook's voltage and current injection. The pm bench breaks the
-  winning conveyor alone at plus and minus 20 and 100 mV by voltage
-  injection alone, which reads high here, and no bench measures the loop at
-  rest yet.
 * The hysteresis at code 0 from steady assert and deassert amplitudes is
   1.35 to 1.44 dB at tt and 1.17 to 1.37 dB at ff_hot, under 1.5 dB. The hyst
   bench's figure carries the decision lag of its ramp.

@@ -212,8 +212,8 @@ conveyor at speed.
        design tuned to the pm row alone loses the rectifier row.
      - serious
      - The pm and rect benches are judged in the same runs. The committed
-       Miller pair was chosen from a sweep that printed both (design note,
-       attempt 3 and its variants).
+       Miller pair was chosen from a sweep that printed both (design note
+       on the rest loop).
      - pm_conveyor and rectifier_50m in the same CI run. Figures as in
        findings 11 and 12.
    * - 14

@@ -170,6 +170,17 @@ signoff/ocadet.toml thresh --corner ff_hot --at code=0 --samples 20``,
 2026-12-26, extracted core). The switch therefore does not move the
 threshold, and the new draw shows a sample that the old one did not.
 
+In the CI run at feb89a0 of 2026-12-26 the conveyor's Miller pair is
+2.43 kohm and 0.87 pF (design note on the rest loop), and the larger
+capacitor reorders part of the extracted core's devices, and with them part
+of the draws. Code 4 spans 45.22 to 53.61, 46.11 to 54.86 and 42.88 to
+51.10 mV at tt, ss_cold and ff_hot, 5.38 mV from the window at worst, with
+sigmas of 2.33, 2.43 and 2.31 mV. Code 0 spans 17.36 to 25.27, 17.19 to
+25.79 and 15.69 to 23.39 mV, with sigmas of 2.20, 2.53 and 2.20 mV, and
+one draw (sample 17) lies over the top of the window at tt and ss_cold.
+How much of the wider spread comes from the new draw and how much from the
+conveyor was not separated.
+
 Where a line misses
 -------------------
 

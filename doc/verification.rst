@@ -66,10 +66,12 @@ Testbenches
        running state
      - active_ma, pd_na
    * - pm
-     - the loaded core, loop broken at the sense gate of the conveyor holding
-       x, vd of plus and minus ``vdpk`` (100 mV unless set; 20 mV for
-       pm_conveyor_small)
-     - pm_deg
+     - the loaded core, loop broken where x feeds both sense pins and at
+       the holding conveyor's sense pin alone, by voltage and then current
+       injection, vd of plus and minus ``vdpk`` (100 mV unless set; 20 mV
+       for pm_conveyor_small, 0 for pm_conveyor_rest, where only the joint
+       break is read)
+     - pm_deg, the worst break by Middlebrook's combination
    * - release
      - code 0 with no input; avg starts 16 mV above vref with the flag set
        and decays to its level at rest, 450 ns
@@ -623,10 +625,11 @@ order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc, ff_high_rc:
        signoff/pending
    * - pm_conveyor, at 100 mV
      - at least 55 deg
-     - 80.4, 68.3, 65.7, 70.0, 77.5 deg (unity gain 96 to 180 MHz)
+     - withdrawn: voltage injection alone, which reads high here
+       (section on the loop at rest)
    * - pm_conveyor_small, at 20 mV
      - at least 55 deg
-     - 74.7, 63.9, 66.1, 66.2, 75.0 deg
+     - withdrawn, as above
    * - dc_transfer
      - at most 4 mV
      - 1.72, 2.15, 1.30, 0.78, 1.89 mV
@@ -700,15 +703,11 @@ design review).
 The crossings
 ~~~~~~~~~~~~~
 
-``make crossings`` ran once on the third conveyor on 2026-12-26, on the
-extracted core with no mismatch, with the rect bench at 20 and 100 mV. Its
-ff_high_rc runs found no operating point on decks that used KLU without
-the 1 Tohm shunt, so that crossing's rect, burst and ipd runs were made
-again on the present decks (``signoff sim crossings/ocadet.toml rect --at
-fin=50e6 --at apk=0.02,0.1 --corner ff_high_rc`` and ``signoff sim
-crossings/ocadet.toml burst ipd --corner ff_high_rc --samples 0``, the same
-day). Figures in the order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc,
-ff_high_rc:
+``make crossings`` ran on 2026-12-26 on the conveyor with the 2.43 kohm
+and 0.87 pF Miller pair (the tree at feb89a0), on the extracted core with
+no mismatch: the rect bench at 20 and 100 mV, the pm bench at vdpk = 0,
+0.02 and 0.1, and the dc, burst, wake, powerup and ipd benches. Figures in
+the order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc, ff_high_rc:
 
 .. list-table::
    :header-rows: 1
@@ -719,48 +718,51 @@ ff_high_rc:
      - Figures
    * - rectifier_20mv (rect, 20 mV, 50 MHz)
      - at least 0.8
-     - 0.546, 0.746, 1.324, 0.793, 0.897: missed at ss_hot, ff_hot_low
-       and ss_low_rc, listed in signoff/pending
+     - 0.479, 0.744, 1.330, 0.801, 0.889: missed at ss_hot and
+       ff_hot_low, listed in signoff/pending
    * - rectifier_50m (rect, 100 mV, 50 MHz)
      - 0.9 to 1.1
-     - 0.983, 1.018, 1.109, 1.020, 1.036: missed at ff_cold_high, listed
+     - 1.004, 1.041, 1.124, 1.039, 1.053: missed at ff_cold_high, listed
    * - rectifier_peak_100mv
      - at most 1.15
-     - 1.101, 1.132, 1.025, 1.082, 1.071
+     - 1.029, 1.093, 1.027, 1.059, 1.022
    * - dc_transfer
      - at most 4 mV
-     - 1.70, 0.98, 10.14, 2.96, 2.54 mV: missed at ff_cold_high, listed
-   * - pm_conveyor, at 100 mV
+     - 1.70, 0.98, 10.14, 1.23, 2.54 mV: missed at ff_cold_high, listed
+   * - pm_conveyor_rest, at vd = 0
      - at least 55 deg
-     - 72.0, 65.3, 78.1, 65.4, 70.0 deg
+     - 85.5, 78.2, 89.6, 79.6, 81.1 deg
    * - pm_conveyor_small, at 20 mV
      - at least 55 deg
-     - 70.3, 63.3, no figure (the loop gain is below one at the lowest
-       frequency), 65.4, 71.2 deg
+     - 67.6, 58.5, 80.1, 61.6, 71.7 deg
+   * - pm_conveyor, at 100 mV
+     - at least 55 deg
+     - 73.0, 62.9, 76.3, 64.8, 74.7 deg
    * - burst_assert and burst_deassert, code 4
      - 250 and 500 ns
-     - 87.9 and 113.9, 68.8 and 96.1, 49.6 and 121.3, 66.7 and 94.5,
-       74.6 and 118.3 ns
+     - 86.0 and 115.8, 67.2 and 97.7, 49.1 and 122.4, 65.4 and 95.9,
+       73.4 and 119.8 ns
    * - burst_deassert_code0
      - 500 ns
-     - 183.8, 155.1, no deassert, 155.2, 203.7 ns: missed at ff_cold_high,
+     - 185.7, 156.7, no deassert, 156.4, 205.1 ns: missed at ff_cold_high,
        listed
    * - wakeup_valid, with no false assert
      - 1000 ns
-     - 633.2, 483.1, 443.6, 547.5, 510.2 ns, no false assert
+     - 632.9, 481.7, 442.2, 547.3, 490.5 ns, no false assert
+   * - wakeup_valid_powerup, with no false assert at code 0
+     - 1000 ns
+     - 518.0, 393.3, 378.3, 407.1, 484.4 ns, no false assert
    * - idd_powerdown
      - 2000 nA
-     - 140.3, 127.0, 75.4, 100.3, 118.8 nA
-   * - keepalive_share (share bench, ss_hot, ff_cold_high, ff_high_rc)
-     - 0.4 to 0.47
-     - 0.433, 0.446, 0.441
+     - 142.4, 135.5, 84.9, 103.7, 120.6 nA
 
-The slow-hot crossing, where the last landing's conveyor missed at 100 mV
-(0.878), now gives 0.983 at 100 mV but 0.546 at 20 mV. At ff_cold_high x
-rests 10.1 mV above vref with no input, so the code-0 flag never falls; the
-dc bench on the schematic traces the rest level to the keep-alive clamps,
-which still conduct at vd = 0 when it is cold and the supply is high
-(signoff/pending, crossing-ff-cold-high). Both are open.
+The pm rows are the worst break of each run by Middlebrook's voltage and
+current injection (section on the loop at rest below). At ff_cold_high x rests 10.1 mV
+above vref with no input, so the code-0 flag never falls; the dc bench on
+the schematic traces the rest level to the keep-alive clamps, which still
+conduct at vd = 0 when it is cold and the supply is high (signoff/pending,
+crossing-ff-cold-high). The 20 mV mean at ss_hot, 0.546 on the conveyor
+before, fell with the larger Miller capacitor. Both are open.
 
 Run time on the third conveyor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -995,3 +997,77 @@ and its three faults caught, the core SIGNOFF OPEN on its two tool rows with
 its layout fault caught. It took 19.1 minutes of wall time (1145 s for
 ``make test``) and 7,496 s of CPU (7,431 s user, 65 s system), 2.08 CPU
 hours, under the 3-hour cap; on 2 cores about 63 minutes.
+
+
+The loop through x at rest
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pm bench takes the loop gain through x by Middlebrook's voltage and
+current injection, in four copies of the loaded core: broken where x feeds
+both conveyors' sense pins (the joint break), and at the sense pin of the
+conveyor that holds x alone, with the other conveyor's loop closed, each at
++vdpk and -vdpk. The measurement combines the two ratios of each break as
+T = (Tv Ti - 1) / (Tv + Ti + 2) and takes the worst margin of the breaks. At
+vdpk = 0 both conveyors hold x and the holder break has a loop gain near one
+at every frequency, so only the joint breaks are read there. The bench used
+to break the winner's sense pin alone and read voltage injection only, which
+reads high here: at plus and minus 100 mV at tt it gave 68.1 deg (CI run at
+b9fea83) where both injections at the same break give 59.9 deg. Its earlier figures for pm_conveyor and pm_conveyor_small are
+withdrawn.
+
+On the landed conveyor (RZ 3.36 kohm, CC 0.80 pF) the new bench gave, at tt,
+ss_cold and ff_hot (``signoff sim signoff/ocadet.toml pm --corner
+tt,ss_cold,ff_hot --at vdpk=0,0.02,0.1`` in a copy of the tree, 2026-12-26,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - vdpk
+     - Landed conveyor
+     - Conveyor in the cells (2.43 kohm, 0.87 pF)
+   * - 0 (pm_conveyor_rest)
+     - 27.8, 17.4, 44.8 deg at 360, 404, 304 MHz
+     - 81.4, 74.5, 81.5 deg
+   * - 0.02 (pm_conveyor_small)
+     - 65.2, 39.3, 62.6 deg (ss_cold: joint break)
+     - 67.0, 74.5, 60.3 deg (ff_hot: holder break)
+   * - 0.1 (pm_conveyor)
+     - 59.9, 58.2, 60.6 deg (holder break)
+     - 70.2, 74.6, 64.0 deg (holder break)
+
+The right-hand column is the CI run below. The design note on the rest loop
+gives the cause, a plateau of the loop gain above the Miller zero that two
+conveyors in parallel lift through one, and the sweep of RZ and CC, with
+the 20 mV mean beside each margin, from which the cells' pair was chosen.
+
+
+The CI run at feb89a0
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of commit feb89a0 (the pm bench by
+Middlebrook's injection with pm_conveyor_rest, and the Miller pair of
+2.43 kohm and 0.87 pF), on 2026-12-26, on the 8-core machine with nothing
+else simulating, under ``/usr/bin/time -v`` with every variable cleared but
+PATH, PDK_ROOT, FLOW_HOME and PYENV_ROOT, HOME a new empty folder and
+CI=true: exit 0, pytest 227 passed, ``make rules`` with no violation (LU.b
+worst 17.05 um, wide-metal margin 0.06 um), the macro's configuration
+SIGNOFF PASS with all 36 rows and its three faults caught, the core's
+configuration SIGNOFF OPEN on its two tool rows with DRC, LVS, extraction
+and its layout fault passed. It took 21.5 minutes of wall time (1287 s for
+``make test`` by the script's own clock) and 8,596 s of CPU (8,526 s user,
+70 s system), 2.39 CPU hours, under the 3-hour cap; on 2 cores about
+72 minutes. Against the run at b9fea83 the CPU grew by 1,100 s.
+Summed from the run folders' file times, the pm bench took 423 s of wall
+time against 50 s (nine runs of four loaded cores, each with two AC
+analyses), the 120 threshold runs 3435 s against 2925 s and hyst 1034 s
+against 962 s; why the threshold runs slowed on this conveyor was not
+traced.
+
+Every figure of the macro's configuration is the same, to the last printed
+digit, as in a ``signoff run signoff/ocadet.toml`` of a copy of the tree with
+this conveyor made before the hyst bench took 1000 operating-point
+iterations, except hysteresis at ss_cold, code 7, which found no operating
+point there and now gives 2.91 dB (values.csv compared). The README and the
+datasheet give this run's figures.

@@ -55,64 +55,65 @@ both configurations simulate it from its extracted layout; the comparator,
 the ladder, the averager, the bias tree, the wake timer and the level
 shifters are their schematics, with estimated wire loads on the top-level
 routes. The column "Extracted" says which blocks a row's bench simulates
-from their layout. The figures come from the CI run at b0069f2 of 2026-12-26
+from their layout. The figures come from the CI run at feb89a0 of 2026-12-26
 (`.ci/run` on a clean clone, which runs `signoff run` on both
 configurations; its times are in doc/verification.rst), except where another
 run is named. The threshold, release and share rows are the worst of 20
 fixed-seed mismatch samples at each corner. Rows that are not met stand in
-`signoff/pending` with their reason. Three rows that these benches meet are missed by
+`signoff/pending` with their reason. Two rows that these benches meet are missed by
 other measurements and stand there too: idd_active with iref at 10.00 uA
-rather than the fixture's 9.92 uA (2.502 mA), the phase margin of the loop
-through x at rest, where both conveyors hold it (down to 16.9 deg), and the
-hysteresis at code 0 from steady amplitudes (1.17 to 1.44 dB).
+rather than the fixture's 9.92 uA (2.502 mA), and the hysteresis at code 0
+from steady amplitudes (1.17 to 1.44 dB).
 
 | Row | Limit | Figure (tt, ss_cold, ff_hot) | Extracted | Status |
 |---|---|---|---|---|
-| rectifier_50m, mean ratio at 100 mV, 50 MHz | 0.9 to 1.1 | 1.028, 1.013, 1.061 | rectifier core | met |
-| core_rectifier_50m, the same in the core's own configuration | 0.9 to 1.1 | 1.028, 1.013, 1.061 | rectifier core | met |
-| rectifier_20mv, mean ratio at 20 mV, 50 MHz | at least 0.8 | 0.844, 0.838, 0.932 | rectifier core | met |
-| rectifier_peak_100mv, highest x - vref over the input's peak at 100 mV, 50 MHz | at most 1.15 | 1.073, 1.041, 1.111 | rectifier core | met |
+| rectifier_50m, mean ratio at 100 mV, 50 MHz | 0.9 to 1.1 | 1.048, 1.028, 1.084 | rectifier core | met |
+| core_rectifier_50m, the same in the core's own configuration | 0.9 to 1.1 | 1.048, 1.028, 1.084 | rectifier core | met |
+| rectifier_20mv, mean ratio at 20 mV, 50 MHz | at least 0.8 | 0.844, 0.831, 0.941 | rectifier core | met |
+| rectifier_peak_100mv, highest x - vref over the input's peak at 100 mV, 50 MHz | at most 1.15 | 1.036, 0.997, 1.085 | rectifier core | met |
 | dc_transfer, worst error of \|vd\| (tt) | at most 4 mV | 1.67 mV | rectifier core | met |
-| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 45.1 to 53.4, 45.7 to 54.2, 42.9 to 51.1 mV | rectifier core | met |
-| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 0: 2.39, 2.51, 2.36; code 4: 2.68, 2.59, 2.74; code 7: 2.94, 2.91, 3.05 dB | rectifier core | met |
-| assert_code0 to assert_code7 (tt) | within 25% of 20, 25, 32, 40, 50, 75, 110, 160 mV | 21.8, 24.7, 31.9, 40.2, 50.6, 76.2, 111.9, 163.1 mV | rectifier core | met |
-| hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 2.82, 2.80, 2.92, 2.48, 2.92 dB | rectifier core | met |
-| release_margin_code0, with mismatch | at least 0 mV | worst 1.92, 1.47, 1.59 mV | rectifier core | met |
-| burst_assert, code 4 | at most 250 ns | 70.8, 76.1, 63.2 ns | rectifier core | met |
-| burst_deassert, code 4 | at most 500 ns | 106.0, 117.8, 101.0 ns | rectifier core | met |
-| burst_deassert_code0 | at most 500 ns | 177.8, 210.7, 168.0 ns | rectifier core | met |
-| wakeup_valid | at most 1000 ns | 543.9, 643.9, 414.2 ns | rectifier core | met |
+| threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 45.2 to 53.6, 46.1 to 54.9, 42.9 to 51.1 mV | rectifier core | met |
+| hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 0: 2.31, 2.45, 2.28; code 4: 2.68, 2.58, 2.75; code 7: 2.96, 2.91, 3.07 dB | rectifier core | met |
+| assert_code0 to assert_code7 (tt) | within 25% of 20, 25, 32, 40, 50, 75, 110, 160 mV | 21.8, 24.5, 31.5, 39.5, 49.7, 74.9, 110.0, 160.4 mV | rectifier core | met |
+| hysteresis_other_codes, codes 1, 2, 3, 5, 6 (tt) | 1.5 to 4 dB | 2.73, 2.75, 2.90, 2.50, 2.94 dB | rectifier core | met |
+| release_margin_code0, with mismatch | at least 0 mV | worst 1.90, 1.33, 1.59 mV | rectifier core | met |
+| burst_assert, code 4 | at most 250 ns | 69.5, 75.1, 62.0 ns | rectifier core | met |
+| burst_deassert, code 4 | at most 500 ns | 107.5, 119.1, 102.5 ns | rectifier core | met |
+| burst_deassert_code0 | at most 500 ns | 179.2, 211.9, 169.4 ns | rectifier core | met |
+| wakeup_valid | at most 1000 ns | 544.0, 643.5, 412.2 ns | rectifier core | met |
 | wakeup_no_input, false asserts | 0 | 0, 0, 0 | rectifier core | met |
-| wakeup_valid_powerup, the first en after the supplies rise from 0 V | at most 1000 ns | 445.9, 479.4, 410.3 ns | rectifier core | met |
+| wakeup_valid_powerup, the first en after the supplies rise from 0 V | at most 1000 ns | 444.4, 478.2, 408.7 ns | rectifier core | met |
 | wakeup_no_input_powerup, false asserts from the supply ramp to 3 us after the first en | 0 | 0, 0, 0 | rectifier core | met |
 | idd_active (tt) | at most 2.5 mA | 2.483 mA | rectifier core | met |
 | idd_powerdown, entered from a running state (ff_hot) | at most 2000 nA | 138 nA | rectifier core | met |
-| pm_conveyor, at plus and minus 100 mV | at least 55 deg | 68.1, 68.0, 67.0 deg | rectifier core | met |
-| pm_conveyor_small, at plus and minus 20 mV | at least 55 deg | 68.8, 72.1, 65.5 deg | rectifier core | met |
+| pm_conveyor, at plus and minus 100 mV | at least 55 deg | 70.2, 74.6, 64.0 deg | rectifier core | met |
+| pm_conveyor_small, at plus and minus 20 mV | at least 55 deg | 67.0, 74.5, 60.3 deg | rectifier core | met |
+| pm_conveyor_rest, at vd = 0, both conveyors holding x | at least 55 deg | 81.4, 74.5, 81.5 deg | rectifier core | met |
 | tap_code4, tap at code 4 against the height that cells/ladder.py designs | within 5% | -0.78, -0.90, -0.60 % | none (tap bench: bias tree and string) | met |
-| shares_sum, the two keep-alive shares summed, with mismatch | at most 0.95 | worst 0.891, 0.877, 0.901 | rectifier core | met |
-| model_agreement, model's mean against transistors at 100 mV, 50 MHz | at most 5% | 2.87, 4.46, 1.36 % (model bench; model from block runs) | rectifier core in the block runs and the transistor run | met |
+| shares_sum, the two keep-alive shares summed, with mismatch | at most 0.95 | worst 0.897, 0.884, 0.907 | rectifier core | met |
+| model_agreement, model's mean against transistors at 100 mV, 50 MHz | at most 5% | 1.26, 2.35, 0.71 % (model bench; model from block runs) | rectifier core in the block runs and the transistor run | met |
 | lu_b and wide_metal_spacing, drawn core | at most 20 um; at least 0 um | 17.05 um; 0.06 um (`make rules`, which stands in) | layout | met by the own check; open as tool rows |
 | logic_bench and logic_reset, failures and unknown outputs of losctl in Icarus (rtl bench) | 0 each | 0 and 0, at no corner | none | met |
 | flow_slack_slow, flow_slack_fast, flow_violations, routed losctl (flow bench) | at least 0 ns; at least 0 ns; 0 | 0.321 ns, 0.137 ns, 0 | routed losctl | met |
 
 Stretch rows and printed project rows, which gate nothing:
-rectifier_100m gives 1.050, 1.032 and 1.089 (0.9 to 1.1, met);
-rectifier_high_amplitudes gives 1.055 and 1.040 at 160 and 200 mV at tt,
-1.033 and 1.017 at ss_cold, 1.080 and 1.080 at ff_hot (0.9 to 1.1, met);
+rectifier_100m gives 1.034, 1.011 and 1.080 (0.9 to 1.1, met);
+rectifier_high_amplitudes gives 1.073 and 1.056 at 160 and 200 mV at tt,
+1.047 and 1.029 at ss_cold, 1.103 and 1.102 at ff_hot (0.9 to 1.1, missed at
+ff_hot);
 keepalive_share gives 0.439, 0.431 and 0.445 (0.4 to 0.47, met);
-rectifier_gain_50mv gives 0.975 at tt; threshold_code0 spans 16.6 to 24.1,
-16.1 to 24.3 and 14.8 to 22.3 mV against 15 to 25 mV (missed by 0.19 mV in
-one sample at ff_hot; doc/error_budget.rst); handover_time reads 5.00, 4.71
-and 5.0 ns against 0.6 ns, and model_transfer gives 2.58, 2.15 and 1.93 dB
-against 1 dB. The last three stand in `signoff/pending`, with the crossings
+rectifier_gain_50mv gives 0.994 at tt; threshold_code0 spans 17.4 to 25.3,
+17.2 to 25.8 and 15.7 to 23.4 mV against 15 to 25 mV (missed by one sample
+at tt and ss_cold; doc/error_budget.rst); handover_time reads 4.93, 4.76
+and 4.92 ns against 0.6 ns, and model_transfer gives 2.41, 1.93 and 2.11 dB
+against 1 dB. These four misses stand in `signoff/pending`, with the crossings
 of the specification's ranges that CI does not run, two of which miss
 (doc/verification.rst, Crossings). The
-conveyor and its design points are described in doc/notes/conveyor-at-speed.md
-and doc/notes/handover-charge.md, and `make bandwidth` draws the mean against
+conveyor and its design points are described in doc/notes/conveyor-at-speed.md,
+doc/notes/handover-charge.md and doc/notes/rest-loop-phase-margin.md, and `make bandwidth` draws the mean against
 frequency (doc/bandwidth.png).
 
-The four planted faults were caught in the CI run at b0069f2:
+The four planted faults were caught in the CI run at feb89a0:
 tests/faults/sink_switch_en.patch (the sink's power-down switch driven by
 en) by dc_transfer, tests/faults/string_mirror_ratio.patch (three string
 mirror units instead of four, which also moves the model's assert levels)
