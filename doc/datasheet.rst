@@ -384,6 +384,14 @@ Rectifier
      - not run
      - extracted
      - met
+   * - rest_level (project): x - vref at vd = 0 with no input at 3.0 and
+       3.6 V, -40 C, then at 3.0 and 3.6 V, 85 C (dc bench, 2026-12-26)
+     - at most 4 mV
+     - not run
+     - 2.76, 7.89, -0.77, 1.21 mV
+     - 4.74, 10.14, 0.17, 2.21 mV
+     - extracted
+     - not met
    * - rectifier_100m (stretch): as rectifier_50m at 100 MHz
      - 0.9 to 1.1
      - 1.034
@@ -495,6 +503,14 @@ Detection
      - 3.07 dB
      - extracted
      - met
+   * - assert_code0_cold_high and hysteresis_code0_cold_high (project):
+       code 0 at 3.6 V and -40 C (hyst bench, 2026-12-26)
+     - 15 to 25 mV; 1.5 to 4 dB
+     - not run
+     - 15.30 mV; 7.61 dB
+     - no figure: the flag rises too early
+     - extracted
+     - not met
    * - assert_code0 to assert_code7 and hysteresis_other_codes
      - as in the code table
      - as in the code table
@@ -853,16 +869,17 @@ Open items
 
 The items below are not met; signoff/pending lists each with its run.
 
-* At fast process, 3.6 V and -40 C, x rests 10.1 mV above vref with no
-  input, so dc_transfer gives 10.14 mV, the mean at 100 mV is 1.124, and
-  the flag at code 0 does not fall after a burst (``make crossings`` of
-  2026-12-26, extracted core). The keep-alive clamps still conduct at rest
-  when it is cold and the supply is high. Until this is mended, the flag at
-  code 0 may stay high with no input when it is cold or the supply is high:
-  the rest level is 4.2 mV at tt, 27 C and 3.6 V and 8.8 mV at tt, -40 C and
-  3.3 V (dc bench, schematic), against code 0's falling trip about 4.9 mV
-  above vref (release bench at tt). Where between these the flag stops
-  falling was not run.
+* rest_level, assert_code0_cold_high and hysteresis_code0_cold_high: when
+  it is cold and the supply high the keep-alive clamps still conduct at
+  rest, and x rests 7.89 mV above vref at slow process, 3.6 V and -40 C,
+  4.74 mV at fast process, 3.0 V and -40 C and 10.14 mV at fast process,
+  3.6 V and -40 C, against 4 mV (dc bench, 2026-12-26, extracted core).
+  At slow process, 3.6 V and -40 C code 0 asserts at 15.30 mV but falls only
+  at 6.37 mV (7.61 dB), and at fast process, 3.6 V and -40 C it rises before
+  the ramp and does not fall after a burst (hyst bench and ``make
+  crossings``, same day). Until this is mended, the flag at code 0 may stay
+  high with no input when it is cold and the supply high; the mean at
+  100 mV at fast process, 3.6 V and -40 C is 1.124.
 * The mean at 20 mV peak falls below 0.8 at two crossings of the ranges
   that CI does not run: 0.479 at slow process, 3.0 V and 85 C and 0.744 at
   fast process, 3.0 V and 85 C (``make crossings`` of 2026-12-26, extracted

@@ -72,6 +72,8 @@ from steady amplitudes (1.17 to 1.44 dB).
 | rectifier_20mv, mean ratio at 20 mV, 50 MHz | at least 0.8 | 0.844, 0.831, 0.941 | rectifier core | met |
 | rectifier_peak_100mv, highest x - vref over the input's peak at 100 mV, 50 MHz | at most 1.15 | 1.036, 0.997, 1.085 | rectifier core | met |
 | dc_transfer, worst error of \|vd\| (tt) | at most 4 mV | 1.67 mV | rectifier core | met |
+| rest_level, x - vref at vd = 0 at 3.0 and 3.6 V and -40 and 85 C, slow and fast process | at most 4 mV | 7.89 mV at slow, 3.6 V, -40 C; 4.74 and 10.14 mV at fast, -40 C, 3.0 and 3.6 V; -0.77 to 2.76 mV elsewhere (signoff sim of the dc bench, 2026-12-26) | rectifier core | not met |
+| assert_code0_cold_high and hysteresis_code0_cold_high, code 0 at 3.6 V and -40 C, slow and fast process | 15 to 25 mV; 1.5 to 4 dB | slow: 15.30 mV and 7.61 dB; fast: no figure, the flag rises too early (signoff sim of the hyst bench, 2026-12-26) | rectifier core | not met |
 | threshold_code4, assert with mismatch | 37.5 to 62.5 mV | 45.2 to 53.6, 46.1 to 54.9, 42.9 to 51.1 mV | rectifier core | met |
 | hysteresis, codes 0, 4, 7 | 1.5 to 4 dB | code 0: 2.31, 2.45, 2.28; code 4: 2.68, 2.58, 2.75; code 7: 2.96, 2.91, 3.07 dB | rectifier core | met |
 | assert_code0 to assert_code7 (tt) | within 25% of 20, 25, 32, 40, 50, 75, 110, 160 mV | 21.8, 24.5, 31.5, 39.5, 49.7, 74.9, 110.0, 160.4 mV | rectifier core | met |
