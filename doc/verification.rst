@@ -1071,3 +1071,23 @@ this conveyor made before the hyst bench took 1000 operating-point
 iterations, except hysteresis at ss_cold, code 7, which found no operating
 point there and now gives 2.91 dB (values.csv compared). The README and the
 datasheet give this run's figures.
+
+
+The CI run at 8ce86bb
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of commit 8ce86bb (the rows rest_level,
+assert_code0_cold_high and hysteresis_code0_cold_high, and documents), on
+2026-12-26 under the same conditions as the run at feb89a0: exit 0, pytest
+227 passed, ``make rules`` with no violation, the macro's configuration
+SIGNOFF OPEN with 36 of its 39 rows passed, the three new rows open on
+signoff/pending, and its three faults caught, the core's configuration
+SIGNOFF OPEN on its two tool rows with DRC, LVS, extraction and its layout
+fault passed. It took 22.3 minutes of wall time (1336 s for ``make test``)
+and 8,896 s of CPU (8,821 s user, 74 s system), 2.47 CPU hours, under the
+3-hour cap; on 2 cores about 74 minutes. Every figure of the run at feb89a0
+came out the same (values.csv compared). The new rows gave x at rest 2.76,
+7.89, -0.77 and 1.21 mV at slow process and 4.74, 10.14, 0.17 and 2.21 mV
+at fast process (3.0 and 3.6 V at -40 C, then at 85 C), and code 0 at slow
+process, 3.6 V and -40 C an assert of 15.30 mV and a deassert of 6.37 mV
+(7.61 dB); at fast process, 3.6 V and -40 C the hyst bench gave no figure.
