@@ -72,13 +72,22 @@ drawn again and run on the extracted core (dc bench at the eight crossings above
 | XMKL 8 um instead of 16 um | 4.68 mV | 0.774 / 0.716 / 0.878 / 0.401 |
 | XMKL 4 um | 1.20 mV | 0.736 / 0.664 / 0.841 / 0.307 |
 | XMKG 64 um instead of 32 um | 6.36 mV | 0.801 / 0.754 / 0.905 / 0.420 |
+| XMKA's drain on a cascode from vref (three more devices) | 10.17 mV | not run |
 
-Each raises gk's level at every corner alike, so the loser's gate must swing further at every
+A fourth attempt aimed at the drain voltage: XMKA's drain moved onto a PMOS cascode (1.5u/0.5u)
+whose gate follows vref through an NMOS follower (1.5u/1u on 2 uA from the sink mirror), drawn
+and extracted with DRC and LVS passed. The rest level did not move (7.91 mV at slow process,
+3.6 V and -40 C, 10.17 mV at fast process, 3.6 V and -40 C), because a cascoded diode cannot
+give XMKA more drain voltage than its own gate voltage: the operating point put XMKA's drain at
+2.64 V, 33 mV above its gate, with the cascode in its linear region. Holding XMKA's drain at x's
+level needs a loop that sets its gate from its current, which was not tried.
+
+The first three raise gk's level at every corner alike, so the loser's gate must swing further at every
 crossing, and the 20 mV mean falls by more than a tenth where it is already short. None is kept.
 
 ## Fix
 
 Not made yet. The limiter's level must follow the X stage's gate as its drain voltage and the
-temperature move it, for example a replica of the X stage whose drain sits at x's level rather
-than a diode, and a limiter offset that does not shrink in the cold, while the level stays where
+temperature move it, for example a replica of the X stage whose drain sits at x's level, held by a loop rather
+than a cascoded diode, and a limiter offset that does not shrink in the cold, while the level stays where
 it is at the hot corners, where the handover needs it. The rows stand in signoff/pending.
