@@ -109,7 +109,7 @@ rectifier_gain_50mv gives 0.994 at tt; threshold_code0 spans 17.4 to 25.3,
 at tt and ss_cold; doc/error_budget.rst); handover_time reads 4.93, 4.76
 and 4.92 ns against 0.6 ns, and model_transfer gives 2.41, 1.93 and 2.11 dB
 against 1 dB. These four misses stand in `signoff/pending`, with the crossings
-of the specification's ranges that CI does not run, two of which miss
+of the specification's ranges that CI does not run, three of which miss
 (doc/verification.rst, Crossings). The
 conveyor and its design points are described in doc/notes/conveyor-at-speed.md,
 doc/notes/handover-charge.md and doc/notes/rest-loop-phase-margin.md, and `make bandwidth` draws the mean against
