@@ -37,42 +37,22 @@ save vvjpos#branch vvjneg#branch vvhpos#branch vvhneg#branch
 * first run: voltage injection
 ac dec 40 1k 20g
 * second run: current injection, the breaks shorted
-alter @vvjpos[acmag]=0
-alter @vvjneg[acmag]=0
-alter @vvhpos[acmag]=0
-alter @vvhneg[acmag]=0
-alter @iijpos[acmag]=1
-alter @iijneg[acmag]=1
-alter @iihpos[acmag]=1
-alter @iihneg[acmag]=1
+foreach b jpos jneg hpos hneg
+  alter @vv{$b}[acmag]=0
+  alter @ii{$b}[acmag]=1
+end
 ac dec 40 1k 20g
 set wr_singlescale
 set wr_vecnames
 * Tv = -v(x)/v(sense) with the voltage injected; Ti = -i(from x)/i(into sense) with 1 A injected
 * into the sense side, where the 0 V source carries i(from x) = -i(source); vdpk goes with them
-let tv_re = real(-ac1.v(xjpos)/ac1.v(sjpos))
-let tv_im = imag(-ac1.v(xjpos)/ac1.v(sjpos))
-let ti_re = real(vvjpos#branch/(1 - vvjpos#branch))
-let ti_im = imag(vvjpos#branch/(1 - vvjpos#branch))
-let vd_pk = tv_re*0 + $&vdpk
-wrdata pm_jpos.dat tv_re tv_im ti_re ti_im vd_pk
-let tv_re = real(-ac1.v(xjneg)/ac1.v(sjneg))
-let tv_im = imag(-ac1.v(xjneg)/ac1.v(sjneg))
-let ti_re = real(vvjneg#branch/(1 - vvjneg#branch))
-let ti_im = imag(vvjneg#branch/(1 - vvjneg#branch))
-let vd_pk = tv_re*0 + $&vdpk
-wrdata pm_jneg.dat tv_re tv_im ti_re ti_im vd_pk
-let tv_re = real(-ac1.v(xhpos)/ac1.v(shpos))
-let tv_im = imag(-ac1.v(xhpos)/ac1.v(shpos))
-let ti_re = real(vvhpos#branch/(1 - vvhpos#branch))
-let ti_im = imag(vvhpos#branch/(1 - vvhpos#branch))
-let vd_pk = tv_re*0 + $&vdpk
-wrdata pm_hpos.dat tv_re tv_im ti_re ti_im vd_pk
-let tv_re = real(-ac1.v(xhneg)/ac1.v(shneg))
-let tv_im = imag(-ac1.v(xhneg)/ac1.v(shneg))
-let ti_re = real(vvhneg#branch/(1 - vvhneg#branch))
-let ti_im = imag(vvhneg#branch/(1 - vvhneg#branch))
-let vd_pk = tv_re*0 + $&vdpk
-wrdata pm_hneg.dat tv_re tv_im ti_re ti_im vd_pk
+foreach b jpos jneg hpos hneg
+  let tv_re = real(-ac1.v(x{$b})/ac1.v(s{$b}))
+  let tv_im = imag(-ac1.v(x{$b})/ac1.v(s{$b}))
+  let ti_re = real(vv{$b}#branch/(1 - vv{$b}#branch))
+  let ti_im = imag(vv{$b}#branch/(1 - vv{$b}#branch))
+  let vd_pk = tv_re*0 + $&vdpk
+  wrdata pm_{$b}.dat tv_re tv_im ti_re ti_im vd_pk
+end
 .endc
 .end

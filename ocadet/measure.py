@@ -514,7 +514,7 @@ def bench_pm(folder):
     for name in PM_JOINT + PM_HOLDER:
         tables[name] = read_table(os.path.join(folder, f"pm_{name}.dat"),
                                   ["frequency", "tv_re", "tv_im", "ti_re", "ti_im", "vd_pk"])
-    levels = {float(value) for table in tables.values() for value in table["vd_pk"]}
+    levels = {constant(table["vd_pk"], "vd_pk") for table in tables.values()}
     if len(levels) != 1:
         raise MeasureError(f"the breaks were not all run at one vdpk: {sorted(levels)}")
     vdpk = levels.pop()
