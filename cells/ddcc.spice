@@ -127,7 +127,7 @@ XMKL kd kg gk gk sg13_hv_pmos w=16u l=0.5u as=6.4p ad=6.4p ps=33u pd=33u $ limit
 XMKD kd ib_sink vss vss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=17u pd=17u $ limiter return, off in power-down
 
 * Miller compensation
-XRZ gx comp vss rppd w=1u l=9.2u b=0 $ 2.4 kohm: the holder's lead, and low enough for the joint loop at rest
+XRZ gx comp vss rppd w=1u l=9.2u b=0 $ 2.4 kohm: phase advance for the holder, low enough for the joint loop at rest
 XCC comp x cap_cmim w=24u l=24u $ 0.87 pF: more slows the handover and the 20 mV mean
 
 .ends ddcc

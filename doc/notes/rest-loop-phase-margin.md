@@ -10,7 +10,7 @@ The pm bench of the time missed all of this. It ran only at plus and minus 20 an
 
 Above the zero of the Miller pair (RZ in series with CC from gx to x) the loop gain stops falling and runs nearly flat until the higher poles: at tt at rest it was 1.63 at 100 MHz, 1.17 at 200 MHz and 0.86 at 300 MHz, while the phase fell from -85 to -153 deg. With both conveyors driving x, each with its own Miller pair, that plateau stands higher than for one conveyor alone (two nulling resistors and two X stages into one x node), so the crossover moves out along the flat part to where the phase has run out. The level of the plateau scales with RZ, and a flat loop gain makes the crossover, and the margin, swing widely with small changes: adding 50 fF on the comp node at tt moved the margin from 27.8 to 20.1 deg, on folda to 32.5 deg.
 
-The holder's loop, one conveyor with the other clamped by its keep-alive, wants the opposite: the zero's lead holds its phase near its 100 to 160 MHz crossover, so its margin falls as RZ falls. At ff_hot and 20 mV, where the loser still conducts, it is the tightest of the holder's breaks.
+The holder's loop, one conveyor with the other clamped by its keep-alive, wants the opposite: the zero's phase advance holds its phase near its 100 to 160 MHz crossover, so its margin falls as RZ falls. At ff_hot and 20 mV, where the loser still conducts, it is the tightest of the holder's breaks.
 
 ## Attempts
 
