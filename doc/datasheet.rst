@@ -900,8 +900,9 @@ The items below are not met; signoff/pending lists each with its run.
   2.5 mA; the bench's fixture gives 9.92 uA, at which idd_active reads
   2.483 mA.
 * The hysteresis at code 0 from steady assert and deassert amplitudes is
-  1.35 to 1.44 dB at tt and 1.17 to 1.37 dB at ff_hot, under 1.5 dB. The hyst
+  1.27 to 1.45 dB at tt and 1.19 to 1.39 dB at ff_hot, under 1.5 dB (hold
+  runs, 2026-12-26, extracted core). The hyst
   bench's figure carries the decision lag of its ramp.
-* At slow process, 3.6 V and -40 C avg rests 7.9 mV above vref with no
-  input, and code 0 asserts at 14.6 mV on a ramp, below its window. At slow
-  process, 3.0 V and 85 C code 0 asserts at 25.5 to 26.0 mV, above it.
+* At slow process, 3.0 V and 85 C code 0 asserts at 27.8 mV on the hyst
+  bench, above its window (2026-12-26, extracted core), as the mean at 20 mV
+  there is 0.479.

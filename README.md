@@ -63,7 +63,7 @@ fixed-seed mismatch samples at each corner. Rows that are not met stand in
 `signoff/pending` with their reason. Two rows that these benches meet are missed by
 other measurements and stand there too: idd_active with iref at 10.00 uA
 rather than the fixture's 9.92 uA (2.502 mA), and the hysteresis at code 0
-from steady amplitudes (1.17 to 1.44 dB).
+from steady amplitudes (1.19 to 1.45 dB).
 
 | Row | Limit | Figure (tt, ss_cold, ff_hot) | Extracted | Status |
 |---|---|---|---|---|
