@@ -1091,3 +1091,42 @@ came out the same (values.csv compared). The new rows gave x at rest 2.76,
 at fast process (3.0 and 3.6 V at -40 C, then at 85 C), and code 0 at slow
 process, 3.6 V and -40 C an assert of 15.30 mV and a deassert of 6.37 mV
 (7.61 dB); at fast process, 3.6 V and -40 C the hyst bench gave no figure.
+
+
+The CI runs at 92e6395
+~~~~~~~~~~~~~~~~~~~~~~
+
+Two clean-clone runs of ``.ci/run`` at commit 92e6395 (the pm bench's
+breaks written as one loop, the pending items measured again, and
+documents), on 2026-12-26 under the same conditions as the run at feb89a0.
+Both gave exit 0, pytest 227 passed, ``make rules`` with no violation, the
+macro's configuration SIGNOFF OPEN with 36 of 39 rows passed (the three
+open rows on signoff/pending) and its three faults caught, the core's
+configuration SIGNOFF OPEN on its two tool rows with DRC, LVS, extraction
+and its layout fault passed, and every figure of the run at 8ce86bb
+(values.csv compared).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Run
+     - Wall time
+     - CPU (user plus system)
+     - Note
+   * - first
+     - 28.5 min (1708 s for ``make test``)
+     - 11,532 s (11,442 s user, 91 s system), 3.20 CPU hours
+     - over the 3-hour cap; every bench's runs took 30 to 45% longer than
+       at 8ce86bb, those of unchanged benches (thresh, release, idd, rtl,
+       flow) as much as the others, with the same figures, so the machine
+       ran slower; the cause was not traced
+   * - second, started as the first ended
+     - 23.0 min (1375 s for ``make test``)
+     - 9,182 s (9,108 s user, 74 s system), 2.55 CPU hours
+     - under the cap; on 2 cores about 77 minutes; steal time 0 to 4.7% in
+       five one-minute samples of /proc/stat at its start
+
+The second run is the one of record. The first shows that on this machine
+the CI's CPU can move by a third from run to run with the same work, so the
+0.45 CPU hours left under the cap are not a safe margin.
