@@ -871,7 +871,9 @@ The items below are not met; signoff/pending lists each with its run.
 
 * rest_level, assert_code0_cold_high and hysteresis_code0_cold_high: when
   it is cold and the supply high the keep-alive clamps still conduct at
-  rest, and x rests 7.89 mV above vref at slow process, 3.6 V and -40 C,
+  rest, because the narrow device that feeds the limiter's replica stack
+  carries more than twice its share in the cold, and x rests 7.89 mV
+  above vref at slow process, 3.6 V and -40 C,
   4.74 mV at fast process, 3.0 V and -40 C and 10.14 mV at fast process,
   3.6 V and -40 C, against 4 mV (dc bench, 2026-12-26, extracted core).
   At slow process, 3.6 V and -40 C code 0 asserts at 15.30 mV but falls only

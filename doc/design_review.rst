@@ -526,3 +526,8 @@ and say whether they come from the schematic or the extracted core.
      - serious
      - Miller pair of 2.43 kohm and 0.87 pF (design note on the rest loop).
      - pm_conveyor_rest, every corner.
+   * - 39
+     - A 1.1 um device feeds the replica stack over twice its share in the cold, so the clamps conduct at rest and x rests up to 10 mV high.
+     - serious
+     - Open, in signoff/pending (design note on the rest level).
+     - rest_level.
