@@ -7,7 +7,7 @@ SIM := signoff sim signoff/ocadet.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup cells layout layout-picture rules burst model-plots bandwidth offset-groups stack test signoff lock sigma crossings flow datasheet-plots
+.PHONY: setup cells layout layout-picture rules burst model-plots bandwidth offset-groups stack test signoff lock sigma crossings steady flow datasheet-plots
 
 # Python packages that the measurements, tests and plots import
 setup:
@@ -96,6 +96,11 @@ crossings: setup cells layout
 	-signoff sim crossings/ocadet.toml rect --at fin=50e6 --at apk=0.02,0.1 --corner $(CROSSINGS) -j 4 --out build/crossings/rect
 	-signoff sim crossings/ocadet.toml pm --at vdpk=0,0.02,0.1 --corner $(CROSSINGS) -j 4 --out build/crossings/pm
 	-signoff sim crossings/ocadet.toml dc burst wake powerup ipd --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
+
+# the steady assert and deassert at codes 0, 4 and 7 at the CI corners, by a ramp and a staircase
+# each, whose runs would take CI past its CPU budget
+steady: setup cells layout
+	-signoff sim steady/ocadet.toml steady --corner tt,ss_cold,ff_hot --at code=0,4,7 -j 4 --out build/steady
 
 # one conveyor's offset with mismatch on one device group at a time, 20 fixed-seed samples a group
 offset-groups: setup cells

@@ -47,6 +47,13 @@ Testbenches
        of nominal at 0.2 us up to the assert, then down at the same rate,
        stopped after the deassert (or 0.3 us after the top with no assert)
      - assert_mv, deassert_mv, hyst_db
+   * - steady
+     - for each edge, a ramp of half a nominal amplitude a microsecond, then
+       a staircase of 0.5% every 250 ns from 15% short of the ramp's edge,
+       then one of 0.25% every 1 us from 3% short of that staircase's flip;
+       the deassert runs start from 1.4 times the assert found
+     - assert_mv, assert_low_mv, deassert_mv, deassert_high_mv,
+       hyst_high_db, hyst_low_db (from the last staircase of each edge)
    * - burst
      - 0.3 us quiet, 1 us of 100 mV peak at 50 MHz, quiet until the flag
        falls

@@ -411,6 +411,60 @@ def bench_hyst(folder):
     return figures
 
 
+def staircase_edge(t, amplitude, flag, level, edge, start=0):
+    """Flipped and last unflipped levels of a staircase from sample `start` at the flag's first `edge`.
+
+    A level is a run of equal amplitude samples. The first level settles avg, so the flip must
+    come after the second level, which is then held in full without one.
+    """
+    when = crossing_time(t, flag, level, edge, after=t[start])
+    if when is None:
+        return None
+    levels = [start] + [index for index in range(start + 1, len(t)) if amplitude[index] != amplitude[index - 1]]
+    if len(levels) < 2:
+        raise MeasureError("the staircase has fewer than two levels")
+    held = [index for index in levels if t[index] <= when]
+    if len(held) < 3:
+        raise MeasureError("the flag flips on the staircase's first or second level, so the staircase starts too near the trip")
+    flipped, unflipped = amplitude[held[-1]], amplitude[held[-2]]
+    if (flipped - unflipped) * edge <= 0:
+        raise MeasureError("the staircase steps the wrong way for this edge")
+    return flipped, unflipped
+
+
+def bench_steady(folder):
+    """Steady assert and deassert amplitudes from a rising and a falling staircase.
+
+    The flipped level bounds the steady trip on its far side, and the level before it, held for a
+    whole step without a flip, on its near side; hyst_low_db and hyst_high_db are the bounds that
+    follow for the hysteresis.
+    """
+    names = ["time", "amp", "flag", "vddl", "nominal"]
+    rise = read_table(os.path.join(folder, "steady_rise.dat"), names)
+    fall = read_table(os.path.join(folder, "steady_fall.dat"), names)
+    figures = {}
+    asserted = staircase_edge(rise["time"], rise["amp"], rise["flag"], flag_level(rise), +1)
+    if asserted is not None:
+        figures["assert_mv"], figures["assert_low_mv"] = asserted[0] * 1e3, asserted[1] * 1e3
+
+    # the falling staircase begins where the high level first gives way
+    t, flag, level = fall["time"], fall["flag"], flag_level(fall)
+    changes = np.flatnonzero(np.diff(fall["amp"]) != 0)
+    if len(changes) == 0:
+        raise MeasureError("the falling run has no staircase")
+    start = changes[0] + 1
+    first = crossing_time(t, flag, level, +1)
+    if first is None or first > t[start] or flag[start] < level:
+        raise MeasureError("the flag is not high when the falling staircase begins")
+    released = staircase_edge(t, fall["amp"], flag, level, -1, start=start)
+    if released is not None:
+        figures["deassert_mv"], figures["deassert_high_mv"] = released[0] * 1e3, released[1] * 1e3
+    if asserted is not None and released is not None:
+        figures["hyst_high_db"] = hysteresis_db(asserted[0], released[0])
+        figures["hyst_low_db"] = hysteresis_db(asserted[1], released[1])
+    return figures
+
+
 def bench_burst(folder):
     data = read_table(os.path.join(folder, "burst.dat"), ["time", "amp", "flag", "vddl"])
     t, flag = data["time"], data["flag"]
@@ -561,6 +615,7 @@ BENCHES = {
     "rect": bench_rect,
     "thresh": bench_thresh,
     "hyst": bench_hyst,
+    "steady": bench_steady,
     "burst": bench_burst,
     "wake": bench_wake,
     "powerup": bench_powerup,

@@ -699,3 +699,86 @@ def test_release_with_a_missing_column_fails(tmp_path):
     (tmp_path / "release.dat").write_text("time flag vddl\n0 1.2 1.2\n1e-9 1.2 1.2\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_release(str(tmp_path))
+
+
+# steady staircases
+
+def staircase(base, step, trip, edge, high=None, tstep=250e-9, levels=24, thigh=500e-9):
+    """A staircase as the steady bench drives it, with a flag that flips once a level passes trip.
+
+    Rising (edge +1) starts at base from t = 0; falling (edge -1) holds `high` first, with the
+    flag high, and then steps down from base. The first level lasts two steps.
+    """
+    t = np.arange(0, thigh + (levels + 2) * tstep, 1e-9) if edge < 0 else np.arange(0, (levels + 2) * tstep, 1e-9)
+    begin = thigh if edge < 0 else 0.0
+    index = np.maximum(0, np.floor((t - begin) / tstep) - 1)
+    amplitude = base * (1 + edge * step * index)
+    if edge < 0:
+        amplitude = np.where(t < thigh, high, amplitude)
+    passed = (amplitude - trip) * edge >= 0
+    flip = t[np.argmax(passed & (t >= begin))] + 40e-9 if np.any(passed & (t >= begin)) else np.inf
+    if edge > 0:
+        flag = np.where(t > flip, 1.2, 0.0)
+    else:
+        flag = np.where((t > 100e-9) & (t < flip), 1.2, 0.0)
+    return {"time": t, "amp": amplitude, "flag": flag, "vddl": np.full_like(t, 1.2), "nominal": np.full_like(t, 0.02)}
+
+
+def write_steady(folder, rise, fall):
+    write_table(folder / "steady_rise.dat", rise)
+    write_table(folder / "steady_fall.dat", fall)
+
+
+def test_steady_bench_brackets_both_trips(tmp_path):
+    write_steady(tmp_path, staircase(0.019, 0.005, 0.0208, +1), staircase(0.0195, 0.005, 0.0177, -1, high=0.03))
+    figures = measure.bench_steady(str(tmp_path))
+    assert 20.8 <= figures["assert_mv"] < 20.8 + 0.1 and 20.8 - 0.1 < figures["assert_low_mv"] < 20.8
+    assert 17.7 - 0.1 < figures["deassert_mv"] <= 17.7 and 17.7 < figures["deassert_high_mv"] < 17.7 + 0.1
+    assert figures["hyst_low_db"] < 20 * math.log10(20.8 / 17.7) < figures["hyst_high_db"]
+    assert figures["hyst_high_db"] - figures["hyst_low_db"] == pytest.approx(2 * 20 * math.log10(1.005), rel=0.05)
+
+
+def test_steady_bench_keeps_the_order_of_the_trips(tmp_path):
+    write_steady(tmp_path, staircase(0.045, 0.005, 0.0464, +1), staircase(0.042, 0.005, 0.038, -1, high=0.07))
+    high = measure.bench_steady(str(tmp_path))
+    write_steady(tmp_path, staircase(0.040, 0.005, 0.0413, +1), staircase(0.042, 0.005, 0.038, -1, high=0.07))
+    low = measure.bench_steady(str(tmp_path))
+    assert high["assert_mv"] > 46.4 > high["assert_low_mv"] and low["assert_mv"] > 41.3 > low["assert_low_mv"]
+    assert high["hyst_low_db"] > low["hyst_high_db"]
+
+
+def test_steady_bench_refuses_a_staircase_that_starts_at_or_past_the_trip(tmp_path):
+    write_steady(tmp_path, staircase(0.021, 0.005, 0.0208, +1), staircase(0.0195, 0.005, 0.0177, -1, high=0.03))
+    with pytest.raises(measure.MeasureError, match="too near"):
+        measure.bench_steady(str(tmp_path))
+    write_steady(tmp_path, staircase(0.0207, 0.005, 0.0208, +1), staircase(0.0195, 0.005, 0.0177, -1, high=0.03))
+    with pytest.raises(measure.MeasureError, match="too near"):
+        measure.bench_steady(str(tmp_path))
+    write_steady(tmp_path, staircase(0.019, 0.005, 0.0208, +1), staircase(0.0175, 0.005, 0.0177, -1, high=0.03))
+    with pytest.raises(measure.MeasureError, match="too near"):
+        measure.bench_steady(str(tmp_path))
+
+
+def test_steady_bench_without_a_flip_prints_only_the_other_edge(tmp_path):
+    write_steady(tmp_path, staircase(0.019, 0.005, 0.05, +1), staircase(0.0195, 0.005, 0.0177, -1, high=0.03))
+    figures = measure.bench_steady(str(tmp_path))
+    assert "assert_mv" not in figures and "hyst_low_db" not in figures
+    assert 17.6 < figures["deassert_mv"] <= 17.7
+
+
+def test_steady_bench_refuses_a_flag_low_before_the_falling_staircase(tmp_path):
+    fall = staircase(0.0195, 0.005, 0.0177, -1, high=0.03)
+    fall["flag"] = np.zeros_like(fall["flag"])
+    write_steady(tmp_path, staircase(0.019, 0.005, 0.0208, +1), fall)
+    with pytest.raises(measure.MeasureError, match="not high"):
+        measure.bench_steady(str(tmp_path))
+
+
+def test_steady_bench_refuses_swapped_or_missing_files(tmp_path):
+    rise, fall = staircase(0.019, 0.005, 0.0208, +1), staircase(0.0195, 0.005, 0.0177, -1, high=0.03)
+    write_steady(tmp_path, fall, rise)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_steady(str(tmp_path))
+    (tmp_path / "steady_fall.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.bench_steady(str(tmp_path))
