@@ -1,8 +1,8 @@
 * Ocadet testbench fixtures
 
-* reference current: 1.2 V over a kit rppd of 120 kohm, copied out by a bench PMOS pair
+* reference current: 1.2 V over a kit rppd of 120 kohm, 10.00 uA at tt, copied out by a bench PMOS pair
 .subckt iref_source out vsup
-XRref r 0 0 rppd w=1u l=470u b=0
+XRref r 0 0 rppd w=1u l=466.4u b=0
 XMref dr g vsup vsup sg13_hv_pmos w=20u l=4u ng=4 as=0 ad=0 ps=0 pd=0
 XMrc r gc dr vsup sg13_hv_pmos w=20u l=1u ng=4 as=0 ad=0 ps=0 pd=0
 XMout do g vsup vsup sg13_hv_pmos w=20u l=4u ng=4 as=0 ad=0 ps=0 pd=0
