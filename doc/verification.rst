@@ -615,7 +615,11 @@ the specification's ranges that CI leaves out, with crossings/ocadet.toml,
 which adds these corners to the macro's own configuration: ss_hot (slow,
 3.0 V, 85 C, high R and C), ff_hot_low (fast, 3.0 V, 85 C, low R and C),
 ff_cold_high (fast, 3.6 V, -40 C, low R and C), ss_low_rc (slow, 3.3 V,
-27 C, low R and C) and ff_high_rc (fast, 3.3 V, 27 C, high R and C). It ran
+27 C, low R and C) and ff_high_rc (fast, 3.3 V, 27 C, high R and C). It
+does not run slow process at 3.6 V and -40 C, fast process at 3.0 V and
+-40 C or slow process at 3.6 V and 85 C. At those the macro's own
+configuration runs only the dc bench (rest_level) and, at 3.6 V and -40 C,
+the hyst bench at code 0. It ran
 once on 2026-12-25, on the extracted core, with no mismatch. Figures in the
 order ss_hot, ff_hot_low, ff_cold_high, ss_low_rc, ff_high_rc:
 

@@ -108,9 +108,9 @@ rectifier_gain_50mv gives 0.994 at tt; threshold_code0 spans 17.4 to 25.3,
 17.2 to 25.8 and 15.7 to 23.4 mV against 15 to 25 mV (missed by one sample
 at tt and ss_cold; doc/error_budget.rst); handover_time reads 4.93, 4.76
 and 4.92 ns against 0.6 ns, and model_transfer gives 2.41, 1.93 and 2.11 dB
-against 1 dB. These four misses stand in `signoff/pending`, with the crossings
-of the specification's ranges that CI does not run, three of which miss
-(doc/verification.rst, Crossings). The
+against 1 dB. These four misses stand in `signoff/pending`, with the five crossings
+of the specification's ranges that `make crossings` runs, three of which
+miss (doc/verification.rst, Crossings). The
 conveyor and its design points are described in doc/notes/conveyor-at-speed.md,
 doc/notes/handover-charge.md and doc/notes/rest-loop-phase-margin.md, and `make bandwidth` draws the mean against
 frequency (doc/bandwidth.png).
@@ -159,9 +159,10 @@ doc/dc_transfer.png and doc/wakeup.png for the datasheet.
 
 `.ci/run` installs the packages that it needs and runs `make test`. Longer
 runs are make targets outside CI, and their results are recorded in doc/
-(`make sigma` for the random offsets, `make crossings` for the corners of
-the specification's ranges that CI does not run, with the rect bench at 20
-and 100 mV, and `make stack` for the drain headroom of the conveyor's
+(`make sigma` for the random offsets, `make crossings` for five crossings
+of the specification's ranges, named in the verification notes, with the
+rect bench at 20 and 100 mV, `make steady` for the steady trips at codes 0,
+4 and 7, and `make stack` for the drain headroom of the conveyor's
 cascode bias stack at every corner, on the schematic).
 
 `make flow` places and routes losctl with the stock OpenROAD-flow-scripts
@@ -179,6 +180,7 @@ Implementation).
 | rtl/ | losctl in SystemVerilog, and its Icarus testbench and reset test under rtl/tb/ |
 | ocadet/ | waveform measurements, the behavioural model, plots, the project's own layout rule checks and the logic bench's runner |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
+| steady/ | the configuration of the steady trips run outside CI (`make steady`) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | flow/ | losctl's configuration, constraints and script for the stock OpenROAD flow |
 | layout/ | the rectifier core's klayout.db script and its picture script |
