@@ -3,7 +3,8 @@
 * only places a coarse staircase, 0.5% of its start level every 250 ns from 15% short of the ramp's
 * edge. The comparator decides slowly near its trip, so the coarse staircase flips 1 to 2% late,
 * and a fine staircase of 0.25% every 1 us from 3% short of the coarse flip gives the figures.
-* Every staircase holds its first level 0.5 us, so that avg settles there.
+* Every staircase holds its first level 0.5 us, so that avg settles there. delete all also
+* drops the save list, so each run names its vectors again.
 .param code=4
 .param thigh=500n tsettle=500n
 .include benches/macro.inc
@@ -49,12 +50,14 @@ stop when v(flag) > 0.9
 tran 0.2n 1.7u 0 0.33n
 let start = 0.85*v(amp)[length(v(amp)) - 1]
 delete all
+save v(amp) v(flag) v(vddl) v(done) v(pnom)
 alter @vbase[dc] = $&start
 alter @vmode[dc] = 1
 stop when v(flag) > 0.9
 tran 0.2n 8.5u 0 0.33n
 let start = 0.97*v(amp)[length(v(amp)) - 1]
 delete all
+save v(amp) v(flag) v(vddl) v(done) v(pnom)
 alter @vbase[dc] = $&start
 alter @vstep[dc] = 0.0025
 alter @vtstep[dc] = 1u
@@ -68,6 +71,7 @@ wrdata steady_rise.dat amp flag vddl nominal
 let top = v(amp)[length(v(amp)) - 1]
 let high = 1.4*top
 delete all
+save v(amp) v(flag) v(vddl) v(done) v(pnom)
 
 * deassert: the same from a flag raised at 1.4 times the assert
 alter @vhigh[dc] = $&high
@@ -77,6 +81,7 @@ stop when v(done) > 0.5
 tran 0.2n 2.5u 0 0.33n
 let start = 1.15*v(amp)[length(v(amp)) - 1]
 delete all
+save v(amp) v(flag) v(vddl) v(done) v(pnom)
 alter @vbase[dc] = $&start
 alter @vstep[dc] = 0.005
 alter @vtstep[dc] = 250n
@@ -85,6 +90,7 @@ stop when v(done) > 0.5
 tran 0.2n 9u 0 0.33n
 let start = 1.03*v(amp)[length(v(amp)) - 1]
 delete all
+save v(amp) v(flag) v(vddl) v(done) v(pnom)
 alter @vbase[dc] = $&start
 alter @vstep[dc] = 0.0025
 alter @vtstep[dc] = 1u
