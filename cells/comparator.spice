@@ -76,14 +76,14 @@ XPB3 nb nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ 
 XPB4 nb nb vdd vdd sg13_hv_pmos w=1.2u l=1.2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ same unit
 
 * cross-coupled base
-XXA1 na nb vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ 1.0375 of the diode, sets code 0
-XXA2 na nb vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
-XXA3 na nb vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
-XXA4 na nb vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
-XXB1 nb na vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
-XXB2 nb na vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
-XXB3 nb na vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
-XXB4 nb na vdd vdd sg13_hv_pmos w=1.245u l=1.2u as=0.623p ad=0.623p ps=3.49u pd=3.49u $ same unit
+XXA1 na nb vdd vdd sg13_hv_pmos w=1.26u l=1.2u as=0.63p ad=0.63p ps=3.52u pd=3.52u $ 1.05 of the diode, sets code 0
+XXA2 na nb vdd vdd sg13_hv_pmos w=1.26u l=1.2u as=0.63p ad=0.63p ps=3.52u pd=3.52u $ same unit
+XXA3 na nb vdd vdd sg13_hv_pmos w=1.26u l=1.2u as=0.63p ad=0.63p ps=3.52u pd=3.52u $ same unit
+XXA4 na nb vdd vdd sg13_hv_pmos w=1.26u l=1.2u as=0.63p ad=0.63p ps=3.52u pd=3.52u $ same unit
+XXB1 nb na vdd vdd sg13_hv_pmos w=1.26u l=1.2u as=0.63p ad=0.63p ps=3.52u pd=3.52u $ same unit
+XXB2 nb na vdd vdd sg13_hv_pmos w=1.26u l=1.2u as=0.63p ad=0.63p ps=3.52u pd=3.52u $ same unit
+XXB3 nb na vdd vdd sg13_hv_pmos w=1.26u l=1.2u as=0.63p ad=0.63p ps=3.52u pd=3.52u $ same unit
+XXB4 nb na vdd vdd sg13_hv_pmos w=1.26u l=1.2u as=0.63p ad=0.63p ps=3.52u pd=3.52u $ same unit
 
 * cross-coupled legs, leg k joins while code >= k
 * Legs are minimum width so that each one adds little gate load to na and nb.

@@ -18,8 +18,9 @@ AMPLITUDE_MV = [20, 25, 32, 40, 50, 75, 110, 160]
 # mean of the rectified output over (2/pi) A_n, 50 MHz, extracted core at tt
 # (signoff sim signoff/ocadet.toml rect --corner tt --at apk=0.01,...,0.2 --at fin=50e6, run build/x_transfer)
 GAIN = [0.84422, 0.88592, 0.9229, 0.95064, 0.97457, 1.0094, 1.034, 1.0548]
-# comparator hysteresis by code, offset_cmp bench, schematic at tt (run build/s_cmp3)
-HYSTERESIS_MV = [4.184, 4.995, 5.94, 7.337, 8.113, 10.931, 18.873, 27.49]
+# comparator hysteresis by code, offset_cmp bench, schematic at tt
+# (signoff sim signoff/ocadet.toml offset_cmp --corner tt --at code=0,...,7 --schematic, 2026-12-26)
+HYSTERESIS_MV = [4.992, 5.83, 6.8, 8.223, 9.005, 11.838, 19.757, 28.313]
 
 # no-input floor at tt, extracted core:
 NO_INPUT_MV = 1.687  # avg at rest with no input (signoff sim ... release --corner tt --samples 0)
