@@ -531,3 +531,13 @@ and say whether they come from the schematic or the extracted core.
      - serious
      - Open, in signoff/pending (design note on the rest level).
      - rest_level.
+   * - 40
+     - Hysteresis was judged on a ramp that adds about 1 dB; for a steady input code 0 gave 1.25 to 1.50 dB.
+     - serious
+     - Base units 1.26 um and taps set again (design note on the steady hysteresis).
+     - steady_hysteresis rows, make steady.
+   * - 41
+     - The fixture gave 9.92 uA, so idd_active passed only on a low iref; at 10.00 uA it is 2.502 mA.
+     - serious
+     - Open, in signoff/pending (design note on the active current).
+     - idd_active.

@@ -161,6 +161,86 @@ puts the static crossing of the new tt run at 58.0 mV, 0.25 to 0.5 mV above
 the hold runs, so the fitted decision lag is a little short for the
 slowest approach.
 
+Steady trips
+------------
+
+The hyst bench's figures carry the decision lag of its reference ramp,
+about 1 mV on each edge at code 0, so its hysteresis reads about 1 dB above
+the ratio of the trips for a steady input. The steady bench finds those
+trips. For each edge a ramp places a coarse staircase, and the coarse
+staircase, which flips 1 to 2% late because the comparator decides slowly
+near its trip, places a fine one of 0.25% every microsecond. The level at
+which the fine staircase flips bounds the trip on its far side, and the
+level before it, held a whole microsecond without a flip, on its near side.
+So assert_mv and deassert_mv give the largest hysteresis that the run
+allows (hyst_high_db) and assert_low_mv and deassert_high_mv the smallest
+(hyst_low_db), 0.09 dB apart. A flip on a staircase's first or second
+level is refused, as the staircase then started too near the trip.
+
+Its runs took 25 to 45 minutes each here, sharing the machine, so ``make steady`` runs them
+outside CI, at codes 0, 4 and 7 at tt, ss_cold and ff_hot, with
+steady/ocadet.toml. That configuration adds the bench and its rows to the
+macro's own: steady_hysteresis_low (at least 1.5 dB), steady_hysteresis_high
+(at most 4 dB) and the assert window of each code. The runs below were made
+with signoff sim on the extracted core with no mismatch, on 2026-12-26.
+
+With the comparator's base at 1.26 um (the cells since f7b672e), in a copy
+of the tree whose fixture still had its rppd at 470 um. Each pair is the
+level held without a flip and the level that flipped, in mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 28 24
+
+   * - Corner, code
+     - Assert
+     - Deassert
+     - Hysteresis
+   * - tt, 0
+     - 21.87, 21.92
+     - 17.51, 17.47
+     - 1.93 to 1.97 dB
+   * - tt, 4
+     - 47.11, 47.22
+     - 37.62, 37.52
+     - 1.95 to 2.00 dB
+   * - tt, 7
+     - 155.31, 155.69
+     - 117.74, 117.44
+     - 2.41 to 2.45 dB
+   * - ss_cold, 0
+     - 22.24, 22.30
+     - 17.61, 17.56
+     - 2.03 to 2.07 dB
+   * - ss_cold, 4
+     - 48.27, 48.39
+     - 38.94, 38.85
+     - 1.87 to 1.91 dB
+   * - ss_cold, 7
+     - 156.74, 157.12
+     - 120.95, 120.64
+     - 2.25 to 2.29 dB
+   * - ff_hot, 0
+     - 20.00, 20.05
+     - 16.22, 16.18
+     - 1.82 to 1.86 dB
+   * - ff_hot, 4
+     - 44.35, 44.46
+     - 35.49, 35.40
+     - 1.94 to 1.98 dB
+   * - ff_hot, 7
+     - 152.07, 152.44
+     - 113.62, 113.33
+     - 2.53 to 2.58 dB
+
+Every steady row is met there. With the base at 1.245 um (the tree at
+5229331) code 0 gave 1.35 to 1.39, 1.46 to 1.50 and 1.25 to 1.29 dB at tt,
+ss_cold and ff_hot, code 4 1.62 to 1.67, 1.57 to 1.62 and 1.57 to 1.62 dB,
+and code 7 2.34 to 2.38, 2.18 to 2.22 and 2.43 to 2.47 dB (design note on
+the steady hysteresis). The tt figure at code 0 agrees with hold runs of
+2.2 us, which put it between 1.27 and 1.45 dB. The other codes were not run
+on the steady bench.
+
 Handover time
 -------------
 
