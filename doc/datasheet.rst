@@ -5,8 +5,8 @@ Ocadet is a loss-of-signal detect macro for the receive path of a PON
 subscriber chip. It is built in IHP SG13G2 on the sg13_hv MOS devices and
 runs from 3.0 to 3.6 V over -40 to 85 C. The macro raises ``flag`` when the
 peak differential amplitude at ``inp``/``inn`` rises through a level set by
-a 3-bit code (20 to 160 mV peak), and lowers it again about 2.75 dB below
-that level. It turns off hard in power-down and gives a valid flag within
+a 3-bit code (20 to 160 mV peak), and lowers it again about 2 dB below
+that level for a steady input. It turns off hard in power-down and gives a valid flag within
 1 us of ``en``.
 
 Two differential difference current conveyors (DDCC, Vx = Vy1 - Vy2 + Vy3)
@@ -167,20 +167,22 @@ Threshold codes
 
 The code selects the assert amplitude below. Each code's window is 25% of
 its nominal amplitude on either side. The assert amplitudes and hysteresis
-at tt are from the hyst bench in the CI run at feb89a0 (extracted core, no
+at tt are from the hyst bench in the CI run at f7b672e (extracted core, no
 mismatch), which ramps a 50 MHz input up through the assert and back down
-through the deassert; every code asserts inside its window with 2.3 to
-3.0 dB of hysteresis. The model's column gives its assert at tt, ss_cold
+through the deassert; every code asserts inside its window with 2.7 to
+3.3 dB of hysteresis on that ramp. For a steady input the hysteresis is
+lower, 1.8 to 2.6 dB at codes 0, 4 and 7 over the corners (steady bench,
+verification notes). The model's column gives its assert at tt, ss_cold
 and ff_hot with no mismatch (model bench, same run); it reads the high
 codes 6 to 10% low, because its single fall rate is too slow above 100 mV
 (Model). The last column is the assert that a part is expected to show
 over the corners at 3 sigma of mismatch: the hyst bench's figure at tt,
 moved by the model's shift from tt to each corner, widened by three times
-2.5 mV, the largest sigma of the 20 fixed-seed samples at code 0 and at
+2.05 mV, the largest sigma of the 20 fixed-seed samples at code 0 and at
 code 4 (thresh bench, same run), which in millivolts of input is the same
 at both codes. For codes 0 and 4 it also gives the range of those samples
 over the three corners. By this estimate codes 0 to 2 reach outside their
-windows at 3 sigma, and two samples of code 0 do.
+windows at 3 sigma, and seven samples of code 0 do.
 
 .. list-table::
    :header-rows: 1
@@ -196,73 +198,72 @@ windows at 3 sigma, and two samples of code 0 do.
    * - 0
      - 20
      - 15 to 25
-     - 21.8
-     - 2.31
-     - 20.7, 20.5, 19.1
-     - 12.6 to 29.4; sampled 15.7 to 25.8 (20 samples a corner)
+     - 23.1
+     - 2.77
+     - 22.2, 22.0, 20.6
+     - 15.4 to 29.3; sampled 17.6 to 26.7 (20 samples a corner)
    * - 1
      - 25
      - 18.75 to 31.25
-     - 24.5
-     - 2.73
-     - 23.5, 23.4, 21.9
-     - 15.3 to 32.1
+     - 24.7
+     - 3.34
+     - 23.8, 23.6, 22.2
+     - 17.0 to 30.9
    * - 2
      - 32
      - 24 to 40
-     - 31.5
-     - 2.75
-     - 30.8, 30.7, 29.2
-     - 22.2 to 39.1
+     - 31.7
+     - 3.22
+     - 31.2, 31.0, 29.5
+     - 23.9 to 37.9
    * - 3
      - 40
      - 30 to 50
-     - 39.5
-     - 2.90
-     - 39.3, 39.2, 37.6
-     - 30.2 to 47.1
+     - 39.8
+     - 3.27
+     - 39.7, 39.6, 38.0
+     - 32.0 to 46.0
    * - 4
      - 50
      - 37.5 to 62.5
-     - 49.7
-     - 2.68
-     - 49.8, 49.8, 48.1
-     - 40.4 to 57.3; sampled 42.9 to 54.9 (20 samples a corner)
+     - 50.1
+     - 2.97
+     - 50.3, 50.2, 48.6
+     - 42.2 to 56.2; sampled 43.8 to 54.1 (20 samples a corner)
    * - 5
      - 75
      - 56.25 to 93.75
-     - 74.9
-     - 2.50
-     - 74.1, 74.3, 72.2
-     - 65.5 to 82.8
+     - 75.5
+     - 2.67
+     - 74.7, 74.8, 72.9
+     - 67.6 to 81.8
    * - 6
      - 110
      - 82.5 to 137.5
-     - 110.0
-     - 2.94
-     - 104.6, 105.0, 102.1
-     - 99.9 to 117.9
+     - 110.8
+     - 3.05
+     - 105.4, 105.6, 102.9
+     - 102.2 to 117.2
    * - 7
      - 160
      - 120 to 200
-     - 160.4
-     - 2.96
-     - 145.3, 146.0, 141.6
-     - 149.1 to 168.6
+     - 161.6
+     - 3.02
+     - 146.3, 146.9, 142.7
+     - 151.8 to 168.3
 
 The specification binds the threshold with mismatch at code 4 only; code 0,
 where the same random spread is the largest share of the nominal, is printed
-as a project row (threshold_code0). Its worst samples read 25.3 and
-25.8 mV at tt and ss_cold, the same mismatch draw at both, so the row is
-missed and stands in signoff/pending. On the conveyor before its Miller
-pair became 2.43 kohm and 0.87 pF the samples spanned 14.8 to 24.3 mV; the
-new capacitor also reorders part of the extracted devices and so of the
-mismatch draws (error budget). The deassert level of every code is kept above
+as a project row (threshold_code0). Seven of its 60 samples read above
+25 mV at tt and ss_cold, up to 26.7 mV, so the row is missed and stands in
+signoff/pending. Code 0's tap sits on the no-input floor, so the wider
+comparator base that gives it its steady hysteresis raised its assert by
+about 1.3 mV. The deassert level of every code is kept above
 the no-input floor, which is avg at rest with no input plus the 3-sigma level
 of the conveyor and comparator offsets (8.12 mV above vref at tt, from
 cells/ladder.py on the release bench's rest level and ``make sigma`` on the
 extracted core), so that the flag falls with no input: release_margin_code0
-is at least 1.33 mV in every sample.
+is at least 2.14 mV in every sample (CI run at f7b672e).
 
 Changing the code
 -----------------
@@ -324,7 +325,7 @@ Electrical characteristics
 Every row of the specification is listed below with its limit and its
 figure at each corner where it runs, and the project's own rows beside
 them. Unless a row says otherwise, the figures come from the CI run at
-feb89a0 of 2026-12-26 (``signoff run`` of both configurations on a clean
+f7b672e of 2026-12-26 (``signoff run`` of both configurations on a clean
 clone). "Extracted" means the rectifier core from its extracted layout with
 every other block as its schematic. Every bench drives the whole macro,
 except dc, pm and share, which drive the loaded core (bias tree, rectifier
@@ -349,54 +350,54 @@ Rectifier
      - Status
    * - rectifier_50m: mean of x - vref over 2A/pi, 100 mV peak at 50 MHz
      - 0.9 to 1.1
-     - 1.048
-     - 1.028
-     - 1.084
+     - 1.046
+     - 1.026
+     - 1.083
      - extracted
      - met
    * - core_rectifier_50m: the same, in the core's own configuration
      - 0.9 to 1.1
-     - 1.048
-     - 1.028
-     - 1.084
+     - 1.046
+     - 1.026
+     - 1.083
      - extracted
      - met
    * - rectifier_20mv: as rectifier_50m at 20 mV peak
      - at least 0.8
-     - 0.844
-     - 0.831
-     - 0.941
+     - 0.841
+     - 0.828
+     - 0.937
      - extracted
      - met
    * - rectifier_peak_100mv: highest x - vref over the input's peak,
        100 mV peak at 50 MHz
      - at most 1.15
-     - 1.036
-     - 0.997
+     - 1.035
+     - 0.996
      - 1.085
      - extracted
      - met
    * - dc_transfer: worst error of x - vref from \|vd\|, vd from -200 to
        +200 mV
      - at most 4 mV
-     - 1.67 mV
+     - 1.64 mV
      - not run
      - not run
      - extracted
      - met
    * - rest_level (project): x - vref at vd = 0 with no input at 3.0 and
-       3.6 V, -40 C, then at 3.0 and 3.6 V, 85 C (dc bench, 2026-12-26)
+       3.6 V, -40 C, then at 3.0 and 3.6 V, 85 C (dc bench)
      - at most 4 mV
      - not run
-     - 2.76, 7.89, -0.77, 1.21 mV
-     - 4.74, 10.14, 0.17, 2.21 mV
+     - 2.73, 7.86, -0.83, 1.18 mV
+     - 4.72, 10.11, 0.13, 2.18 mV
      - extracted
      - not met
    * - rectifier_100m (stretch): as rectifier_50m at 100 MHz
      - 0.9 to 1.1
-     - 1.034
-     - 1.011
-     - 1.080
+     - 1.033
+     - 1.010
+     - 1.079
      - extracted
      - met
    * - rectifier_high_amplitudes (project, stretch): as rectifier_50m at
@@ -404,7 +405,7 @@ Rectifier
      - 0.9 to 1.1
      - 1.073, 1.056
      - 1.047, 1.029
-     - 1.103, 1.102
+     - 1.101, 1.101
      - extracted
      - missed at ff_hot
    * - keepalive_share (project, stretch): the smaller of the two
@@ -413,14 +414,14 @@ Rectifier
      - 0.4 to 0.47
      - 0.439
      - 0.431
-     - 0.445
+     - 0.444
      - extracted
      - met
    * - shares_sum (project): the two shares summed, 20 mismatch samples
      - at most 0.95
      - 0.897
      - 0.884
-     - 0.907
+     - 0.906
      - extracted
      - met
    * - handover_time (stretch): time for x to follow \|vd\| again after a
@@ -428,21 +429,21 @@ Rectifier
      - at most 0.6 ns
      - 4.93 ns
      - 4.76 ns
-     - 4.92 ns
+     - 4.95 ns
      - extracted
      - not met
    * - rectifier_gain_50mv (aim): as rectifier_50m at 50 mV peak
      - at least 0.8
-     - 0.994
+     - 0.992
      - not run
      - not run
      - extracted
      - met
 
 The run that drew the plot below (``make datasheet-plots`` of 2026-12-26,
-run build/sheet_dc, extracted core) gives the CI run's 1.67 mV. That is
-the rest level at vd = 0, where both conveyors share x and x sits 1.67 mV
-above vref; from 10 to 200 mV either way the error stays between -0.38 and
+run build/sheet_dc, extracted core, iref 9.92 uA) gives 1.67 mV, and the CI
+run at f7b672e with iref at 10.00 uA 1.64 mV. That is the rest level at
+vd = 0, where both conveyors share x and x sits that far above vref; from 10 to 200 mV either way the error stays between -0.38 and
 -0.55 mV. The dc bench at the other corners, run once on 2026-12-25, put
 that signal offset at -0.90 mV at ss_cold and +0.22 mV at ff_hot.
 
@@ -470,45 +471,53 @@ Detection
    * - threshold_code4: assert amplitude at code 4, 50 MHz, no trim, 20
        mismatch samples
      - 37.5 to 62.5 mV
-     - 45.2 to 53.6 mV
-     - 46.1 to 54.9 mV
-     - 42.9 to 51.1 mV
+     - 46.2 to 53.0 mV
+     - 47.3 to 54.1 mV
+     - 43.8 to 50.6 mV
      - extracted
      - met
    * - threshold_code0 (project, stretch): the same at code 0
      - 15 to 25 mV
-     - 17.4 to 25.3 mV
-     - 17.2 to 25.8 mV
-     - 15.7 to 23.4 mV
+     - 19.3 to 25.8 mV
+     - 19.3 to 26.7 mV
+     - 17.6 to 23.9 mV
      - extracted
-     - missed by one sample at tt and ss_cold
+     - missed by seven samples of 60 at tt and ss_cold
    * - hysteresis at code 0
      - 1.5 to 4 dB
-     - 2.31 dB
-     - 2.45 dB
-     - 2.28 dB
+     - 2.77 dB
+     - 2.89 dB
+     - 2.77 dB
      - extracted
      - met
    * - hysteresis at code 4
      - 1.5 to 4 dB
-     - 2.68 dB
-     - 2.58 dB
-     - 2.75 dB
+     - 2.97 dB
+     - 2.83 dB
+     - 3.06 dB
      - extracted
      - met
    * - hysteresis at code 7
      - 1.5 to 4 dB
+     - 3.02 dB
      - 2.96 dB
-     - 2.91 dB
-     - 3.07 dB
+     - 3.14 dB
      - extracted
      - met
    * - assert_code0_cold_high and hysteresis_code0_cold_high (project):
-       code 0 at 3.6 V and -40 C (hyst bench, 2026-12-26)
+       code 0 at 3.6 V and -40 C (hyst bench)
      - 15 to 25 mV; 1.5 to 4 dB
      - not run
-     - 15.30 mV; 7.61 dB
-     - no figure: the flag rises too early
+     - 16.67 mV; 7.84 dB
+     - 13.49 mV; no deassert
+     - extracted
+     - not met
+   * - assert_code0_hot_low (project): code 0 at slow process, 3.0 V and
+       85 C (hyst bench)
+     - 15 to 25 mV
+     - not run
+     - 29.22 mV
+     - not run
      - extracted
      - not met
    * - assert_code0 to assert_code7 and hysteresis_other_codes
@@ -521,17 +530,17 @@ Detection
    * - release_margin_code0: falling trip at code 0 less avg at rest with
        no input, 20 mismatch samples
      - at least 0 mV
-     - 1.90 mV
-     - 1.33 mV
-     - 1.59 mV
+     - 2.69 mV
+     - 2.14 mV
+     - 2.31 mV
      - extracted
      - met
    * - tap_code4: tap at code 4 against the height that cells/ladder.py
-       designs (26.97 mV)
+       designs (26.52 mV)
      - within 5%
-     - -0.78%
-     - -0.90%
-     - -0.60%
+     - 0.02%
+     - -0.09%
+     - 0.19%
      - schematic (bias tree and string)
      - met
 
@@ -552,30 +561,30 @@ Timing
    * - burst_assert: flag rise after the start of a 100 mV peak burst at
        50 MHz, code 4
      - at most 250 ns
-     - 69.5 ns
-     - 75.1 ns
-     - 62.0 ns
+     - 70.0 ns
+     - 75.5 ns
+     - 62.4 ns
      - extracted
      - met
    * - burst_deassert: flag fall after the end of that burst, code 4
      - at most 500 ns
-     - 107.5 ns
-     - 119.1 ns
-     - 102.5 ns
+     - 109.6 ns
+     - 121.5 ns
+     - 104.5 ns
      - extracted
      - met
    * - burst_deassert_code0: the same at code 0
      - at most 500 ns
-     - 179.2 ns
-     - 211.9 ns
-     - 169.4 ns
+     - 178.2 ns
+     - 210.1 ns
+     - 168.4 ns
      - extracted
      - met
    * - wakeup_valid: en to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 544.0 ns
-     - 643.5 ns
-     - 412.2 ns
+     - 542.8 ns
+     - 641.6 ns
+     - 410.5 ns
      - extracted
      - met
    * - wakeup_no_input: flag rises within 3 us of en with no input, code 0
@@ -588,9 +597,9 @@ Timing
    * - wakeup_valid_powerup (project): the first en after the supplies rise
        from 0 V to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 444.4 ns
-     - 478.2 ns
-     - 408.7 ns
+     - 443.0 ns
+     - 475.7 ns
+     - 406.9 ns
      - extracted
      - met
    * - wakeup_no_input_powerup (project): flag rises from the supply ramp
@@ -624,11 +633,11 @@ Supply current
      - Status
    * - idd_active: vdd and vddl, 100 mV peak at 50 MHz
      - at most 2.5 mA
-     - 2.483 mA
+     - 2.502 mA
      - not run
      - not run
      - extracted
-     - met
+     - not met
    * - idd_powerdown: vdd and vddl, power-down entered from the running
        state with the input present
      - at most 2000 nA
@@ -638,9 +647,8 @@ Supply current
      - extracted
      - met
 
-The active current keeps 17 uA of its limit at tt with the bench's iref of
-9.92 uA. It scales with iref, and at 10.00 uA it is 2.502 mA, over the
-limit (idd bench with the fixture's rppd shortened, 2026-12-26). Of the schematic's
+The active current is judged with the bench's iref at 10.00 uA, as above,
+and is over the limit by 2.5 uA. It scales with iref. Of the schematic's
 current at tt, the bias tree takes about 55 uA, the X stages 603 uA, the
 rest of the core 1727 uA and the comparator 96 uA (idd bench, schematic,
 2026-12-25).
@@ -663,8 +671,8 @@ Stability
        vd of plus and minus 100 mV, by Middlebrook's voltage and current
        injection at the sense pins
      - at least 55 deg
-     - 70.2 deg
-     - 74.6 deg
+     - 70.1 deg
+     - 74.4 deg
      - 64.0 deg
      - extracted
      - met
@@ -672,15 +680,15 @@ Stability
      - at least 55 deg
      - 67.0 deg
      - 74.5 deg
-     - 60.3 deg
+     - 60.4 deg
      - extracted
      - met
    * - pm_conveyor_rest (project): the same at vd = 0, broken where x
        feeds both sense pins, as both conveyors hold x
      - at least 55 deg
+     - 81.1 deg
+     - 73.7 deg
      - 81.4 deg
-     - 74.5 deg
-     - 81.5 deg
      - extracted
      - met
 
@@ -692,7 +700,7 @@ Drawn core
 ~~~~~~~~~~
 
 The drawn core has no DRC error and matches its schematic in LVS in the CI
-run at feb89a0. Two of the kit's rules are also measured on the GDS by the
+run at f7b672e. Two of the kit's rules are also measured on the GDS by the
 project's own script, ``make rules``, which the same run includes.
 
 .. list-table::
@@ -771,7 +779,7 @@ The rows below come from the Python model of the macro (its own page gives
 the equations and the block runs that feed it). The model bench builds the
 model at each corner from short block runs on the extracted core and the
 schematic blocks, and runs the transistor mean at 100 mV and 50 MHz beside
-it (CI run at feb89a0). The noise figures come from ``.noise`` at a static
+it (CI run at f7b672e). The noise figures come from ``.noise`` at a static
 operating point and the false-detect odds carry that noise with the
 measured offset sigmas, so both are estimates.
 
@@ -788,34 +796,34 @@ measured offset sigmas, so both are estimates.
    * - model_agreement: the model's mean at 100 mV peak and 50 MHz against
        the transistors
      - within 5%
-     - 1.26%
-     - 2.35%
-     - 0.71%
+     - 1.28%
+     - 2.42%
+     - 0.73%
      - met
    * - model_transfer (stretch): the model's transfer from the ideal 2A/pi,
        worst over 10 to 200 mV peak at 50 MHz
      - within 1 dB
-     - 2.41 dB
-     - 1.93 dB
-     - 2.11 dB
+     - 2.48 dB
+     - 1.99 dB
+     - 2.10 dB
      - not met (stretch)
    * - Model's assert and deassert at code 4, no mismatch
      -
-     - 49.8, 39.4 mV
-     - 49.8, 39.3 mV
-     - 48.1, 38.3 mV
+     - 50.3, 38.3 mV
+     - 50.2, 38.3 mV
+     - 48.6, 37.1 mV
      -
    * - Noise estimate at avg, from x and from the comparator (rms)
      -
-     - 23, 86 uV
-     - 21, 76 uV
-     - 27, 93 uV
+     - 23, 88 uV
+     - 21, 78 uV
+     - 27, 96 uV
      -
    * - False-detect odds estimate with no input, code 0, a part
      -
-     - 5.1e-7
-     - 8.8e-6
-     - 2.1e-6
+     - 3.6e-8
+     - 8.9e-7
+     - 1.6e-7
      -
 
 The transfer misses its stretch row, and a faithful model cannot meet it:
@@ -872,14 +880,14 @@ The items below are not met; signoff/pending lists each with its run.
 * rest_level, assert_code0_cold_high and hysteresis_code0_cold_high: when
   it is cold and the supply high the keep-alive clamps still conduct at
   rest, because the narrow device that feeds the limiter's replica stack
-  carries more than twice its share in the cold, and x rests 7.89 mV
+  carries more than twice its share in the cold, and x rests 7.86 mV
   above vref at slow process, 3.6 V and -40 C,
-  4.74 mV at fast process, 3.0 V and -40 C and 10.14 mV at fast process,
-  3.6 V and -40 C, against 4 mV (dc bench, 2026-12-26, extracted core).
-  At slow process, 3.6 V and -40 C code 0 asserts at 15.30 mV but falls only
-  at 6.37 mV (7.61 dB), and at fast process, 3.6 V and -40 C it rises before
-  the ramp and does not fall after a burst (hyst bench and ``make
-  crossings``, same day). Until this is mended, the flag at code 0 may stay
+  4.72 mV at fast process, 3.0 V and -40 C and 10.11 mV at fast process,
+  3.6 V and -40 C, against 4 mV (dc bench, CI run at f7b672e, extracted
+  core). At slow process, 3.6 V and -40 C code 0 asserts at 16.67 mV but
+  falls only at 6.76 mV (7.84 dB), and at fast process, 3.6 V and -40 C it
+  asserts at 13.49 mV and does not fall (hyst bench, same run; ``make
+  crossings`` also saw it not fall after a burst). Until this is mended, the flag at code 0 may stay
   high with no input when it is cold and the supply high; the mean at
   100 mV at fast process, 3.6 V and -40 C is 1.124.
 * The mean at 20 mV peak falls below 0.8 at two crossings of the ranges
@@ -887,24 +895,21 @@ The items below are not met; signoff/pending lists each with its run.
   fast process, 3.0 V and 85 C (``make crossings`` of 2026-12-26, extracted
   core).
 * threshold_code0, a printed project row, misses its 15 to 25 mV window in
-  two samples of 60, one draw at two corners: 25.3 mV at tt and 25.8 mV at
-  ss_cold (CI run at feb89a0). By the 3-sigma
-  estimate of the code table codes 0 to 2 reach outside their windows.
-* rectifier_high_amplitudes, a printed project row, gives 1.103 and 1.102
-  at 160 and 200 mV at ff_hot against 0.9 to 1.1 (CI run at feb89a0).
-* handover_time reads 4.8 to 4.9 ns against its 0.6 ns stretch limit, while
+  seven samples of 60, at tt and ss_cold, up to 26.7 mV (CI run at
+  f7b672e). By the 3-sigma estimate of the code table codes 0 to 2 reach
+  outside their windows.
+* rectifier_high_amplitudes, a printed project row, gives 1.101 and 1.101
+  at 160 and 200 mV at ff_hot against 0.9 to 1.1 (CI run at f7b672e).
+* handover_time reads 4.8 to 5.0 ns against its 0.6 ns stretch limit, while
   the mean at 20 mV that it stood for is met at the CI corners.
-* model_transfer (stretch) gives 2.41, 1.93 and 2.11 dB against 1 dB.
+* model_transfer (stretch) gives 2.48, 1.99 and 2.10 dB against 1 dB.
 * The LU.b and wide-metal rows are met by ``make rules`` but stay open as
   sign-off rows, because the sign-off tool drops figures of a bench that
   reads the GDS alone.
-* The active current is 2.502 mA at tt with iref at 10.00 uA, against
-  2.5 mA; the bench's fixture gives 9.92 uA, at which idd_active reads
-  2.483 mA.
-* The hysteresis at code 0 from steady assert and deassert amplitudes is
-  1.27 to 1.45 dB at tt and 1.19 to 1.39 dB at ff_hot, under 1.5 dB (hold
-  runs, 2026-12-26, extracted core). The hyst
-  bench's figure carries the decision lag of its ramp.
-* At slow process, 3.0 V and 85 C code 0 asserts at 27.8 mV on the hyst
-  bench, above its window (2026-12-26, extracted core), as the mean at 20 mV
-  there is 0.479.
+* idd_active is 2.502 mA at tt with iref at 10.00 uA, against 2.5 mA (CI
+  run at f7b672e).
+* assert_code0_hot_low: at slow process, 3.0 V and 85 C code 0 asserts at
+  29.22 mV on the hyst bench, above its window (CI run at f7b672e), as the
+  mean at 20 mV there is 0.479.
+* The steady rows (steady/ocadet.toml) run outside CI, by ``make steady``.
+  Their last run met every one (verification notes, Steady trips).

@@ -181,6 +181,15 @@ one draw (sample 17) lies over the top of the window at tt and ss_cold.
 How much of the wider spread comes from the new draw and how much from the
 conveyor was not separated.
 
+In the CI run at f7b672e of 2026-12-26 the comparator's cross-coupled base
+is 1.26 um and the taps were set again, which changes the string's pieces
+and so again part of the draws. Code 4 spans 46.15 to 52.97, 47.26 to 54.07
+and 43.80 to 50.62 mV at tt, ss_cold and ff_hot, with sigmas of 1.92, 1.97
+and 1.95 mV. Code 0 spans 19.30 to 25.77, 19.33 to 26.68 and 17.56 to
+23.87 mV, with sigmas of 1.82, 2.05 and 1.83 mV. Seven samples lie over the
+top of the window at tt and ss_cold, because code 0's tap sits on the
+no-input floor and its assert rose by about 1.3 mV with the wider base.
+
 Where a line misses
 -------------------
 

@@ -1221,3 +1221,21 @@ and its layout fault passed, and every figure of the run at 8ce86bb
 The second run is the one of record. The first shows that on this machine
 the CI's CPU can move by a third from run to run with the same work, so the
 0.45 CPU hours left under the cap are not a safe margin.
+
+The CI run at f7b672e
+~~~~~~~~~~~~~~~~~~~~~
+
+One clean-clone run of ``.ci/run`` at commit f7b672e (the comparator's base
+at 1.26 um with the taps set again, the fixture's iref at 10.00 uA, the row
+assert_code0_hot_low and the steady bench), on 2026-12-26 under the same
+conditions as the runs at 92e6395, with three steady runs of ``make
+steady`` still sharing the machine for its first ten minutes. It gave exit
+0, pytest 233 passed, ``make rules`` with no violation, the macro's
+configuration SIGNOFF OPEN with 35 of 40 rows passed (the five open rows,
+idd_active, rest_level, assert_code0_cold_high, hysteresis_code0_cold_high
+and assert_code0_hot_low, on signoff/pending) and its three faults caught,
+and the core's configuration SIGNOFF OPEN on its two tool rows with DRC,
+LVS, extraction and its layout fault passed. Its wall time was 22.8 min
+(1367 s for ``make test``) and its CPU 9,146 s (9,073 s user, 73 s
+system), 2.54 CPU hours, about 76 minutes on 2 cores. The steady bench's
+runs are not part of it.
