@@ -1,8 +1,9 @@
 * steady: assert and deassert amplitudes for a steady input, by a ramp and two staircases an edge
 * The ramp reads its edge past the steady trip by the averager's and the comparator's lags, so it
 * only places a coarse staircase, 0.5% of its start level every 250 ns from 15% short of the ramp's
-* edge. The comparator decides slowly near its trip, so the coarse staircase flips 1 to 2% late,
-* and a fine staircase of 0.25% every 1 us from 3% short of the coarse flip gives the figures.
+* edge. The comparator decides slowly near its trip, so the coarse staircase flips late (more
+* than 3% at codes 1 and 2 at tt), and a fine staircase of 0.25% every 1 us from 6% short of
+* the coarse flip gives the figures.
 * Every staircase holds its first level 0.5 us, so that avg settles there. delete all also
 * drops the save list, so each run names its vectors again.
 .param code=4
@@ -55,14 +56,14 @@ alter @vbase[dc] = $&start
 alter @vmode[dc] = 1
 stop when v(flag) > 0.9
 tran 0.2n 8.5u 0 0.33n
-let start = 0.97*v(amp)[length(v(amp)) - 1]
+let start = 0.94*v(amp)[length(v(amp)) - 1]
 delete all
 save v(amp) v(flag) v(vddl) v(done) v(pnom)
 alter @vbase[dc] = $&start
 alter @vstep[dc] = 0.0025
 alter @vtstep[dc] = 1u
 stop when v(flag) > 0.9
-tran 0.2n 16.5u 0 0.33n
+tran 0.2n 32.5u 0 0.33n
 let amp = v(amp)
 let flag = v(flag)
 let vddl = v(vddl)
@@ -88,14 +89,14 @@ alter @vtstep[dc] = 250n
 alter @vmode[dc] = 3
 stop when v(done) > 0.5
 tran 0.2n 9u 0 0.33n
-let start = 1.03*v(amp)[length(v(amp)) - 1]
+let start = 1.06*v(amp)[length(v(amp)) - 1]
 delete all
 save v(amp) v(flag) v(vddl) v(done) v(pnom)
 alter @vbase[dc] = $&start
 alter @vstep[dc] = 0.0025
 alter @vtstep[dc] = 1u
 stop when v(done) > 0.5
-tran 0.2n 17u 0 0.33n
+tran 0.2n 33u 0 0.33n
 let amp = v(amp)
 let flag = v(flag)
 let vddl = v(vddl)

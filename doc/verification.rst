@@ -50,7 +50,7 @@ Testbenches
    * - steady
      - for each edge, a ramp of half a nominal amplitude a microsecond, then
        a staircase of 0.5% every 250 ns from 15% short of the ramp's edge,
-       then one of 0.25% every 1 us from 3% short of that staircase's flip;
+       then one of 0.25% every 1 us from 6% short of that staircase's flip;
        the deassert runs start from 1.4 times the assert found
      - assert_mv, assert_low_mv, deassert_mv, deassert_high_mv,
        hyst_high_db, hyst_low_db (from the last staircase of each edge)
@@ -171,7 +171,10 @@ trips. For each edge a ramp places a coarse staircase, and the coarse
 staircase, which flips 1 to 2% late because the comparator decides slowly
 near its trip, places a fine one of 0.25% every microsecond. The level at
 which the fine staircase flips bounds the trip on its far side, and the
-level before it, held a whole microsecond without a flip, on its near side.
+level before it, held a whole microsecond without a flip, on its near side. In the runs
+below the fine staircase started 3% short of the coarse flip. It now starts
+6% short, because at codes 1 and 2 at tt it flipped on its first step from
+3%.
 So assert_mv and deassert_mv give the largest hysteresis that the run
 allows (hyst_high_db) and assert_low_mv and deassert_high_mv the smallest
 (hyst_low_db), 0.09 dB apart. A flip on a staircase's first or second
