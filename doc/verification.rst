@@ -243,8 +243,10 @@ and code 7 2.34 to 2.38, 2.18 to 2.22 and 2.43 to 2.47 dB (design note on
 the steady hysteresis). The tt figure at code 0 agrees with hold runs of
 2.2 us, which put it between 1.27 and 1.45 dB. On the tree at f7b672e
 (fixture at 10.00 uA, fine staircase 3% short), codes 3, 5 and 6 at tt give 2.25 to 2.30, 1.83 to 1.87 and 2.39
-to 2.44 dB (signoff sim, 2026-12-26, extracted core); at codes 1 and 2 that
-staircase started too near the deassert and the runs gave no figure.
+to 2.44 dB (signoff sim, 2026-12-26, extracted core). At codes 1 and 2 that
+staircase started too near the deassert and the runs gave no figure. With
+the fine staircase 6% short (tree at 7b1c7f9) they give 2.20 to 2.24 and
+2.12 to 2.16 dB.
 
 Handover time
 -------------
