@@ -42,3 +42,7 @@ copy of the tree with the fixture's rppd still at 470 um:
 Code 0 now asserts at 20.00 to 20.05 mV at ff_hot, 21.87 to 21.92 mV at tt and 22.24 to 22.30 mV
 at ss_cold for a steady input, against 18.83 to 18.87, 20.61 to 20.66 and 20.91 to 20.96 mV
 before.
+
+At tt the other codes give 2.20 to 2.24 dB (code 1), 2.12 to 2.16 dB (code 2), 2.25 to 2.30 dB
+(code 3), 1.83 to 1.87 dB (code 5) and 2.39 to 2.44 dB (code 6) on the tree with the wider base
+and the fixture at 10.00 uA (steady bench, 2026-12-26, extracted core).
