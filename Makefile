@@ -97,7 +97,7 @@ crossings: setup cells layout
 	-signoff sim crossings/ocadet.toml pm --at vdpk=0,0.02,0.1 --corner $(CROSSINGS) -j 4 --out build/crossings/pm
 	-signoff sim crossings/ocadet.toml dc burst wake powerup ipd --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
 
-# the steady assert and deassert at codes 0, 4 and 7 at the CI corners, by a ramp and a staircase
+# the steady assert and deassert at codes 0, 4 and 7 at the CI corners, by a ramp and two staircases
 # each, whose runs would take CI past its CPU budget
 steady: setup cells layout
 	-signoff sim steady/ocadet.toml steady --corner tt,ss_cold,ff_hot --at code=0,4,7 -j 4 --out build/steady
