@@ -1246,3 +1246,17 @@ LVS, extraction and its layout fault passed. Its wall time was 22.8 min
 (1367 s for ``make test``) and its CPU 9,146 s (9,073 s user, 73 s
 system), 2.54 CPU hours, about 76 minutes on 2 cores. The steady bench's
 runs are not part of it.
+
+The CI run at a895a1b
+~~~~~~~~~~~~~~~~~~~~~
+
+One clean-clone run of ``.ci/run`` at commit a895a1b (the steady bench's
+fine staircase 6% short, and documents), on 2026-12-26 with nothing else
+running: exit 0, pytest 233 passed, ``make rules`` with no violation, the
+macro's configuration SIGNOFF OPEN with the same 35 of 40 rows passed and
+the same five open rows on signoff/pending, its three faults caught, and the
+core's configuration SIGNOFF OPEN on its two tool rows with DRC, LVS,
+extraction and its layout fault passed. Every figure of values.csv equals
+that of the run at f7b672e. Its wall time was 23.2 min (1387 s for ``make
+test``) and its CPU 9,139 s (9,065 s user, 74 s system), 2.54 CPU hours,
+about 76 minutes on 2 cores. The commit after it changes two comments only.
