@@ -3,15 +3,15 @@
 .subckt ddcc y1 y2 y3 x xs gx gk gsink ib ib_sink vx vdd vss
 
 * bias diode, 10 uA drawn out of ib
-XMB ib ib vdd vdd sg13_hv_pmos w=7.5u l=2u as=3p ad=3p ps=16u pd=16u $ one unit, long so the 200 uA tops track it
+XMB ib ib vdd vdd sg13_hv_pmos w=8u l=2u as=3.2p ad=3.2p ps=17u pd=17u $ 16/15 of a unit, so each group of twenty units runs at 187.5 uA
 
-* pair 1 tail, 200 uA
-XMT1A cs1 ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ five units each, 1:20 from the diode
+* pair 1 tail, 187.5 uA
+XMT1A cs1 ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ five units each, twenty against the diode's 16/15
 XMT1B cs1 ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ same
 XMT1C cs1 ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ same
 XMT1D cs1 ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ same
 
-* pair 2 tail, 200 uA
+* pair 2 tail, 187.5 uA
 XMT2A cs2 ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ matches pair 1 tail
 XMT2B cs2 ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ same
 XMT2C cs2 ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ same
@@ -39,10 +39,10 @@ XM4B folda xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
 XM4C folda xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
 XM4D folda xs cs2 cs2 sg13_hv_pmos w=25u l=1u as=10p ad=10p ps=51u pd=51u $ same
 
-* fold top currents, 200 uA a side
+* fold top currents, 187.5 uA a side
 * Each top must carry more than the loser's fold imbalance (about 150 uA at 100 mV), or the
 * gx-side cascode cuts off and foldb charges up to the pair sources.
-XMPAA folda ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ five units each, 1:20 from the diode
+XMPAA folda ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ five units each, twenty against the diode's 16/15
 XMPAB folda ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ same
 XMPAC folda ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ same
 XMPAD folda ib vdd vdd sg13_hv_pmos w=37.5u l=2u as=15p ad=15p ps=76u pd=76u $ same
@@ -76,12 +76,12 @@ XRNB3 snb3 vss vss rppd w=4u l=80u b=0 $ same
 XRNB4 snb4 vss vss rppd w=4u l=80u b=0 $ same
 
 * output cascode
-XMCBA gx vcn foldb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41u pd=21u $ wide, low Vgs at 200 uA
+XMCBA gx vcn foldb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41u pd=21u $ wide, low Vgs at 190 uA
 XMCBB gx vcn foldb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41u pd=21u $ same
 XMCBC gx vcn foldb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41u pd=21u $ same
 XMCBD gx vcn foldb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41u pd=21u $ same
 
-* cascode bias, 10 uA
+* cascode bias, 9.4 uA
 * vcn rises by the mirror's own IR drop through ten resistors at a tenth of its current, so
 * foldb keeps the diode's drain voltage.
 XMPV vcn ib vdd vdd sg13_hv_pmos w=7.5u l=2u as=3p ad=3p ps=16u pd=16u $ one unit

@@ -9,7 +9,7 @@ import klayout.db as db
 # nodes are d g s b for MOS and the schematic's order for rppd and cmim; fingers is layout only
 DDCC = """
 # name   type   w     l    fingers count  nodes
-XMB      pmos   7.5   2    1       1      ib ib vdd vdd
+XMB      pmos   8     2    1       1      ib ib vdd vdd
 XMT1     pmos   37.5  2    2       4      cs1 ib vdd vdd
 XMT2     pmos   37.5  2    2       4      cs2 ib vdd vdd
 XM1      pmos   25    1    2       4      foldb y1 cs1 cs1
