@@ -123,7 +123,7 @@ XMKE kb kb ka ka sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=41u pd=41u $ clamp at 
 XMKG kg kg kb kb sg13_hv_pmos w=32u l=0.5u as=12.8p ad=12.8p ps=65u pd=65u $ limiter at a lower density, own well
 XCKG kg vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, so the limiter's own gate cannot lift kg at a peak
 XMKB kg gsink vss vss sg13_hv_nmos w=1.1u l=1u as=0.44p ad=0.44p ps=3u pd=3u $ 2 uA by width, but narrow: 2.5 to 5 uA over the corners
-XMKL kd kg gk gk sg13_hv_pmos w=16u l=0.5u as=6.4p ad=6.4p ps=33u pd=33u $ limiter, own well on gk
+XMKL kd kg gk gk sg13_hv_pmos w=15.3u l=0.5u as=6.12p ad=6.12p ps=31.6u pd=31.6u $ limiter, own well on gk; its width sets the rest level, narrower lifts the limit
 XMKD kd ib_sink vss vss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=17u pd=17u $ limiter return, off in power-down
 
 * Miller compensation

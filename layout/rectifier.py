@@ -37,7 +37,7 @@ XMKE     pmos   20    0.5  4       1      kb kb ka ka
 XMKG     pmos   32    0.5  8       1      kg kg kb kb
 XCKG     cmim   18.3  18.3 1       1      kg vss
 XMKB     nmos   1.1   1    1       1      kg gsink vss vss
-XMKL     pmos   16    0.5  4       1      kd kg gk gk
+XMKL     pmos   15.3  0.5  4       1      kd kg gk gk
 XMKD     nmos   8     0.5  2       1      kd ib_sink vss vss
 XRZ      rppd   1     9.2  1       1      gx comp vss
 XCC      cmim   24    24   1       1      comp x
