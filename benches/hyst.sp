@@ -33,6 +33,11 @@ Bdone done 0 V = (v(seen) > 0.5 && v(flag) < 0.3) || (v(seen) < 0.5 && time > {t
 * point iterations, as the 100 of ngspice's default ran out at ss_cold, code 7 with the conveyor's
 * 2.43 kohm Miller resistor and every stepping method then failed
 .option num_threads=1 method=gear reltol=1e-4 rshunt=1e12 itl1=1000
+
+* The reference fixture's amplifier starts near its level. At ss_cold, code 7 every stepping
+* method failed once more with the limiter at 15.3 um, and the transient op that followed left
+* it at -349 V with the macro unbiased (2026-12-27).
+.nodeset v(xiref.g)={vdd - 1.1}
 .control
 save v(amp) v(flag) v(vddl) v(done) v(xdut.avg) v(xdut.x) v(vref) v(pnom)
 stop when v(done) > 0.5

@@ -316,7 +316,9 @@ Vchk chk 0 dc 0 ac 1
 XRchk chk rchk 0 rppd w=1u l=190u b=0
 Cchk rchk 0 1p
 
-.option num_threads=1 method=gear reltol=1e-4 itl1=400
+* 1 Tohm from every node to ground, as in the dc bench: without it the sweep's first point at
+* -200 mV once landed with x at -1.38 V (tt, 2026-12-27); the noise density moved by under 1e-4
+.option num_threads=1 method=gear reltol=1e-4 itl1=400 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
@@ -504,12 +506,21 @@ def sine_mean(folder, run):
 
 # parameters from the block runs
 
+# a DC point farther than this from |vd| is a failed operating point, not the transfer
+DC_POINT_LIMIT = 0.05
+
+
 def dc_parameters(folder):
     """Offsets and gain from straight lines through |vd| = 50 to 200 mV, rest level at vd = 0."""
     data = read_table(folder / "core_dc.dat", ["vd", "x"])
     vd, x = data["vd"], data["x"]
     if len(vd) < 100:
         raise ModelError("core_dc.dat: too few points")
+    error = np.abs(x - np.abs(vd))
+    if np.max(error) > DC_POINT_LIMIT:
+        worst = int(np.argmax(error))
+        raise ModelError(f"core_dc.dat: x is {error[worst] * 1e3:.1f} mV from |vd| at vd = {vd[worst] * 1e3:.0f} mV, "
+                         "so that operating point failed")
     positive = vd >= 0.05
     negative = vd <= -0.05
     gain_a, offset_a = np.polyfit(vd[positive], x[positive], 1)

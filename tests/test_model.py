@@ -207,6 +207,16 @@ def test_dc_parameters_find_each_conveyor_offset(tmp_path, offsets):
     assert found["dc_x"] == pytest.approx(x.tolist())
 
 
+@pytest.mark.parametrize("where", [0, -1])
+def test_dc_parameters_refuse_a_failed_point(tmp_path, where):
+    vd = np.arange(-0.2, 0.2001, 0.002)
+    x = np.abs(vd) + 1e-3
+    x[where] = -1.38
+    write_table(tmp_path / "core_dc.dat", {"vd": vd, "x": x})
+    with pytest.raises(model.ModelError, match="operating point failed"):
+        model.dc_parameters(tmp_path)
+
+
 def test_missing_dc_run_fails(tmp_path):
     with pytest.raises(model.MeasureError):
         model.dc_parameters(tmp_path)
