@@ -53,7 +53,7 @@ model-plots: setup cells layout
 	-$(SIM) rect --corner tt --at apk=$(TRANSFER_AMPLITUDES) --at fin=50e6,100e6 -j 4 --out build/modelsim_rect
 	$(PYTHON) -m ocadet.plot transfer build/modelsim/spec/model/tt/model.json doc/transfer.png build/modelsim_rect/spec/rect/tt*
 	-$(SIM) hyst --corner tt --at code=0,1,2,3,4,5,6,7 -j 4 --out build/modelsim_hyst
-	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png build/modelsim_hyst/spec/hyst/tt*
+	$(PYTHON) -m ocadet.plot codes build/modelsim/spec/model/tt/model.json doc/codes.png build/modelsim_hyst/spec/hyst/tt_code_?.?
 
 # Sweeps miss rows at some of their points, so signoff sim's exit status is not their verdict;
 # each plot measures every run folder's waveform again and fails on a folder that has none.
