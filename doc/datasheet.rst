@@ -167,7 +167,7 @@ Threshold codes
 
 The code selects the assert amplitude below. Each code's window is 25% of
 its nominal amplitude on either side. The assert amplitudes and hysteresis
-at tt are from the hyst bench in the CI run at f7b672e (extracted core, no
+at tt are from the hyst bench in the CI run at 8d6329c (extracted core, no
 mismatch), which ramps a 50 MHz input up through the assert and back down
 through the deassert; every code asserts inside its window with 2.7 to
 3.3 dB of hysteresis on that ramp. For a steady input the hysteresis is
@@ -178,7 +178,7 @@ codes 6 to 10% low, because its single fall rate is too slow above 100 mV
 (Model). The last column is the assert that a part is expected to show
 over the corners at 3 sigma of mismatch: the hyst bench's figure at tt,
 moved by the model's shift from tt to each corner, widened by three times
-2.05 mV, the largest sigma of the 20 fixed-seed samples at code 0 and at
+2.07 mV, the largest sigma of the 20 fixed-seed samples at code 0 and at
 code 4 (thresh bench, same run), which in millivolts of input is the same
 at both codes. For codes 0 and 4 it also gives the range of those samples
 over the three corners. By this estimate codes 0 to 2 reach outside their
@@ -199,58 +199,58 @@ windows at 3 sigma, and seven samples of code 0 do.
      - 20
      - 15 to 25
      - 23.1
-     - 2.77
-     - 22.2, 22.0, 20.6
-     - 15.4 to 29.3; sampled 17.6 to 26.7 (20 samples a corner)
+     - 2.78
+     - 22.1, 21.9, 20.5
+     - 15.3 to 29.4; sampled 17.5 to 26.7 (20 samples a corner)
    * - 1
      - 25
      - 18.75 to 31.25
      - 24.7
      - 3.34
-     - 23.8, 23.6, 22.2
-     - 17.0 to 30.9
+     - 23.7, 23.5, 22.1
+     - 16.9 to 30.9
    * - 2
      - 32
      - 24 to 40
      - 31.7
-     - 3.22
-     - 31.2, 31.0, 29.5
+     - 3.21
+     - 31.1, 30.9, 29.4
      - 23.9 to 37.9
    * - 3
      - 40
      - 30 to 50
      - 39.8
      - 3.27
-     - 39.7, 39.6, 38.0
-     - 32.0 to 46.0
+     - 39.6, 39.5, 37.9
+     - 31.9 to 46.0
    * - 4
      - 50
      - 37.5 to 62.5
      - 50.1
      - 2.97
-     - 50.3, 50.2, 48.6
-     - 42.2 to 56.2; sampled 43.8 to 54.1 (20 samples a corner)
+     - 50.2, 50.1, 48.5
+     - 42.2 to 56.3; sampled 43.7 to 54.1 (20 samples a corner)
    * - 5
      - 75
      - 56.25 to 93.75
      - 75.5
-     - 2.67
-     - 74.7, 74.8, 72.9
-     - 67.6 to 81.8
+     - 2.68
+     - 74.6, 74.9, 72.8
+     - 67.5 to 82.1
    * - 6
      - 110
      - 82.5 to 137.5
      - 110.8
      - 3.05
-     - 105.4, 105.6, 102.9
-     - 102.2 to 117.2
+     - 105.3, 105.9, 102.9
+     - 102.2 to 117.7
    * - 7
      - 160
      - 120 to 200
-     - 161.6
-     - 3.02
-     - 146.3, 146.9, 142.7
-     - 151.8 to 168.3
+     - 162.0
+     - 3.03
+     - 146.3, 147.4, 142.7
+     - 152.1 to 169.2
 
 The specification binds the threshold with mismatch at code 4 only; code 0,
 where the same random spread is the largest share of the nominal, is printed
@@ -263,7 +263,7 @@ the no-input floor, which is avg at rest with no input plus the 3-sigma level
 of the conveyor and comparator offsets (8.12 mV above vref at tt, from
 cells/ladder.py on the release bench's rest level and ``make sigma`` on the
 extracted core), so that the flag falls with no input: release_margin_code0
-is at least 2.14 mV in every sample (CI run at f7b672e).
+is at least 2.07 mV in every sample (CI run at 8d6329c).
 
 Changing the code
 -----------------
@@ -294,20 +294,21 @@ near vref plus the larger conveyor offset, under the lowest tap.
 .. figure:: wakeup.png
 
    The wake bench at tt (the wake run and plot of ``make datasheet-plots``,
-   2026-12-26, run build/sheet_wake, extracted core): en rises with 100 mV peak at 50 MHz
+   2026-12-27, run build/sheet_wake, extracted core): en rises with 100 mV peak at 50 MHz
    and code 4, falls, and rises again at code 0 with no input.
 
 The run that drew this plot (``signoff sim signoff/ocadet.toml wake
---corner tt --out build/sheet_wake``, 2026-12-26, extracted core) gives a
-valid flag 544.0 ns after ``en`` and no false assert, as the CI run does.
-In its waveforms ``ready`` rises 367 ns after the first rise of ``en`` and
-365 ns after the second. While the tree starts, the tap dips 37 mV below
-vref for a moment, and x has not yet come back when ``ready`` releases avg:
-avg falls to 206 mV below vref 14 ns after ``ready`` rises and climbs back
-through vref 100 ns after ``ready``, and the flag rises 177 ns after ``ready``.
-With no input after the second rise avg stays within 1.1 mV below vref and
-settles at its level at rest, and the flag stays low (figures read from the
-waveforms of that run). On the third conveyor x returns more slowly after
+--corner tt --out build/sheet_wake``, 2026-12-27, extracted core) gives a
+valid flag 545.1 ns after ``en`` and no false assert, as the CI run does.
+In its waveforms ``ready`` rises 364 ns after the first rise of ``en`` and
+363 ns after the second (each edge taken at its half swing). While the tree
+starts, the tap dips 37 mV below vref for a moment, and x has not yet come
+back when ``ready`` releases avg: avg falls to 220 mV below vref 15 ns after
+``ready`` rises and climbs back through vref 103 ns after ``ready``, and the
+flag rises 181 ns after ``ready``. With no input after the second rise avg
+stays within 1.1 mV below vref and settles at its level at rest, 1.76 mV
+above vref, and the flag stays low (figures read from the waveforms of that
+run by a short script). On the third conveyor x returns more slowly after
 enable than on the landed one, whose avg had recovered before ``ready``
 rose; the limiter's level kg, which nothing holds in power-down (finding 36
 of the design review), is the likely cause and was not traced.
@@ -325,7 +326,7 @@ Electrical characteristics
 Every row of the specification is listed below with its limit and its
 figure at each corner where it runs, and the project's own rows beside
 them. Unless a row says otherwise, the figures come from the CI run at
-f7b672e of 2026-12-26 (``signoff run`` of both configurations on a clean
+8d6329c of 2026-12-27 (``signoff run`` of both configurations on a clean
 clone). "Extracted" means the rectifier core from its extracted layout with
 every other block as its schematic. Every bench drives the whole macro,
 except dc, pm and share, which drive the loaded core (bias tree, rectifier
@@ -351,21 +352,21 @@ Rectifier
    * - rectifier_50m: mean of x - vref over 2A/pi, 100 mV peak at 50 MHz
      - 0.9 to 1.1
      - 1.046
-     - 1.026
+     - 1.025
      - 1.083
      - extracted
      - met
    * - core_rectifier_50m: the same, in the core's own configuration
      - 0.9 to 1.1
      - 1.046
-     - 1.026
+     - 1.025
      - 1.083
      - extracted
      - met
    * - rectifier_20mv: as rectifier_50m at 20 mV peak
      - at least 0.8
      - 0.841
-     - 0.828
+     - 0.831
      - 0.937
      - extracted
      - met
@@ -374,13 +375,13 @@ Rectifier
      - at most 1.15
      - 1.035
      - 0.996
-     - 1.085
+     - 1.084
      - extracted
      - met
    * - dc_transfer: worst error of x - vref from \|vd\|, vd from -200 to
        +200 mV
      - at most 4 mV
-     - 1.64 mV
+     - 1.76 mV
      - not run
      - not run
      - extracted
@@ -389,23 +390,23 @@ Rectifier
        3.6 V, -40 C, then at 3.0 and 3.6 V, 85 C (dc bench)
      - at most 4 mV
      - not run
-     - 2.73, 7.86, -0.83, 1.18 mV
-     - 4.72, 10.11, 0.13, 2.18 mV
+     - 2.84, 7.94, -0.51, 1.34 mV
+     - 4.71, 10.21, 0.35, 2.32 mV
      - extracted
      - not met
    * - rectifier_100m (stretch): as rectifier_50m at 100 MHz
      - 0.9 to 1.1
-     - 1.033
-     - 1.010
-     - 1.079
+     - 1.025
+     - 1.003
+     - 1.070
      - extracted
      - met
    * - rectifier_high_amplitudes (project, stretch): as rectifier_50m at
        160 and 200 mV peak
      - 0.9 to 1.1
-     - 1.073, 1.056
-     - 1.047, 1.029
-     - 1.101, 1.101
+     - 1.071, 1.049
+     - 1.039, 1.020
+     - 1.101, 1.096
      - extracted
      - missed at ff_hot
    * - keepalive_share (project, stretch): the smaller of the two
@@ -413,38 +414,38 @@ Rectifier
        100 mV
      - 0.4 to 0.47
      - 0.439
-     - 0.431
-     - 0.444
+     - 0.432
+     - 0.445
      - extracted
      - met
    * - shares_sum (project): the two shares summed, 20 mismatch samples
      - at most 0.95
      - 0.897
-     - 0.884
-     - 0.906
+     - 0.885
+     - 0.907
      - extracted
      - met
    * - handover_time (stretch): time for x to follow \|vd\| again after a
        zero crossing, 100 mV peak at 50 MHz
      - at most 0.6 ns
-     - 4.93 ns
+     - 4.94 ns
      - 4.76 ns
-     - 4.95 ns
+     - 4.89 ns
      - extracted
      - not met
    * - rectifier_gain_50mv (aim): as rectifier_50m at 50 mV peak
      - at least 0.8
-     - 0.992
+     - 0.993
      - not run
      - not run
      - extracted
      - met
 
-The run that drew the plot below (``make datasheet-plots`` of 2026-12-26,
-run build/sheet_dc, extracted core, iref 9.92 uA) gives 1.67 mV, and the CI
-run at f7b672e with iref at 10.00 uA 1.64 mV. That is the rest level at
-vd = 0, where both conveyors share x and x sits that far above vref; from 10 to 200 mV either way the error stays between -0.38 and
--0.55 mV. The dc bench at the other corners, run once on 2026-12-25, put
+The run that drew the plot below (``make datasheet-plots`` of 2026-12-27,
+run build/sheet_dc, extracted core) gives 1.76 mV, as the CI run does. That
+is the rest level at vd = 0, where both conveyors share x and x sits that far
+above vref; from 10 to 200 mV either way the error stays between -0.26 and
+-0.41 mV. The dc bench at the other corners, run once on 2026-12-25, put
 that signal offset at -0.90 mV at ss_cold and +0.22 mV at ff_hot.
 
 .. figure:: dc_transfer.png
@@ -471,52 +472,52 @@ Detection
    * - threshold_code4: assert amplitude at code 4, 50 MHz, no trim, 20
        mismatch samples
      - 37.5 to 62.5 mV
-     - 46.2 to 53.0 mV
-     - 47.3 to 54.1 mV
-     - 43.8 to 50.6 mV
+     - 46.1 to 53.0 mV
+     - 47.2 to 54.1 mV
+     - 43.7 to 50.6 mV
      - extracted
      - met
    * - threshold_code0 (project, stretch): the same at code 0
      - 15 to 25 mV
      - 19.3 to 25.8 mV
-     - 19.3 to 26.7 mV
-     - 17.6 to 23.9 mV
+     - 19.2 to 26.7 mV
+     - 17.5 to 23.9 mV
      - extracted
      - missed by seven samples of 60 at tt and ss_cold
    * - hysteresis at code 0
      - 1.5 to 4 dB
-     - 2.77 dB
-     - 2.89 dB
+     - 2.78 dB
+     - 2.91 dB
      - 2.77 dB
      - extracted
      - met
    * - hysteresis at code 4
      - 1.5 to 4 dB
      - 2.97 dB
-     - 2.83 dB
+     - 2.84 dB
      - 3.06 dB
      - extracted
      - met
    * - hysteresis at code 7
      - 1.5 to 4 dB
+     - 3.03 dB
      - 3.02 dB
-     - 2.96 dB
-     - 3.14 dB
+     - 3.15 dB
      - extracted
      - met
    * - assert_code0_cold_high and hysteresis_code0_cold_high (project):
        code 0 at 3.6 V and -40 C (hyst bench)
      - 15 to 25 mV; 1.5 to 4 dB
      - not run
-     - 16.67 mV; 7.84 dB
-     - 13.49 mV; no deassert
+     - 16.63 mV; 8.14 dB
+     - no figure; no deassert
      - extracted
      - not met
    * - assert_code0_hot_low (project): code 0 at slow process, 3.0 V and
        85 C (hyst bench)
      - 15 to 25 mV
      - not run
-     - 29.22 mV
+     - 29.26 mV
      - not run
      - extracted
      - not met
@@ -530,9 +531,9 @@ Detection
    * - release_margin_code0: falling trip at code 0 less avg at rest with
        no input, 20 mismatch samples
      - at least 0 mV
-     - 2.69 mV
-     - 2.14 mV
-     - 2.31 mV
+     - 2.61 mV
+     - 2.07 mV
+     - 2.22 mV
      - extracted
      - met
    * - tap_code4: tap at code 4 against the height that cells/ladder.py
@@ -561,30 +562,30 @@ Timing
    * - burst_assert: flag rise after the start of a 100 mV peak burst at
        50 MHz, code 4
      - at most 250 ns
-     - 70.0 ns
+     - 69.9 ns
      - 75.5 ns
-     - 62.4 ns
+     - 62.3 ns
      - extracted
      - met
    * - burst_deassert: flag fall after the end of that burst, code 4
      - at most 500 ns
-     - 109.6 ns
-     - 121.5 ns
-     - 104.5 ns
+     - 109.9 ns
+     - 121.8 ns
+     - 105.0 ns
      - extracted
      - met
    * - burst_deassert_code0: the same at code 0
      - at most 500 ns
-     - 178.2 ns
-     - 210.1 ns
-     - 168.4 ns
+     - 179.4 ns
+     - 211.5 ns
+     - 169.9 ns
      - extracted
      - met
    * - wakeup_valid: en to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 542.8 ns
-     - 641.6 ns
-     - 410.5 ns
+     - 545.1 ns
+     - 643.4 ns
+     - 410.8 ns
      - extracted
      - met
    * - wakeup_no_input: flag rises within 3 us of en with no input, code 0
@@ -597,9 +598,9 @@ Timing
    * - wakeup_valid_powerup (project): the first en after the supplies rise
        from 0 V to a valid flag, 100 mV peak at 50 MHz, code 4
      - at most 1000 ns
-     - 443.0 ns
-     - 475.7 ns
-     - 406.9 ns
+     - 443.2 ns
+     - 475.9 ns
+     - 407.0 ns
      - extracted
      - met
    * - wakeup_no_input_powerup (project): flag rises from the supply ramp
@@ -614,8 +615,8 @@ Timing
 .. figure:: burst.png
 
    A burst of 100 mV peak at 50 MHz at code 4 and tt, with avg and tap
-   (burst bench, ``make burst`` of 2026-12-26, extracted core: assert
-   69.5 ns and deassert 107.5 ns after the burst's edges, as in the CI run).
+   (burst bench, ``make burst`` of 2026-12-27, extracted core: assert
+   70.1 ns and deassert 109.7 ns after the burst's edges, as in the CI run).
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -633,11 +634,11 @@ Supply current
      - Status
    * - idd_active: vdd and vddl, 100 mV peak at 50 MHz
      - at most 2.5 mA
-     - 2.502 mA
+     - 2.404 mA
      - not run
      - not run
      - extracted
-     - not met
+     - met
    * - idd_powerdown: vdd and vddl, power-down entered from the running
        state with the input present
      - at most 2000 nA
@@ -648,10 +649,11 @@ Supply current
      - met
 
 The active current is judged with the bench's iref at 10.00 uA, as above,
-and is over the limit by 2.5 uA. It scales with iref. Of the schematic's
-current at tt, the bias tree takes about 55 uA, the X stages 603 uA, the
-rest of the core 1727 uA and the comparator 96 uA (idd bench, schematic,
-2026-12-25).
+and scales with iref. In a copy of the idd bench's deck with a zero-volt
+source in each block's supply (tt, extracted core, before the conveyors'
+tails and fold tops went from 200 to 187.5 uA), the bias tree took 55 uA and
+the comparator 96 uA of 2.502 mA, and the rectifier core the rest (design
+note on the active current).
 
 Stability
 ~~~~~~~~~
@@ -671,24 +673,24 @@ Stability
        vd of plus and minus 100 mV, by Middlebrook's voltage and current
        injection at the sense pins
      - at least 55 deg
-     - 70.1 deg
-     - 74.4 deg
-     - 64.0 deg
+     - 70.8 deg
+     - 75.5 deg
+     - 64.4 deg
      - extracted
      - met
    * - pm_conveyor_small: the same at plus and minus 20 mV
      - at least 55 deg
-     - 67.0 deg
-     - 74.5 deg
-     - 60.4 deg
+     - 67.1 deg
+     - 74.8 deg
+     - 60.3 deg
      - extracted
      - met
    * - pm_conveyor_rest (project): the same at vd = 0, broken where x
        feeds both sense pins, as both conveyors hold x
      - at least 55 deg
-     - 81.1 deg
-     - 73.7 deg
-     - 81.4 deg
+     - 83.6 deg
+     - 79.2 deg
+     - 82.4 deg
      - extracted
      - met
 
@@ -700,7 +702,7 @@ Drawn core
 ~~~~~~~~~~
 
 The drawn core has no DRC error and matches its schematic in LVS in the CI
-run at f7b672e. Two of the kit's rules are also measured on the GDS by the
+run at 8d6329c. Two of the kit's rules are also measured on the GDS by the
 project's own script, ``make rules``, which the same run includes.
 
 .. list-table::
@@ -779,7 +781,7 @@ The rows below come from the Python model of the macro (its own page gives
 the equations and the block runs that feed it). The model bench builds the
 model at each corner from short block runs on the extracted core and the
 schematic blocks, and runs the transistor mean at 100 mV and 50 MHz beside
-it (CI run at f7b672e). The noise figures come from ``.noise`` at a static
+it (CI run at 8d6329c). The noise figures come from ``.noise`` at a static
 operating point and the false-detect odds carry that noise with the
 measured offset sigmas, so both are estimates.
 
@@ -796,16 +798,16 @@ measured offset sigmas, so both are estimates.
    * - model_agreement: the model's mean at 100 mV peak and 50 MHz against
        the transistors
      - within 5%
-     - 1.28%
-     - 2.42%
-     - 0.73%
+     - 1.39%
+     - 2.24%
+     - 0.75%
      - met
    * - model_transfer (stretch): the model's transfer from the ideal 2A/pi,
        worst over 10 to 200 mV peak at 50 MHz
      - within 1 dB
-     - 2.48 dB
-     - 1.99 dB
-     - 2.10 dB
+     - 2.37 dB
+     - 1.88 dB
+     - 2.09 dB
      - not met (stretch)
    * - Model's assert and deassert at code 4, no mismatch
      -
@@ -815,19 +817,19 @@ measured offset sigmas, so both are estimates.
      -
    * - Noise estimate at avg, from x and from the comparator (rms)
      -
-     - 23, 88 uV
+     - 24, 88 uV
      - 21, 78 uV
-     - 27, 96 uV
+     - 28, 96 uV
      -
    * - False-detect odds estimate with no input, code 0, a part
      -
-     - 3.6e-8
-     - 8.9e-7
-     - 1.6e-7
+     - 5.0e-8
+     - 1.2e-6
+     - 2.4e-7
      -
 
 The transfer misses its stretch row, and a faithful model cannot meet it:
-the transistors themselves fall 1.5 dB short of 2A/pi at 20 mV (0.844 at
+the transistors themselves fall 1.5 dB short of 2A/pi at 20 mV (0.841 at
 tt, rect bench, extracted core, CI run) and 3.2 dB at 10 mV (0.694, rect
 bench, run build/x_transfer of 2026-12-25, extracted core). The model's own
 terms are described, with their misses, on its page.
@@ -836,27 +838,27 @@ terms are described, with their misses, on its page.
 
    The mean of x - vref against input amplitude at 50 and 100 MHz, tt: the
    model's curves (model bench) and the rect bench's transistor runs
-   (extracted core), both from ``make model-plots`` of 2026-12-26. Above
-   100 mV the model runs high, 1.16 of the transistors at 200 mV and 50 MHz
+   (extracted core), both from ``make model-plots`` of 2026-12-27. Above
+   100 mV the model runs high, 1.17 of the transistors at 200 mV and 50 MHz
    and 1.28 at 100 MHz, because its single fall rate, read at 25 V/us of
    demand, is too slow there; its 100 MHz curve is not a prediction above
    about 50 mV.
 
 The mean falls with frequency at a fixed amplitude. On the third conveyor
 it stays within 0.9 to 1.1 of 2A/pi up to 100 MHz at 100 mV (rectifier_100m,
-1.011 to 1.080 at the three corners).
+1.003 to 1.070 at the three corners).
 
 .. figure:: bandwidth.png
 
    The mean of x - vref over 2A/pi against frequency at 20, 50 and 100 mV
    peak, tt, on transistors (rect bench, extracted core, ``make bandwidth``
-   of 2026-12-26; the handover ratio r it fits at 50 MHz is 0.38 at 20 mV).
+   of 2026-12-27; the handover ratio r it fits at 50 MHz is 0.38 at 20 mV).
 
 .. figure:: codes.png
 
    Assert and deassert amplitude of every code with its window at 50 MHz,
    tt: the model's (model bench) and the hyst bench's on transistors
-   (extracted core), both from ``make model-plots`` of 2026-12-26.
+   (extracted core), both from ``make model-plots`` of 2026-12-27.
 
 losctl control block
 --------------------
@@ -880,36 +882,34 @@ The items below are not met; signoff/pending lists each with its run.
 * rest_level, assert_code0_cold_high and hysteresis_code0_cold_high: when
   it is cold and the supply high the keep-alive clamps still conduct at
   rest, because the narrow device that feeds the limiter's replica stack
-  carries more than twice its share in the cold, and x rests 7.86 mV
+  carries more than twice its share in the cold, and x rests 7.94 mV
   above vref at slow process, 3.6 V and -40 C,
-  4.72 mV at fast process, 3.0 V and -40 C and 10.11 mV at fast process,
-  3.6 V and -40 C, against 4 mV (dc bench, CI run at f7b672e, extracted
-  core). At slow process, 3.6 V and -40 C code 0 asserts at 16.67 mV but
-  falls only at 6.76 mV (7.84 dB), and at fast process, 3.6 V and -40 C it
-  asserts at 13.49 mV and does not fall (hyst bench, same run; ``make
+  4.71 mV at fast process, 3.0 V and -40 C and 10.21 mV at fast process,
+  3.6 V and -40 C, against 4 mV (dc bench, CI run at 8d6329c, extracted
+  core). At slow process, 3.6 V and -40 C code 0 asserts at 16.63 mV but
+  falls only at 6.52 mV (8.14 dB), and at fast process, 3.6 V and -40 C it
+  asserts too early on the ramp for a figure and does not fall (hyst bench, same run; ``make
   crossings`` also saw it not fall after a burst). Until this is mended, the flag at code 0 may stay
   high with no input when it is cold and the supply high; the mean at
-  100 mV at fast process, 3.6 V and -40 C is 1.124.
+  100 mV at fast process, 3.6 V and -40 C is 1.123.
 * The mean at 20 mV peak falls below 0.8 at two crossings of the ranges
-  that CI does not run: 0.479 at slow process, 3.0 V and 85 C and 0.744 at
-  fast process, 3.0 V and 85 C (``make crossings`` of 2026-12-26, extracted
+  that CI does not run: 0.473 at slow process, 3.0 V and 85 C and 0.741 at
+  fast process, 3.0 V and 85 C (``make crossings`` of 2026-12-27, extracted
   core).
+* assert_code0_hot_low: at slow process, 3.0 V and 85 C code 0 asserts at
+  29.26 mV on the hyst bench, above its window (CI run at 8d6329c), as the
+  mean at 20 mV there is 0.473.
 * threshold_code0, a printed project row, misses its 15 to 25 mV window in
   seven samples of 60, at tt and ss_cold, up to 26.7 mV (CI run at
-  f7b672e). By the 3-sigma estimate of the code table codes 0 to 2 reach
+  8d6329c). By the 3-sigma estimate of the code table codes 0 to 2 reach
   outside their windows.
-* rectifier_high_amplitudes, a printed project row, gives 1.101 and 1.101
-  at 160 and 200 mV at ff_hot against 0.9 to 1.1 (CI run at f7b672e).
+* rectifier_high_amplitudes, a printed project row, gives 1.101 and 1.096
+  at 160 and 200 mV at ff_hot against 0.9 to 1.1 (CI run at 8d6329c).
 * handover_time reads 4.8 to 5.0 ns against its 0.6 ns stretch limit, while
   the mean at 20 mV that it stood for is met at the CI corners.
-* model_transfer (stretch) gives 2.48, 1.99 and 2.10 dB against 1 dB.
+* model_transfer (stretch) gives 2.37, 1.88 and 2.09 dB against 1 dB.
 * The LU.b and wide-metal rows are met by ``make rules`` but stay open as
   sign-off rows, because the sign-off tool drops figures of a bench that
   reads the GDS alone.
-* idd_active is 2.502 mA at tt with iref at 10.00 uA, against 2.5 mA (CI
-  run at f7b672e).
-* assert_code0_hot_low: at slow process, 3.0 V and 85 C code 0 asserts at
-  29.22 mV on the hyst bench, above its window (CI run at f7b672e), as the
-  mean at 20 mV there is 0.479.
 * The steady rows (steady/ocadet.toml) run outside CI, by ``make steady``.
   Their last run met every one (verification notes, Steady trips).

@@ -537,7 +537,7 @@ and say whether they come from the schematic or the extracted core.
      - Base units 1.26 um and taps set again (design note on the steady hysteresis).
      - steady_hysteresis rows, make steady.
    * - 41
-     - The fixture gave 9.92 uA, so idd_active passed only on a low iref; at 10.00 uA it is 2.502 mA.
+     - idd was 2.502 mA at 10 uA iref; code 0 asserts at 29.3 mV (slow, 3.0 V, 85 C).
      - serious
-     - Open, in signoff/pending (design note on the active current).
-     - idd_active.
+     - Bias diode 8 um, limiter 15.3 um; code 0 open (notes on active current, low-supply code 0).
+     - idd_active, assert_code0_hot_low.

@@ -190,6 +190,14 @@ and 1.95 mV. Code 0 spans 19.30 to 25.77, 19.33 to 26.68 and 17.56 to
 top of the window at tt and ss_cold, because code 0's tap sits on the
 no-input floor and its assert rose by about 1.3 mV with the wider base.
 
+In the CI run at 8d6329c of 2026-12-27 the conveyors' tails and fold tops
+run at 187.5 uA and the gk limiter is 15.3 um (design note on the active
+current). Code 4 spans 46.11 to 53.02, 47.23 to 54.12 and 43.71 to
+50.59 mV at tt, ss_cold and ff_hot, with sigmas of 1.94, 1.99 and
+1.97 mV. Code 0 spans 19.26 to 25.82, 19.23 to 26.68 and 17.51 to
+23.91 mV, with sigmas of 1.84, 2.07 and 1.86 mV, and seven samples, three
+at tt and four at ss_cold, lie over the top of the window.
+
 Where a line misses
 -------------------
 

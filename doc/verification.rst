@@ -862,6 +862,61 @@ conduct at vd = 0 when it is cold and the supply is high (signoff/pending,
 crossing-ff-cold-high). The 20 mV mean at ss_hot, 0.546 on the conveyor
 before, fell with the larger Miller capacitor. Both are open.
 
+``make crossings`` ran again on 2026-12-27 on the cells with the conveyors'
+tails and fold tops at 187.5 uA and the gk limiter at 15.3 um (design note
+on the active current), with the same benches and the same order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Row
+     - Limit
+     - Figures
+   * - rectifier_20mv (rect, 20 mV, 50 MHz)
+     - at least 0.8
+     - 0.473, 0.741, 1.331, 0.802, 0.884: missed at ss_hot and
+       ff_hot_low, listed in signoff/pending
+   * - rectifier_50m (rect, 100 mV, 50 MHz)
+     - 0.9 to 1.1
+     - 1.002, 1.041, 1.123, 1.039, 1.051: missed at ff_cold_high, listed
+   * - rectifier_peak_100mv
+     - at most 1.15
+     - 1.027, 1.093, 1.027, 1.060, 1.020
+   * - dc_transfer
+     - at most 4 mV
+     - 1.41, 0.77, 10.21, 1.04, 2.60 mV: missed at ff_cold_high, listed
+   * - pm_conveyor_rest, at vd = 0
+     - at least 55 deg
+     - 87.0, 79.3, 91.5, 81.0, 84.4 deg
+   * - pm_conveyor_small, at 20 mV
+     - at least 55 deg
+     - 67.9, 58.6, 80.2, 61.6, 71.9 deg
+   * - pm_conveyor, at 100 mV
+     - at least 55 deg
+     - 73.6, 63.4, 76.6, 65.2, 75.6 deg
+   * - burst_assert and burst_deassert, code 4
+     - 250 and 500 ns
+     - 86.6 and 119.0, 67.5 and 100.2, 49.3 and 125.7, 65.7 and 98.3,
+       73.9 and 122.3 ns
+   * - burst_deassert_code0
+     - 500 ns
+     - 187.8, 157.7, no deassert, 157.2, 204.7 ns: missed at ff_cold_high,
+       listed
+   * - wakeup_valid, with no false assert
+     - 1000 ns
+     - 634.7, 482.6, 443.6, 546.8, 488.9 ns, no false assert
+   * - wakeup_valid_powerup, with no false assert at code 0
+     - 1000 ns
+     - 516.5, 392.2, 377.0, 405.6, 482.1 ns, no false assert
+   * - idd_powerdown
+     - 2000 nA
+     - 142.5, 135.5, 85.1, 103.7, 121.0 nA
+
+Every row that held in the run of 2026-12-26 still holds. The 20 mV mean at
+ss_low_rc, 0.801 before, is 0.802, and chose the limiter's width (design
+note on the active current).
+
 Run time on the third conveyor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1260,3 +1315,31 @@ extraction and its layout fault passed. Every figure of values.csv equals
 that of the run at f7b672e. Its wall time was 23.2 min (1387 s for ``make
 test``) and its CPU 9,139 s (9,065 s user, 74 s system), 2.54 CPU hours,
 about 76 minutes on 2 cores. The commit after it changes two comments only.
+
+The CI run at 8d6329c
+~~~~~~~~~~~~~~~~~~~~~
+
+One clean-clone run of ``.ci/run`` at commit 8d6329c (the conveyors' tails
+and fold tops at 187.5 uA and the gk limiter at 15.3 um, design note on the
+active current), on 2026-12-27, with the last blocks of ``make crossings``
+sharing the machine for about its first six minutes: exit 0, pytest 235
+passed, ``make rules`` with no violation, the macro's configuration SIGNOFF
+OPEN with 36 of 40 rows passed (the four open rows, rest_level,
+assert_code0_cold_high, hysteresis_code0_cold_high and assert_code0_hot_low,
+on signoff/pending; idd_active is met at 2.404 mA) and its three faults
+caught, and the core's configuration SIGNOFF OPEN on its two tool rows with
+DRC, LVS, extraction and its layout fault passed. Its wall time was 24.4 min
+(1463 s for ``make test``) and its CPU 9,926 s (9,842 s user, 84 s system),
+2.76 CPU hours, about 83 minutes on 2 cores.
+
+Two runs before it on the same day failed. The one at d754aff stopped the
+hyst bench at ss_cold, code 7 without a figure, because every stepping
+method failed at its operating point and the transient op left the
+reference fixture's amplifier at -349 V, and the model's DC sweep at tt
+landed its first point with x at -1.38 V, so the handover fit found no
+charge. The hyst bench now seeds that amplifier node, the model's core deck
+has 1 Tohm from every node as the dc bench does, and the model refuses a DC
+point more than 50 mV from \|vd\|. An earlier run, on a commit with the
+limiter at 15 um that was amended before landing, still listed idd_active in
+signoff/pending, which signoff fails once the row is met.
+

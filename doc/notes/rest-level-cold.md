@@ -42,8 +42,26 @@ with its drain at 1.65 V instead of its gate moves by 2 to 6 mV (single devices,
 The table is from the loaded core's operating points at vd = 0 on the schematic, which reads
 the rest level higher than the extracted core (11.56 against 7.89 mV at slow process, 3.6 V and
 -40 C). The rest level also rises with the supply by itself, by 2 to 3 mV from 3.0 to 3.6 V
-whatever the stack carries, because the replica XMKR has its drain at gk and the X stage at x, so
-the limiter's current falls as the supply rises.
+whatever the stack carries.
+
+That step, too, is clamp current. With both clamps taken out (drain tied to source), the loaded
+core's operating points at vd = 0 put x 0.9 to 2.4 mV below vref at every crossing, with a step
+of 0.7 to 1.0 mV from 3.0 to 3.6 V (schematic, 2026-12-27):
+
+| Process, temperature | With clamps, 3.0 / 3.6 V | Without clamps, 3.0 / 3.6 V |
+|---|---|---|
+| slow, -40 C | 4.73 / 11.52 mV | -2.37 / -1.63 mV |
+| slow, 85 C | -0.66 / 1.90 mV | -2.41 / -1.39 mV |
+| fast, -40 C | 6.84 / 13.73 mV | -2.04 / -1.34 mV |
+| fast, 85 C | 0.22 / 2.84 mV | -1.85 / -0.93 mV |
+
+The clamp conducts once gx - gk passes its threshold, and gx - gk is the stack's three
+source-gate voltages less the X stage's and the limiter's. All of them hang from vdd, so the
+supply enters through drain voltages. The X stage (0.5 um long) sees 0.6 V more from 3.0 to
+3.6 V and needs less gate drive for its current, while the replica XMKR, whose drain is gk, sees
+no more. In the operating points at vd = +20 mV at slow process and 85 C, the X stage's current
+over the replica's rose by 1.7 to 2.0% from 3.0 to 3.6 V, about what a share higher by 0.008
+does.
 
 ## The rows that show it
 
