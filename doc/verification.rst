@@ -1343,3 +1343,17 @@ point more than 50 mV from \|vd\|. An earlier run, on a commit with the
 limiter at 15 um that was amended before landing, still listed idd_active in
 signoff/pending, which signoff fails once the row is met.
 
+The CI run at 6b8b095
+~~~~~~~~~~~~~~~~~~~~~
+
+One clean-clone run of ``.ci/run`` at commit 6b8b095 (documents, plots,
+signoff/pending and the code plot's folders after the run at 8d6329c), on
+2026-12-27 with nothing else running: exit 0, pytest 235 passed, ``make
+rules`` with no violation, the macro's configuration SIGNOFF OPEN with the
+same 36 of 40 rows passed and the same four open rows on signoff/pending,
+its three faults caught, and the core's configuration SIGNOFF OPEN on its
+two tool rows with DRC, LVS, extraction and its layout fault passed. Every
+figure of values.csv equals that of the run at 8d6329c. Its wall time was
+21.5 min (1291 s for ``make test``) and its CPU 8,693 s (8,625 s user, 68 s
+system), 2.41 CPU hours, about 73 minutes on 2 cores.
+
