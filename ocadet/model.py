@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, stats
 
-from ocadet.measure import MeasureError, crossing_time, mean_ratio, read_table
+from ocadet.measure import MeasureError, crossing_time, dc_max_error, mean_ratio, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location("ladder", ROOT / "cells" / "ladder.py")
@@ -516,11 +516,10 @@ def dc_parameters(folder):
     vd, x = data["vd"], data["x"]
     if len(vd) < 100:
         raise ModelError("core_dc.dat: too few points")
-    error = np.abs(x - np.abs(vd))
-    if np.max(error) > DC_POINT_LIMIT:
-        worst = int(np.argmax(error))
-        raise ModelError(f"core_dc.dat: x is {error[worst] * 1e3:.1f} mV from |vd| at vd = {vd[worst] * 1e3:.0f} mV, "
-                         "so that operating point failed")
+    if dc_max_error(vd, x, 0.0) > DC_POINT_LIMIT:
+        worst = int(np.argmax(np.abs(x - np.abs(vd))))
+        raise ModelError(f"core_dc.dat: x is {abs(x[worst] - abs(vd[worst])) * 1e3:.1f} mV from |vd| at "
+                         f"vd = {vd[worst] * 1e3:.0f} mV, so that operating point failed")
     positive = vd >= 0.05
     negative = vd <= -0.05
     gain_a, offset_a = np.polyfit(vd[positive], x[positive], 1)
