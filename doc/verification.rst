@@ -1357,3 +1357,18 @@ figure of values.csv equals that of the run at 8d6329c. Its wall time was
 21.5 min (1291 s for ``make test``) and its CPU 8,693 s (8,625 s user, 68 s
 system), 2.41 CPU hours, about 73 minutes on 2 cores.
 
+The CI run at 7fe3fc9
+~~~~~~~~~~~~~~~~~~~~~
+
+One clean-clone run of ``.ci/run`` at commit 7fe3fc9 (the model's DC-point
+check now calls the dc bench's own error measure), on 2026-12-27 with
+nothing else running, under ``/usr/bin/time -v``: exit 0, pytest 235
+passed, ``make rules`` with no violation, the macro's configuration SIGNOFF
+OPEN with the same 36 of 40 rows passed and the same four open rows on
+signoff/pending, its three faults caught, and the core's configuration
+SIGNOFF OPEN on its two tool rows with DRC, LVS, extraction and its layout
+fault passed. Every figure of values.csv equals that of the runs at 8d6329c
+and 6b8b095. Its wall time was 23.1 min (1384 s for ``make test``) and its
+CPU 9,220 s (9,146 s user, 74 s system), 2.56 CPU hours, about 77 minutes
+on 2 cores.
+
